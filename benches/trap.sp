@@ -26,41 +26,40 @@ ven en_in 0 pwl(0 0 2n 0 2.1n {vdd})
 xenbuf en en_in VDD VSS sg13g2_buf_1
 
 * Tight truncation control in place of a 5 ps step cap halves the CPU time. Against a
-* 2 ps fixed cap the sensitivity moved by under 0.002%, well inside the 0.01% needed.
+* 2 ps fixed cap the sensitivity moved by 0.003% at most, inside the 0.01% needed.
 .option trtol=1
 .tran 5p 280n 0 50p
 
 .control
 save v(tap) v(mid)
-
-* dV = 0, then 10 mV on the same mismatch sample
 let periods = 40
-set failed = 0
-foreach step 0 0.01
-  alterparam dv = $step
-  reset
-  run
-  let half = v(mid)[0]
-  let tfirst = -1
-  let tlast = -1
-  meas tran tfirst when v(tap)=$&half rise=2
-  meas tran tlast when v(tap)=$&half rise=42
-  if tfirst > 0 & tlast > tfirst
-    let freq = periods / (tlast - tfirst)
-  else
-    let freq = 0
-    set failed = 1
-  end
-  if $step = 0
-    set fzero = "$&freq"
-  else
-    set ften = "$&freq"
-  end
-end
 
-if $failed = 0
-  let fzero = $fzero
-  let ften = $ften
+* dV = 0
+run
+let half = v(mid)[0]
+let tfirst = -1
+let tlast = -1
+meas tran tfirst when v(tap)=$&half rise=2
+meas tran tlast when v(tap)=$&half rise=42
+set zeroplot = $curplot
+
+* dV = 10 mV, same mismatch sample
+alterparam dv = 0.01
+reset
+run
+let half = v(mid)[0]
+let tfirst = -1
+let tlast = -1
+meas tran tfirst when v(tap)=$&half rise=2
+meas tran tlast when v(tap)=$&half rise=42
+
+* figures, only when all four edges were found
+let zerostart = {$zeroplot}.tfirst
+let tzero = {$zeroplot}.tlast - zerostart
+let tten = tlast - tfirst
+if zerostart > 0 & tfirst > 0 & tzero > 0 & tten > 0
+  let fzero = periods / tzero
+  let ften = periods / tten
   let single_mhz = fzero / 1e6
   let sensitivity_pct = 100 * (fzero - ften) / fzero
   echo "single_mhz = $&single_mhz"

@@ -55,7 +55,7 @@ except clear, which is 1.
 
 ## ngspice co-simulation
 
-homtrap_logic_cosim.v wraps homtrap_logic for d_cosim under Verilator, with the bit order in its header.
+rtl/homtrap_logic_cosim.v wraps homtrap_logic for d_cosim under Verilator, with the bit order in its header.
 Its windows field is 8 bits wide because the ngspice shim handles at most 32 bits a vector. Its outputs read
 0 until the first clk edge, when the reset values appear. `make cosim` builds
 build/cosim/homtrap_logic_cosim.so, and a deck loads it with

@@ -1,0 +1,75 @@
+# homtrap
+
+homtrap is a random-telegraph-noise and drift monitor for IHP SG13G2 microcontrollers. It runs one of three
+ring oscillators for a fixed window of the 50 MHz clock and counts its halved edges. Two rings are built so
+that one device type sets their timing and resistors take the place of the other: ring_alln has five
+resistor-loaded nMOS stages and ring_allp mirrors it in pMOS. ring_single has one resistor-loaded stage whose
+pull-down is the single device under test, plus four CMOS stages. Firmware reads the highest and lowest counts
+of many windows and flags a part whose Delta F over Fmax is large. It runs from 1.08 to 1.32 V and -40 to
+105 C on sg13_lv devices, with no trim.
+
+```
+ en[2:0] --+-------------------------------------------------+
+           |  ring_alln   --tap_alln---+                     |
+           +- ring_allp   --tap_allp---+- selector -- slicer (Schmitt + toggle) -- count_clk --> homtrap_logic
+           +- ring_single --tap_single-+     ^                 ^    |                         |  16-bit ripple counter,
+                                             sel[2:0]          clear sliced                   |  window state machine
+ clk 50 MHz, rst_n -----------------------------------------------------------------------------+  en, sel, clear out
+```
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the run
+named beside it. A run `sim BENCH CORNER` is `signoff sim signoff/homtrap.toml BENCH --corner CORNER` on the
+commit that added this table. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors
+and capacitors) and ff_hot (1.32 V, 105 C, best-case).
+
+| figure | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| count error, 0.5 us window, worst ring | at most 1 count | 0.5 | 0.5 | 0.5 | sim counting |
+| enable to first slicer edge, worst ring | at most 50 ns | 5.0 ns | | | sim startup |
+| active current, worst ring running | at most 250 uA | 38.5 uA | | | sim current |
+| disabled leakage, worst of sel 000 and each ring | at most 500 nA | | | 156 nA | sim leakage |
+| trap sensitivity, ring_single, 10 mV | at least 0.1% | see below | | | sim trap |
+| narrowest slicer pulse | at least 200 ps | see below | | | sim edges |
+| unknown logic outputs after reset | 0 | 0 | | | sim reset |
+
+Ring frequencies at the tap, from the counting bench's windows (sim counting at each corner):
+
+| ring | tt | ss_cold | ff_hot | spread |
+|---|---|---|---|---|
+| ring_alln | 94.3 MHz | 66.6 MHz | 130.5 MHz | 1.96 |
+| ring_allp | 81.8 MHz | 59.9 MHz | 109.5 MHz | 1.83 |
+| ring_single | 243.8 MHz | 175.1 MHz | 315.9 MHz | 1.80 |
+
+What is not built yet, and every figure that is not yet met, is listed in signoff/pending, which CI prints.
+
+## Running it
+
+The whole circuit at typical, one 0.5 us window on each ring, printing each ring's count, tap frequency and
+count error:
+
+    make typical
+
+The tests, as CI runs them (script tests, the logic tests, then the whole sign-off):
+
+    make test
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with pytest, GNU
+make, and the IHP SG13G2 PDK under `PDK_ROOT`. The sign-off is the `signoff` command, which the project needs
+and does not ship. `signoff run signoff/homtrap.toml` judges every row of the locked limits, and only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| analog | one hand-written SPICE subcircuit a block, and homtrap_core, which joins them |
+| benches | ngspice decks, one for each bench that signoff runs |
+| rtl | SystemVerilog for the counter and window logic, and its d_cosim wrapper |
+| scripts | edge measurements on the benches' waveforms |
+| signoff | the configuration, the project's copy of the locked limits, and the pending list |
+| tests | script tests, logic tests, and their cases |
+| doc | the plan review table, design failures, and the logic's notes |

@@ -1,0 +1,73 @@
+# Design failures
+
+Each failure met while building homtrap, with its cause and the fix.
+
+## ring_single
+
+**Sensitivity cancelled by an early DUT release.** With ordinary inverters after X, the DUT turned off
+while X was still 150 mV (tt) to 320 mV (ff_hot) above ground. A weaker DUT then leaves X higher, X
+reaches the next trip sooner, and the slow-gate delay is partly cancelled: 0.11% at tt and 0.17% at ff_hot
+for 10 mV. The tap inverter has a weak pull-up and the second inverter a weak pull-down, which delays the
+DUT-off edge by about 0.9 ns. X is now within 30 mV of ground when the DUT turns off, and the figure is
+0.30% to 0.46% at the three corners.
+
+**Tap rise too slow.** A 0.15/1.3 um tap pull-up took 2.8 ns to rise. It was widened.
+
+**Tap short of full swing.** A tap pull-up weak enough to give the whole delay alone peaked at 0.87 VDD
+(0.81 at ff_hot), because X starts rising and turns on the tap pull-down before the slow tap reaches the
+top. Part of the delay now comes from the second inverter, which trips high.
+
+**Tap pull-down traps as large as the DUT's.** X rises at about 0.2 V/ns through the tap inverter's
+threshold, so a trap in the tap pull-down moves the period three times as much per millivolt as one in
+the DUT. At ten times the DUT's area its area-scaled trap noise was 1.2 times the DUT's. It was made 41
+times the DUT's area (0.48 times the DUT's noise), and the gate driver pull-up 39 times.
+
+**Trap bench too slow.** With the real selector and slicer, a 5 ps step cap took 93 to 175 s a corner.
+Tight truncation control (trtol=1) with a 50 ps cap halved it, and moved the figure by under 0.003%
+against a fixed 2 ps step. The counter's clock pin is a 5 fF load in this bench.
+
+## Benches
+
+**Ring benches ran ten times slower than needed.** A first ring bench used `.tran 5p 120n` and took
+27 s of CPU for two rings. ngspice takes TSTEP as the default maximum step, so the solver was held to
+5 ps through the slow resistive edges. With `.tran 50p 120n` the same run took 2.4 s and the frequency
+moved by under 0.05%. Every bench now picks TSTEP for accuracy.
+
+**Device comments read as nodes.** A size comment started with `*` after a device line. ngspice takes
+only `;` or `$` as an inline comment, so the words were read as extra nodes and the netlist did not
+load. Inline comments use `;`.
+
+**Derived figures from netlist measures.** `let` in `.control` could not see the results of `.meas`
+lines in the netlist, and the first ring bench failed. Figures are now measured with `meas` inside
+`.control`, and each measure starts from a value it cannot take, so a failed measure is caught instead
+of keeping an old value.
+
+**Frequencies rounded through strings.** `$&` substitution keeps six digits, which is too coarse for a
+0.1% difference of two frequencies. The trap bench keeps them as vectors.
+
+**A vector of another plot in a condition.** `{$plot}.vector` is not parsed inside an `if`, so every run
+printed the error branch. The value is copied into a vector first.
+
+**A toggle check that compared nothing.** In `.control`, `let x = a > b` redirects output to a file
+named `b`. The first edges bench wrote an empty file and checked nothing. The comparison is `gt`.
+
+**Toggle check at the end of the run.** A rise of sliced in the last nanosecond has its count_clk edge
+after the run ends, and a 0.4 ns cut was shorter than the 0.42 ns toggle delay at ss_cold, so the check
+reported misses that were not there. It leaves out the last nanosecond and counts count_clk edges up to
+0.7 ns after the last rise it keeps.
+
+**Rise of sliced under clear.** The tap of ring_allp idles high, so sliced rises when sel1 switches on,
+while clear still holds the toggle. That is correct, and the toggle check only counts rises after clear
+is released.
+
+## Logic and co-simulation
+
+**Wrapper library named `.so`.** vlnggen names its output after the one `.v` file among its arguments,
+and with only `.sv` files it wrote a library called `.so`. The wrapper is a `.v` file.
+
+**Vectors over 32 bits are corrupted in d_cosim.** The ngspice shim sets and reads bits with a 32-bit
+shift, and a 40-bit test read bit 39 as 0. The wrapper carries 8 bits of windows (up to 255 windows) so
+that its input vector stays at 30 bits.
+
+**vlnggen exits 0 after a Verilator error.** The make recipe deletes the old library first and checks that
+a new one exists.
