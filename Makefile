@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/homtrap.toml
 
-.PHONY: all typical test test-scripts signoff pending lock clean
+.PHONY: all typical test test-scripts signoff pending cmos-traps lock clean
 
 all: cosim
 
@@ -28,6 +28,13 @@ signoff: cosim
 pending:
 	@echo "signoff/pending, still open:"
 	@cat signoff/pending
+
+# each ring_single device's trap sensitivity at tt, a recorded run outside CI (6 CPU minutes)
+CMOS_TRAPS := build/cmos_traps
+cmos-traps:
+	python3 scripts/cmos_traps.py write $(CMOS_TRAPS)
+	$(SIGNOFF) sim $(CMOS_TRAPS)/cmos_traps.toml cmos_traps --corner tt -j 1
+	python3 scripts/cmos_traps.py table $(CMOS_TRAPS) --runs build/signoff/cmos_traps.sim.cmos_traps/spec/cmos_traps/tt
 
 # the project's copy of the locked limits
 lock:

@@ -106,6 +106,7 @@ Second review
        of its devices can move the period about as much as the DUT's own, and the flat
        ten-times area rule does not keep it small.
      - weakens the single-device separation
-     - The first inverter's devices are sized from their own period sensitivity.
-     - see the ring_single notes in the datasheet; the recorded device-by-device bench is listed
-       in signoff/pending until it is part of the flow
+     - The first inverter's devices are sized from their own period sensitivity. The tap
+       pull-down is 41 times the DUT's area and adds 0.48 times the DUT's trap noise; all CMOS
+       devices together add 0.58 times.
+     - make cmos-traps, a recorded run at tt outside CI (table in doc/ring_single.md)

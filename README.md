@@ -72,4 +72,4 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the p
 | scripts | edge measurements on the benches' waveforms |
 | signoff | the configuration, the project's copy of the locked limits, and the pending list |
 | tests | script tests, logic tests, and their cases |
-| doc | the plan review table, design failures, and the logic's notes |
+| doc | the plan review table, design failures, ring_single's notes, and the logic's notes |
