@@ -19,28 +19,33 @@ of many windows and flags a part whose Delta F over Fmax is large. It runs from 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the run
-named beside it. A run `sim BENCH CORNER` is `signoff sim signoff/homtrap.toml BENCH --corner CORNER` on the
-commit that added this table. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors
-and capacitors) and ff_hot (1.32 V, 105 C, best-case).
+Every figure below comes from the schematic with estimated wire loads, because no layout is drawn yet. They
+were printed by `signoff run signoff/homtrap.toml` inside `make test`, run by .ci/run in a fresh clone of
+commit 7c9a948 (6.5 minutes on 8 cores). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
+worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C, best-case).
 
-| figure | limit | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|---|
-| count error, 0.5 us window, worst ring | at most 1 count | 0.5 | 0.5 | 0.5 | sim counting |
-| enable to first slicer edge, worst ring | at most 50 ns | 5.0 ns | | | sim startup |
-| active current, worst ring running | at most 250 uA | 38.5 uA | | | sim current |
-| disabled leakage, worst of sel 000 and each ring | at most 500 nA | | | 156 nA | sim leakage |
-| trap sensitivity, ring_single, 10 mV | at least 0.1% | see below | | | sim trap |
-| narrowest slicer pulse | at least 200 ps | see below | | | sim edges |
-| unknown logic outputs after reset | 0 | 0 | | | sim reset |
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| count error in a 0.5 us window, worst ring | at most 1 count | 0.5 | 0.5 | 0.5 |
+| enable to first slicer edge, worst ring | at most 50 ns | 5.04 ns | 6.87 ns | 3.87 ns |
+| trap sensitivity of ring_single for 10 mV | at least 0.1% | 0.329% | 0.461% | 0.295% |
+| the same, worst of 10 mismatch samples | at least 0.1% | 0.303% | | |
+| narrowest slicer pulse, worst of 1.08 and 1.32 V at -40 and 105 C | at least 200 ps | 1323 ps | 1547 ps | 1120 ps |
+| the same, worst of 10 mismatch samples | at least 200 ps | 1782 ps | | |
+| active current, worst ring running | at most 250 uA | 43.9 uA | | |
+| disabled leakage, worst of sel 000 and each ring | at most 500 nA | | | 161 nA |
+| unknown logic outputs after reset (Icarus) | 0 | 0 | | |
 
-Ring frequencies at the tap, from the counting bench's windows (sim counting at each corner):
+Ring frequencies at the tap, from the same run's rings bench, and the spread from ss_cold to ff_hot:
 
 | ring | tt | ss_cold | ff_hot | spread |
 |---|---|---|---|---|
-| ring_alln | 94.3 MHz | 66.6 MHz | 130.5 MHz | 1.96 |
-| ring_allp | 81.8 MHz | 59.9 MHz | 109.5 MHz | 1.83 |
-| ring_single | 243.8 MHz | 175.1 MHz | 315.9 MHz | 1.80 |
+| ring_alln | 94.4 MHz | 66.7 MHz | 130.6 MHz | 1.96 |
+| ring_allp | 81.8 MHz | 60.0 MHz | 109.2 MHz | 1.82 |
+| ring_single | 241.5 MHz | 176.8 MHz | 304.9 MHz | 1.72 |
+
+A 50 us window holds f times 25 us counts after the toggle, so about 2,360 counts (0.04% a count) on ring_alln
+and 6,040 on ring_single at tt.
 
 What is not built yet, and every figure that is not yet met, is listed in signoff/pending, which CI prints.
 
