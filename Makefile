@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/homtrap.toml
 
-.PHONY: all typical test test-scripts signoff pending cmos-traps lock clean
+.PHONY: all typical test test-scripts signoff pending cmos-traps plots lock clean
 
 all: cosim
 
@@ -35,6 +35,12 @@ cmos-traps:
 	python3 scripts/cmos_traps.py write $(CMOS_TRAPS)
 	$(SIGNOFF) sim $(CMOS_TRAPS)/cmos_traps.toml cmos_traps --corner tt -j 1
 	python3 scripts/cmos_traps.py table $(CMOS_TRAPS) --runs build/signoff/cmos_traps.sim.cmos_traps/spec/cmos_traps/tt
+
+# the committed plot of the rings at tt, made from the rings bench
+plots:
+	$(SIGNOFF) sim $(CONFIG) rings --corner tt -j 1
+	python3 scripts/plot_rings.py build/signoff/homtrap.sim.rings/spec/rings/tt doc/rings_tt.png \
+		--title "Rings at tt (schematic), signoff sim rings --corner tt"
 
 # the project's copy of the locked limits
 lock:

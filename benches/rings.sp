@@ -7,6 +7,9 @@ rings: free-running frequency of each ring at its tap
 
 .control
 save v(VDD) v(xcore.tap_alln) v(xcore.tap_allp) v(xcore.tap_single)
++ v(xcore.xalln.n3) v(xcore.xallp.n3) v(xcore.xsingle.x)
+set wr_singlescale
+set wr_vecnames
 foreach index 0 1 2
   alterparam ring = $index
   reset
@@ -35,12 +38,15 @@ foreach index 0 1 2
   let mhz = 8 / (last - first) / 1e6
   if $index = 0
     echo "alln_mhz = $&mhz"
+    wrdata ring_alln.dat v(VDD) v(xcore.xalln.n3) v(xcore.tap_alln)
   end
   if $index = 1
     echo "allp_mhz = $&mhz"
+    wrdata ring_allp.dat v(VDD) v(xcore.xallp.n3) v(xcore.tap_allp)
   end
   if $index = 2
     echo "single_mhz = $&mhz"
+    wrdata ring_single.dat v(VDD) v(xcore.xsingle.x) v(xcore.tap_single)
   end
 end
 .endc

@@ -47,6 +47,14 @@ Ring frequencies at the tap, from the same run's rings bench, and the spread fro
 A 50 us window holds f times 25 us counts after the toggle, so about 2,360 counts (0.04% a count) on ring_alln
 and 6,040 on ring_single at tt.
 
+The plot below shows each ring's resistor-loaded node and its tap at tt (schematic). The resistive node
+rises slowly through the 150 kOhm load and stops short of the rail when the edge comes back round, and the
+tap inverter, which trips near the DUT's own switching point, turns it into a full-swing edge. The PNG is made
+by `make plots` (scripts/plot_rings.py on the waveforms of `signoff sim signoff/homtrap.toml rings --corner
+tt`).
+
+![Rings at tt](doc/rings_tt.png)
+
 What is not built yet, and every figure that is not yet met, is listed in signoff/pending, which CI prints.
 
 ## Running it
@@ -62,8 +70,8 @@ The tests, as CI runs them (script tests, the logic tests, then the whole sign-o
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with pytest, GNU
-make, and the IHP SG13G2 PDK under `PDK_ROOT`. The sign-off is the `signoff` command, which the project needs
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with pytest (and
+matplotlib for `make plots`), GNU make, and the IHP SG13G2 PDK under `PDK_ROOT`. The sign-off is the `signoff` command, which the project needs
 and does not ship. `signoff run signoff/homtrap.toml` judges every row of the locked limits, and only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list.
 
