@@ -21,7 +21,7 @@ of many windows and flags a part whose Delta F over Fmax is large. It runs from 
 
 Every figure below comes from the schematic with estimated wire loads, because no layout is drawn yet. They
 were printed by `signoff run signoff/homtrap.toml` inside `make test`, run by .ci/run in a fresh clone of
-commit 7c9a948 (6.5 minutes on 8 cores). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
+commit 6a9c974 (7.7 minutes on 8 cores). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
 worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C, best-case).
 
 | figure | limit | tt | ss_cold | ff_hot |
