@@ -23,7 +23,7 @@ while busy is ignored. start is expected to be synchronous to clk.
 count and overflow are loaded on the edge that ends settle, 80 ns after en falls. The ring stops within
 20 ns and the ripple settles within a few nanoseconds after that, so the counter is static when it is
 taken into the clk domain without a synchroniser. count_valid is high for the one sample cycle, and count
-and overflow hold until the next sample. With ring_select = 2 and window_cycles = 25, en[2] is high for
+and overflow hold until the next sample. With ring_select = 2 and window_cycles = 25, the d_cosim smoke test in `make test-logic` (RTL, no corner) measures en[2] high for
 exactly 500 ns and the next window's en rises 7 cycles after this one's falls.
 
 clear stays high through reset and idle, which holds the counter and the slicer's toggle in reset while no
