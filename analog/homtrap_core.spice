@@ -1,5 +1,7 @@
 * homtrap_core: the three rings, the selector and the slicer, wires only
-.subckt homtrap_core en0 en1 en2 sel0 sel1 sel2 clear count_clk VDD VSS
+* The taps, the selector output and sliced are ports so that benches can load and probe them.
+.subckt homtrap_core en0 en1 en2 sel0 sel1 sel2 clear count_clk tap_alln tap_allp tap_single selected sliced
++ VDD VSS
 
 * rings, each trap pair joined into one gate net
 xalln en0 tap_alln gate_alln gate_alln VDD VSS ring_alln

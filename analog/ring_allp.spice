@@ -36,11 +36,4 @@ xtn tapb n3 VSS VSS sg13_lv_nmos w=0.15u l=0.4u ; weak pull-down sets the high t
 xbp tap tapb VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; drives the selector and its wire
 xbn tap tapb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* wire estimates
-cw1 n1 VSS 1f
-cw2 n2 VSS 1f
-cw3 n3 VSS 1f
-cw4 n4 VSS 1f
-cw5 trap_drive VSS 1f
-cwe en_b VSS 4f
 .ends

@@ -32,11 +32,4 @@ xnn2 nm n3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xgp trap_drive n4 VDD VDD sg13_lv_pmos w=0.35u l=2.2u
 * strong pull-down, DUT gate falls over 30 V/ns
 xgn trap_drive n4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-
-* wire estimates
-cwx x VSS 2f
-cwtap tap VSS 1f
-cw3 n3 VSS 1f
-cw4 n4 VSS 1f
-cwd trap_drive VSS 1f
 .ends

@@ -29,10 +29,4 @@ xn3n idle sel2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * With every gate off, out would float on tap leakage, possibly to mid-supply where
 * the Schmitt trigger draws microamps, so it is held low instead.
 xpd out idle VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; minimum, it only outweighs off-gate leakage
-
-* wire estimates
-cw0 in_alln VSS 5f ; wire from ring_alln
-cw1 in_allp VSS 5f ; wire from ring_allp
-cw2 in_single VSS 5f ; wire from ring_single
-cwo out VSS 3f ; wire to the slicer
 .ends

@@ -1,0 +1,959 @@
+# homtrap layout: the five leaf blocks and homtrap_core, drawn from the kit's PCells
+import os
+import sys
+
+import pya
+
+GDS_DIR = os.environ.get("HOMTRAP_GDS", "build/gds")
+
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+    "EXTBlock": (111, 0),
+}
+PIN_PURPOSE = 25
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+
+
+def layer(name):
+    return layout.layer(*LAYER[name])
+
+
+def shape_boxes(cell, name, trans):
+    """Boxes of one drawn layer of a PCell, moved to where the cell is placed, each once."""
+    boxes = {}
+    shapes = cell.begin_shapes_rec(layer(name))
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_box() or shape.is_polygon():
+            box = shape.dbbox().transformed(shapes.dtrans()).transformed(trans)
+            boxes[(box.left, box.bottom, box.right, box.top)] = box
+        shapes.next()
+    return list(boxes.values())
+
+
+class Device:
+    """A placed PCell and its terminals: Metal1 boxes left to right (or bottom to top), gates."""
+
+    def __init__(self, cell, trans):
+        self.cell = cell
+        self.box = cell.dbbox().transformed(trans)
+        self.metal = shape_boxes(cell, "Metal1", trans)
+        self.metal.sort(key=lambda box: (box.left, box.bottom))
+        self.gates = shape_boxes(cell, "GatPoly", trans)
+        self.gates.sort(key=lambda box: (box.left, box.bottom))
+
+    def center(self, box):
+        return box.center().x, box.center().y
+
+
+class Block:
+    def __init__(self, name):
+        self.name = name
+        self.cell = layout.create_cell(name)
+
+    def rect(self, name, x1, y1, x2, y2):
+        self.cell.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def wire(self, name, width, *points):
+        """Manhattan wire through the points, its ends extended by half its width."""
+        half = width / 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.rect(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def device(self, kind, x, y, rotation=0, mirror=False, **params):
+        """Place one PCell (nmos, pmos, rppd, ptap1, ntap1) with its origin at x, y."""
+        pcell = layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
+        if pcell is None:
+            raise RuntimeError(f"PCell {kind} {params} was not created")
+        trans = pya.DCplxTrans(1, rotation, mirror, x, y)
+        self.cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
+        return Device(pcell, trans)
+
+    def via(self, x, y, bottom="Metal1", top="Metal2", columns=1, rows=1):
+        """A via stack centred on x, y, from bottom (Activ, GatPoly or a metal) to top."""
+        pcell = layout.create_cell("via_stack", "SG13_dev", {
+            "b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows})
+        self.cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
+        return pcell.dbbox().moved(x, y)
+
+    def pin(self, name, metal, x, y):
+        """A port label, which must lie on a drawn shape of the same metal in this cell."""
+        number, _ = LAYER[metal]
+        self.cell.shapes(layout.layer(number, PIN_PURPOSE)).insert(pya.DText(name, x, y))
+
+    def place(self, block, x, y, rotation=0, mirror=False):
+        self.cell.insert(pya.DCellInstArray(block.cell.cell_index(), pya.DCplxTrans(1, rotation, mirror, x, y)))
+        return block.cell.dbbox().transformed(pya.DCplxTrans(1, rotation, mirror, x, y))
+
+
+def write(block):
+    os.makedirs(GDS_DIR, exist_ok=True)
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.clear_cells()
+    options.add_cell(block.cell.cell_index())
+    layout.write(os.path.join(GDS_DIR, block.name + ".gds"), options)
+
+
+# ring_alln and ring_allp
+
+RING_STRIP_PITCH = 0.9
+RING_STAGE_PITCH = 2.3
+RING_TRACK_PITCH = 0.4
+RING_WIRE = 0.2
+
+
+def ring_strip_centre(x0, strip):
+    return x0 + RING_STRIP_PITCH * (strip + 1) + 0.25
+
+
+def ring_resistor_array(block, x0, y0):
+    """Strips -1 and 20 are the dummies; x0, y0 is the left dummy's origin."""
+    for strip in range(-1, 21):
+        block.device("rppd", x0 + RING_STRIP_PITCH * (strip + 1), y0, w="0.5u", l="72u", b="0", ps="0.18u")
+
+    # The strips abut at their salicide block, so the implant and EXTBlock gaps between their heads are filled.
+    right = x0 + RING_STRIP_PITCH * 21 + 0.7
+    block.rect("pSD", x0 - 0.2, y0 - 0.61, right, y0 + 72.61)
+    block.rect("EXTBlock", x0 - 0.2, y0 - 0.61, right, y0 + 72.61)
+
+    # top links, nested
+    top = y0 + 72.28
+    for first in (0, 10):
+        for i in range(5):
+            y = top + 0.55 + RING_TRACK_PITCH * (4 - i)
+            left, far = ring_strip_centre(x0, first + i), ring_strip_centre(x0, first + 9 - i)
+            block.wire("Metal1", RING_WIRE, (left, top), (left, y), (far, y), (far, top))
+
+    # bottom links, nested
+    bottom = y0 - 0.28
+    for i in range(5):
+        y = bottom - 0.55 - RING_TRACK_PITCH * i
+        left, far = ring_strip_centre(x0, 9 - i), ring_strip_centre(x0, 10 + i)
+        block.wire("Metal1", RING_WIRE, (left, bottom), (left, y), (far, y), (far, bottom))
+
+    # dummy heads joined over the strip
+    for strip in (-1, 20):
+        x = ring_strip_centre(x0, strip)
+        block.via(x, bottom, "Metal1", "Metal2")
+        block.via(x, top, "Metal1", "Metal2")
+        block.wire("Metal2", 0.3, (x, bottom), (x, top))
+
+
+def ring_array_ends(block, x0, y0, stage_x, stage_y, rail_net_x, rail_net_y, enable_x, enable_y):
+    """Stage resistor ends (strips 0 to 4) down to the DUT drains, supply ends (15 to 19) to the
+    rail net and the enable net."""
+    bottom = y0 - 0.28
+    node_y = stage_y + 2.3
+
+    # node fan-out, the rightmost turning highest
+    block.wire("Metal1", RING_WIRE, (ring_strip_centre(x0, 0), bottom), (ring_strip_centre(x0, 0), node_y))
+    for k in range(1, 5):
+        x = ring_strip_centre(x0, k)
+        level = bottom - 2.55 - RING_TRACK_PITCH * (4 - k)
+        drain = stage_x + RING_STAGE_PITCH * k + 1.82
+        block.wire("Metal1", RING_WIRE, (x, bottom), (x, level), (drain, level), (drain, node_y))
+
+    # strips 15, 16 and 18 to the rail, on Metal2 over the heads
+    for strip in (15, 16, 18):
+        block.via(ring_strip_centre(x0, strip), bottom, "Metal1", "Metal2")
+    block.wire("Metal2", 0.3, (ring_strip_centre(x0, 15), bottom), (ring_strip_centre(x0, 18), bottom))
+    block.wire("Metal2", RING_WIRE, (rail_net_x, bottom), (rail_net_x, rail_net_y))
+
+    # strips 17 and 19 to the enable net, under the head of 18
+    level = bottom - 0.55
+    block.wire("Metal1", RING_WIRE, (ring_strip_centre(x0, 17), bottom), (ring_strip_centre(x0, 17), level),
+               (ring_strip_centre(x0, 19), level), (ring_strip_centre(x0, 19), bottom))
+    block.wire("Metal1", RING_WIRE, (enable_x, level), (enable_x, enable_y))
+
+
+def ring_tie(block, x, y, bottom="Metal1"):
+    """A via stack up to a Metal3 rail, with its Metal1 and Metal2 grown to their minimum areas."""
+    block.via(x, y, bottom, "Metal3")
+    if bottom == "Metal1":
+        block.rect("Metal1", x - 0.145, y - 0.17, x + 0.145, y + 0.17)
+    block.rect("Metal2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+
+
+def ring_stage_row(block, kind, x0, y0):
+    """Five stages, each a series enable with its DUT beside it; node k runs from DUT k's drain to
+    DUT k+1's gate."""
+    for k in range(5):
+        x = x0 + RING_STAGE_PITCH * k
+        block.device(kind, x, y0, w="2u", l="0.13u", ng="1")
+        block.device(kind, x + 1.1, y0 + 1.7, w="0.15u", l="0.13u", ng="1")
+
+        # enable gate down to the enable line
+        block.via(x + 0.405, y0 - 0.3, "GatPoly", "Metal1")
+        block.rect("Metal1", x + 0.275, y0 - 0.55, x + 0.535, y0 - 0.22)
+
+        # enable drain to DUT source
+        block.rect("Metal1", x + 0.58, y0 + 1.72, x + 1.33, y0 + 1.98)
+
+        # DUT gate contact above its source
+        block.rect("GatPoly", x + 1.15, y0 + 2.105, x + 1.6, y0 + 2.45)
+        block.via(x + 1.3, y0 + 2.3, "GatPoly", "Metal1")
+
+        # node wire
+        end = x + RING_STAGE_PITCH + 1.43 if k < 4 else x + 2.345
+        block.rect("Metal1", x + 1.74, y0 + 1.72, x + 1.9, y0 + 2.41)
+        block.rect("Metal1", x + 1.74, y0 + 2.19, end, y0 + 2.41)
+
+        # enable source to the rail
+        ring_tie(block, x + 0.15, y0 + 0.9)
+
+    # stage 1 gate pad for the trap_gate port
+    block.rect("Metal1", x0 + 0.95, y0 + 2.19, x0 + 1.45, y0 + 2.41)
+
+
+def ring_inverter(block, x, low, high, gate_y, low_rail_y, high_rail_y, fingers=1):
+    """low and high are (kind, y, width, length) of the devices below and above the gate row.
+    Returns the x of the output wire."""
+    devices = []
+    for kind, y, width, length in (low, high):
+        # A 0.4 um gate is moved left so that its centre lines up with a 0.13 um one.
+        shift = -0.165 if length == "0.4u" else 0
+        devices.append(block.device(kind, x + shift, y, w=width, l=length, ng=fingers))
+    lower, upper = devices
+
+    # gates joined, input contact left of the output
+    for low_gate, high_gate in zip(lower.gates, upper.gates):
+        centre = low_gate.center().x
+        block.rect("GatPoly", centre - 0.065, low_gate.top, centre + 0.065, high_gate.bottom)
+    if fingers == 2:
+        block.rect("GatPoly", x + 0.34, gate_y - 0.1, x + 0.98, gate_y + 0.1)
+    block.rect("GatPoly", x + 0.09, gate_y, x + 0.47, upper.gates[0].bottom)
+    block.via(x + 0.24, gate_y, "GatPoly", "Metal1")
+    block.rect("Metal1", x - 0.05, gate_y - 0.105, x + 0.4, gate_y + 0.105)
+
+    # output
+    low_drain, high_drain = lower.metal[1], upper.metal[1]
+    block.rect("Metal1", low_drain.left, low_drain.top, low_drain.right, high_drain.top)
+    block.rect("Metal1", min(low_drain.left, high_drain.left), high_drain.bottom,
+               max(low_drain.right, high_drain.right), high_drain.top)
+
+    # sources to the rails
+    for source in lower.metal[::2]:
+        if source.top < low_rail_y:
+            block.rect("Metal1", source.left, source.bottom, source.right, low_rail_y)
+        ring_tie(block, source.center().x, low_rail_y)
+    for source in upper.metal[::2]:
+        if source.bottom > high_rail_y:
+            block.rect("Metal1", source.left, high_rail_y, source.right, source.top)
+        ring_tie(block, source.center().x, high_rail_y)
+    return x + 0.66
+
+
+def ring_pad(block, name, x, y):
+    """A Metal2 port pad on the bottom edge, with its wire up to y."""
+    block.rect("Metal2", x - 0.3, 0, x + 0.3, 0.6)
+    block.wire("Metal2", RING_WIRE, (x, 0.3), (x, y))
+    block.pin(name, "Metal2", x, 0.3)
+
+
+def ring_trap_pads(block, stage_x, stage_y):
+    """trap_gate from DUT 1's gate and trap_drive from node 5, side by side at the bottom edge."""
+    gate_x, drive_x, route_y = stage_x + 5.5, stage_x + 7.7, 1.3
+    dut_gate = (stage_x + 1.3, stage_y + 2.3)
+    node = (stage_x + 11.4, stage_y + 2.3)
+    block.via(*dut_gate, "Metal1", "Metal2")
+    block.via(*node, "Metal1", "Metal2")
+    block.wire("Metal2", RING_WIRE, dut_gate, (dut_gate[0], route_y), (gate_x, route_y))
+    block.wire("Metal2", RING_WIRE, node, (node[0], route_y), (drive_x, route_y))
+    ring_pad(block, "trap_gate", gate_x, route_y)
+    ring_pad(block, "trap_drive", drive_x, route_y)
+
+
+def ring_rails(block, vss_y, vdd_y):
+    box = block.cell.dbbox()
+    for name, y in (("VSS", vss_y), ("VDD", vdd_y)):
+        block.rect("Metal3", box.left, y - 0.5, box.right, y + 0.5)
+        block.pin(name, "Metal3", box.left + 0.5, y)
+
+
+def draw_ring_alln():
+    block = Block("ring_alln")
+    stage_x, stage_y = 1.03, 2.2
+    array_x, array_y = stage_x + 1.0, stage_y + 7.0
+    tap_x, driver_x, inverter_x, buffer_x = stage_x + 12.5, stage_x + 14.1, stage_x + 15.9, stage_x + 17.3
+    vss_y, vdd_y = stage_y + 0.9, stage_y + 2.3
+    low_tie_y, high_tie_y = stage_y + 0.9, stage_y + 2.25
+    gate_y = stage_y + 1.51
+    pmos_y = stage_y + 1.82
+
+    ring_resistor_array(block, array_x, array_y)
+    ring_stage_row(block, "nmos", stage_x, stage_y)
+    ring_array_ends(block, array_x, array_y, stage_x, stage_y, buffer_x + 0.15, high_tie_y, buffer_x + 0.66,
+                    pmos_y + 1.0)
+
+    # tap inverter, tap driver, enable buffer
+    tapb = ring_inverter(block, tap_x, ("nmos", stage_y, "0.3u", "0.13u"), ("pmos", pmos_y, "0.15u", "0.4u"),
+                         gate_y, low_tie_y, high_tie_y)
+    tap = ring_inverter(block, driver_x, ("nmos", stage_y, "0.6u", "0.13u"), ("pmos", pmos_y, "1.2u", "0.13u"),
+                        gate_y, low_tie_y, high_tie_y)
+    enb = ring_inverter(block, inverter_x, ("nmos", stage_y, "0.3u", "0.13u"), ("pmos", pmos_y, "0.6u", "0.13u"),
+                        gate_y, low_tie_y, high_tie_y)
+    # Two fingers keep the well under 3 um tall. The DRC deck derives nBuLay from a taller well,
+    # and its union with the ntap1's own nBuLay then fails NBL.a.
+    en_buf = ring_inverter(block, buffer_x, ("nmos", stage_y, "1.2u", "0.13u"), ("pmos", pmos_y, "2.4u", "0.13u"),
+                           gate_y, low_tie_y, high_tie_y, fingers=2)
+    block.rect("Metal1", tapb, gate_y - 0.08, driver_x + 0.37, gate_y + 0.08)
+    block.rect("Metal1", enb, gate_y - 0.08, buffer_x + 0.37, gate_y + 0.08)
+
+    # one well for the CMOS pMOS, tied at its right end
+    block.device("ntap1", stage_x + 19.1, pmos_y, w="1u", l="1u")
+    ring_tie(block, stage_x + 19.6, vdd_y)
+    block.rect("NWell", tap_x - 0.165 - 0.31, pmos_y - 0.31, stage_x + 20.34, pmos_y + 1.51)
+    block.rect("pSD", tap_x - 0.165 - 0.18, pmos_y - 0.3, buffer_x + 1.5, pmos_y + 1.5)
+
+    # substrate ties at both ends of the row
+    block.device("ptap1", stage_x - 1.0, stage_y + 0.4, w="0.5u", l="1u")
+    ring_tie(block, stage_x - 0.75, vss_y)
+    block.device("ptap1", stage_x + 19.0, stage_y + 0.2, w="0.5u", l="1u")
+    ring_tie(block, stage_x + 19.25, vss_y)
+
+    # enable line under the row
+    block.wire("Metal1", RING_WIRE, (stage_x + 0.405, stage_y - 0.45), (en_buf, stage_y - 0.45))
+    block.rect("Metal1", en_buf - 0.08, stage_y - 0.45, en_buf + 0.08, stage_y + 0.1)
+
+    # node 3 to the tap inverter
+    node3 = (stage_x + 7.0, stage_y + 2.3)
+    drop_x = stage_x + 11.9
+    block.via(*node3, "Metal1", "Metal2")
+    block.via(drop_x, gate_y, "Metal1", "Metal2")
+    block.wire("Metal2", RING_WIRE, node3, (node3[0], stage_y + 2.9), (drop_x, stage_y + 2.9), (drop_x, gate_y))
+    block.rect("Metal1", drop_x, gate_y - 0.08, tap_x + 0.37, gate_y + 0.08)
+
+    # dummies to VSS
+    left_dummy = ring_strip_centre(array_x, -1)
+    block.wire("Metal2", 0.3, (left_dummy, array_y - 0.28), (stage_x - 0.75, array_y - 0.28), (stage_x - 0.75, vss_y))
+    right_dummy = ring_strip_centre(array_x, 20)
+    block.wire("Metal2", 0.3, (right_dummy, array_y - 0.28), (right_dummy, vss_y))
+    ring_tie(block, right_dummy, vss_y, "Metal2")
+
+    # ports
+    ring_trap_pads(block, stage_x, stage_y)
+    block.via(tap, stage_y + 1.1, "Metal1", "Metal2")
+    ring_pad(block, "tap", tap, stage_y + 1.1)
+    block.via(inverter_x + 0.24, gate_y, "Metal1", "Metal2")
+    ring_pad(block, "en", inverter_x + 1.05, gate_y)
+    block.wire("Metal2", RING_WIRE, (inverter_x + 1.05, gate_y), (inverter_x + 0.24, gate_y))
+    ring_rails(block, vss_y, vdd_y)
+    return block
+
+
+def draw_ring_allp():
+    block = Block("ring_allp")
+    stage_x, stage_y = 1.54, 2.2
+    array_x, array_y = stage_x + 1.0, stage_y + 7.0
+    tap_x, driver_x, buffer_x = stage_x + 12.5, stage_x + 14.1, stage_x + 17.3
+    vdd_y, vss_y = stage_y + 0.9, stage_y + 3.6
+    low_tie_y, high_tie_y = stage_y + 0.9, stage_y + 3.45
+    gate_y = stage_y + 2.71
+    nmos_y = stage_y + 3.02
+
+    ring_resistor_array(block, array_x, array_y)
+    ring_stage_row(block, "pmos", stage_x, stage_y)
+    ring_array_ends(block, array_x, array_y, stage_x, stage_y, buffer_x + 0.15, high_tie_y, buffer_x + 0.66,
+                    nmos_y + 0.4)
+
+    # tap inverter, tap driver, enable buffer
+    tapb = ring_inverter(block, tap_x, ("pmos", stage_y, "0.6u", "0.13u"), ("nmos", nmos_y, "0.15u", "0.4u"),
+                         gate_y, low_tie_y, high_tie_y)
+    tap = ring_inverter(block, driver_x, ("pmos", stage_y, "1.2u", "0.13u"), ("nmos", nmos_y, "0.6u", "0.13u"),
+                        gate_y, low_tie_y, high_tie_y)
+    # two fingers, as in ring_alln, to keep the well under 3 um
+    en_b = ring_inverter(block, buffer_x, ("pmos", stage_y, "2.4u", "0.13u"), ("nmos", nmos_y, "1.2u", "0.13u"),
+                         gate_y, low_tie_y, high_tie_y, fingers=2)
+    block.rect("Metal1", tapb, gate_y - 0.08, driver_x + 0.37, gate_y + 0.08)
+
+    # one well for every pMOS, tied at both ends
+    for x in (stage_x - 1.3, stage_x + 19.1):
+        block.device("ntap1", x, stage_y + 0.4, w="1u", l="1u")
+        ring_tie(block, x + 0.5, vdd_y)
+    block.rect("NWell", stage_x - 1.54, stage_y - 0.31, stage_x + 20.34, stage_y + 2.31)
+    block.rect("pSD", stage_x - 0.18, stage_y - 0.5, stage_x + 11.35, stage_y + 2.5)
+    block.rect("pSD", tap_x - 0.18, stage_y - 0.3, buffer_x + 1.5, stage_y + 1.5)
+
+    # substrate tie for the CMOS nMOS
+    block.device("ptap1", stage_x + 19.0, stage_y + 3.1, w="0.5u", l="1u")
+    ring_tie(block, stage_x + 19.25, vss_y)
+
+    # enable line under the row
+    block.wire("Metal1", RING_WIRE, (stage_x + 0.405, stage_y - 0.45), (en_b, stage_y - 0.45))
+    block.rect("Metal1", en_b - 0.08, stage_y - 0.45, en_b + 0.08, stage_y + 0.1)
+
+    # node 3 to the tap inverter
+    node3 = (stage_x + 7.0, stage_y + 2.3)
+    block.via(*node3, "Metal1", "Metal2")
+    block.via(tap_x + 0.24, gate_y, "Metal1", "Metal2")
+    block.wire("Metal2", RING_WIRE, node3, (node3[0], stage_y + 2.75), (tap_x + 0.24, stage_y + 2.75),
+               (tap_x + 0.24, gate_y))
+
+    # dummies to VSS
+    left_dummy = ring_strip_centre(array_x, -1)
+    block.wire("Metal2", 0.3, (left_dummy, array_y - 0.28), (stage_x - 0.75, array_y - 0.28), (stage_x - 0.75, vss_y))
+    ring_tie(block, stage_x - 0.75, vss_y, "Metal2")
+    right_dummy = ring_strip_centre(array_x, 20)
+    block.wire("Metal2", 0.3, (right_dummy, array_y - 0.28), (right_dummy, vss_y))
+    ring_tie(block, right_dummy, vss_y, "Metal2")
+
+    # ports
+    ring_trap_pads(block, stage_x, stage_y)
+    block.via(tap, stage_y + 1.8, "Metal1", "Metal2")
+    ring_pad(block, "tap", tap, stage_y + 1.8)
+    block.via(buffer_x + 0.24, gate_y, "Metal1", "Metal2")
+    ring_pad(block, "en", buffer_x - 0.6, gate_y)
+    block.wire("Metal2", RING_WIRE, (buffer_x - 0.6, gate_y), (buffer_x + 0.24, gate_y))
+    ring_rails(block, vss_y, vdd_y)
+    return block
+
+
+# selector and slicer
+
+# pitches and margins, um
+COLUMN = 1.2
+LANE = 0.6
+TRACK = 0.5
+EDGE = 0.4
+TAP_EVERY = 3
+
+
+def draw_rows(block, columns, tracks, bridges=()):
+    """An nMOS row under a pMOS row, each terminal taken to its net's Metal1 track in the channel
+    between them. A column is ("lane", bottom port, top port) or (nMOS, pMOS), each device
+    (instance, w, left, gate, right) or None. A bridge is a pair of tracks of one net, joined by the
+    gate poly of the column whose nMOS and pMOS gates sit on them.
+
+    Where an nMOS and the pMOS above it put different nets at the same place, the nMOS net's track
+    must be the lower one, or their stubs overlap. An nMOS terminal on VDD must face a pMOS terminal
+    on VDD, and a pMOS terminal on VSS an nMOS terminal on VSS."""
+    devices = [column for column in columns if column[0] != "lane"]
+    n_height = max(max(n[1], 0.3) for n, p in devices if n)
+    p_height = max(max(p[1], 0.3) for n, p in devices if p)
+    width = 2 * EDGE + sum(LANE if column[0] == "lane" else COLUMN for column in columns)
+
+    # heights, bottom to top
+    # Rows stand 0.45 off the channel so that the shortest Metal2 stub still meets the area rule.
+    vss_bus = 0.5
+    n_bottom = 1.2
+    first_track = n_bottom + n_height + 0.45
+    p_top = first_track + max(tracks.values()) * TRACK + p_height + 0.45
+    vdd_bus = p_top + 1.0
+    top = p_top + 1.8
+
+    def track_y(net):
+        return first_track + tracks[net] * TRACK
+
+    reach = {net: [] for net in tracks}
+
+    def landing(x, y, outward):
+        # Widen the Metal1 under a Via1 on a device strip, which alone misses the area rule.
+        block.rect("Metal1", x - 0.145, y - 0.105 - 0.12 * (outward < 0), x + 0.145, y + 0.105 + 0.12 * (outward > 0))
+        block.via(x, y)
+
+    def stub(x, pad_y, net, via_at_track=True):
+        landing(x, pad_y, track_y(net) - pad_y)
+        block.wire("Metal2", 0.2, (x, pad_y), (x, track_y(net)))
+        if via_at_track:
+            block.via(x, track_y(net))
+        reach[net].append(x)
+
+    def gate_contact(gate, net):
+        x = gate.center().x
+        block.via(x, track_y(net), "GatPoly", "Metal1")
+        reach[net].append(x)
+
+    # supply rails and wells
+    block.rect("Metal1", 0.2, vss_bus - 0.3, width - 0.2, vss_bus + 0.3)
+    block.rect("Metal1", 0.2, vdd_bus - 0.6, width - 0.2, vdd_bus + 0.6)
+    block.rect("Metal3", 0, vss_bus - 0.5, width, vss_bus + 0.5)
+    block.rect("Metal3", 0, vdd_bus - 0.5, width, vdd_bus + 0.5)
+    block.pin("VSS", "Metal3", width / 2, vss_bus)
+    block.pin("VDD", "Metal3", width / 2, vdd_bus)
+    block.rect("NWell", 0, p_top - p_height - 0.4, width, top)
+    block.rect("pSD", 0.1, p_top - p_height - 0.3, width - 0.1, p_top + 0.3)
+
+    # columns, left to right
+    x = EDGE
+    column_number = 0
+    for column in columns:
+        if column[0] == "lane":
+            _, bottom_port, top_port = column
+            lane = x + 0.25
+            for port, edge_y in ((bottom_port, 0.25), (top_port, top - 0.25)):
+                if port:
+                    block.rect("Metal2", lane - 0.25, edge_y - 0.25, lane + 0.25, edge_y + 0.25)
+                    block.wire("Metal2", 0.2, (lane, edge_y), (lane, track_y(port)))
+                    block.via(lane, track_y(port))
+                    block.pin(port, "Metal2", lane, edge_y)
+                    reach[port].append(lane)
+            x += LANE
+            continue
+
+        n, p = column
+        if column_number % TAP_EVERY == 0:
+            block.device("ptap1", x + 0.1, vss_bus - 0.25, w="1u", l="0.5u")
+            block.device("ntap1", x + 0.1, vdd_bus - 0.5, w="1u", l="1u")
+        for bus in (vss_bus, vdd_bus):
+            block.via(x + 0.4, bus, "Metal1", "Metal3")
+            block.rect("Metal2", x + 0.15, bus - 0.15, x + 0.65, bus + 0.15)
+
+        if p:
+            _, w, *p_nets = p
+            pmos = block.device("pmos", x, p_top - max(w, 0.3), w=f"{w}u", l="0.13u", ng=1)
+            for side, (strip, net) in enumerate(zip(pmos.metal, p_nets[0::2])):
+                if net == "VDD":
+                    block.rect("Metal1", strip.left, strip.bottom, strip.right, vdd_bus)
+                elif net != "VSS":
+                    below = n[2 + 2 * side] if n else None
+                    stub(strip.center().x, strip.bottom + 0.105, net, via_at_track=below != net)
+            gate = pmos.gates[0]
+            block.rect("GatPoly", gate.left, track_y(p_nets[1]), gate.right, gate.bottom)
+            if not n or n[3] != p_nets[1]:
+                gate_contact(gate, p_nets[1])
+
+        if n:
+            _, w, *n_nets = n
+            nmos = block.device("nmos", x, n_bottom, w=f"{w}u", l="0.13u", ng=1)
+            for side, (strip, net) in enumerate(zip(nmos.metal, n_nets[0::2])):
+                above = p[2 + 2 * side] if p else None
+                if net == "VSS":
+                    block.rect("Metal1", strip.left, vss_bus, strip.right, strip.top)
+                if net in ("VSS", "VDD") and above == net:
+                    # rail shared with the pMOS strip above, joined in Metal2
+                    p_strip = pmos.metal[side]
+                    x_join = strip.center().x
+                    landing(x_join, strip.top - 0.105, 1)
+                    landing(x_join, p_strip.bottom + 0.105, -1)
+                    block.wire("Metal2", 0.2, (x_join, strip.top - 0.105), (x_join, p_strip.bottom + 0.105))
+                elif net != "VSS":
+                    stub(strip.center().x, strip.top - 0.105, net)
+            gate = nmos.gates[0]
+            block.rect("GatPoly", gate.left, gate.top, gate.right, track_y(n_nets[1]))
+            gate_contact(gate, n_nets[1])
+            if p and (n_nets[1], p_nets[1]) in bridges:
+                block.rect("GatPoly", gate.left, track_y(n_nets[1]), gate.right, track_y(p_nets[1]))
+
+        x += COLUMN
+        column_number += 1
+
+    # channel tracks
+    for net, xs in reach.items():
+        left, right = min(xs) - 0.145, max(xs) + 0.145
+        if right - left < 0.6:
+            left, right = (left + right) / 2 - 0.3, (left + right) / 2 + 0.3
+        block.rect("Metal1", left, track_y(net) - 0.08, right, track_y(net) + 0.08)
+
+
+def draw_selector():
+    block = Block("selector")
+    columns = [
+        ("lane", "sel0", "in_alln"),
+        (("xi0n", 0.15, "VSS", "sel0", "sel0_b"), ("xi0p", 0.3, "VDD", "sel0", "sel0_b")),
+        (("xg0n", 0.4, "in_alln", "sel0", "out"), ("xg0p", 0.8, "in_alln", "sel0_b", "out")),
+        ("lane", "sel1", "in_allp"),
+        (("xi1n", 0.15, "VSS", "sel1", "sel1_b"), ("xi1p", 0.3, "VDD", "sel1", "sel1_b")),
+        (("xg1n", 0.4, "in_allp", "sel1", "out"), ("xg1p", 0.8, "in_allp", "sel1_b", "out")),
+        ("lane", "sel2", "in_single"),
+        (("xi2n", 0.15, "VSS", "sel2", "sel2_b"), ("xi2p", 0.3, "VDD", "sel2", "sel2_b")),
+        (("xg2n", 0.4, "in_single", "sel2", "out"), ("xg2p", 0.8, "in_single", "sel2_b", "out")),
+        (("xn1n", 0.15, "VSS", "sel0", "idle"), ("xn1p", 0.3, "VDD", "sel0", "idle_x")),
+        (("xn2n", 0.15, "VSS", "sel1", "idle"), ("xn2p", 0.3, "idle_x", "sel1", "idle_y")),
+        (("xn3n", 0.15, "VSS", "sel2", "idle"), ("xn3p", 0.3, "idle_y", "sel2", "idle")),
+        (("xpd", 0.15, "VSS", "idle", "out"), None),
+        ("lane", "out", None),
+    ]
+    tracks = {
+        "sel0": 0,
+        "in_alln": 1, "out": 1,
+        "sel0_b": 2, "sel1": 2,
+        "in_allp": 3, "sel2": 3,
+        "sel1_b": 4, "in_single": 4, "idle": 4,
+        "sel2_b": 5, "idle_x": 5, "idle_y": 5,
+    }
+    draw_rows(block, columns, tracks)
+    return block
+
+
+def draw_slicer():
+    block = Block("slicer")
+    columns = [
+        ("lane", "clear", None),
+        (("xrn", 0.15, "VSS", "clear", "clear_b"), ("xrp", 0.3, "VDD", "clear", "clear_b")),
+        (("xon", 0.6, "VSS", "slave_b", "count_clk"), ("xop", 1.2, "VDD", "slave_b", "count_clk")),
+        ("lane", "count_clk", None),
+        (("xtdn", 0.3, "VSS", "slave_b", "toggle_d"), ("xtdp", 0.6, "VDD", "slave_b", "toggle_d")),
+        (("xs1n", 0.6, "slave_b", "slave", "slave_x"), ("xs1p", 0.6, "slave_b", "slave", "VDD")),
+        (("xs2n", 0.6, "slave_x", "clear_b", "VSS"), ("xs2p", 0.6, "slave_b", "clear_b", "VDD")),
+        (("xm1n", 0.3, "VSS", "master", "master_b"), ("xm2p", 0.6, "master_x", "master", "master_b")),
+        (("xm2n", 0.3, "VSS", "clear", "master_b"), ("xm1p", 0.6, "VDD", "clear", "master_x")),
+        (("xman", 0.3, "master", "clock_b", "toggle_d"), ("xmap", 0.3, "master", "clock", "toggle_d")),
+        (("xsfn", 0.15, "slave", "clock_b", "toggle_d"), ("xsfp", 0.15, "slave", "clock", "toggle_d")),
+        (("xmfn", 0.15, "master", "clock", "master_keep"), ("xmfp", 0.15, "master", "clock_b_high", "master_keep")),
+        (("xsln", 0.3, "slave", "clock", "master_b"), ("xslp", 0.3, "slave", "clock_b_high", "master_b")),
+        (("xmkn", 0.15, "VSS", "master_b", "master_keep"), ("xmkp", 0.3, "VDD", "master_b", "master_keep")),
+        (("xc2n", 0.4, "VSS", "clock_b", "clock"), ("xc2p", 0.8, "VDD", "clock_b_high", "clock")),
+        (("xc1n", 0.4, "VSS", "sliced", "clock_b"), ("xc1p", 0.8, "VDD", "sliced", "clock_b")),
+        ("lane", "sliced", None),
+        (("xbn", 0.4, "sliced", "schmitt_b", "VSS"), ("xsp3", 1, "xp", "schmitt_b", "VSS")),
+        (("xsn3", 0.5, "xn", "schmitt_b", "VDD"), ("xbp", 0.8, "sliced", "schmitt_b", "VDD")),
+        (("xsn2", 0.5, "xn", "in", "schmitt_b"), ("xsp2", 1, "xp", "in", "schmitt_b")),
+        (("xsn1", 0.5, "xn", "in", "VSS"), ("xsp1", 1, "xp", "in", "VDD")),
+        ("lane", None, "in"),
+    ]
+    # clock_b has two tracks, below and above clock, so that transmission gates of both phases
+    # can share a column. The gate poly of the clock_b inverter (xc2n, xc2p) joins them.
+    tracks = {
+        "clear": 0, "clock_b": 0, "schmitt_b": 0,
+        "clear_b": 1, "master": 1, "master_keep": 1, "xn": 1,
+        "count_clk": 2, "toggle_d": 2, "sliced": 2, "in": 2,
+        "slave": 3, "xp": 3,
+        "slave_x": 4, "master_b": 4,
+        "slave_b": 5, "master_x": 5, "clock": 5,
+        "clock_b_high": 6,
+    }
+    draw_rows(block, columns, tracks, bridges=[("clock_b", "clock_b_high")])
+    return block
+
+
+# ring_single
+
+def draw_ring_single():
+    block = Block("ring_single")
+    width = 7.0
+
+    # rows, bottom to top: NAND nMOS, NAND pMOS, VDD bus, stage pMOS, stage nMOS
+    nand_n = 2.0
+    nand_p = 5.1
+    bus = 7.1
+    stage_p = 9.1
+    stage_n = 10.7
+    nand_gate = 3.9
+    n4_track = 4.5
+    gate_track = 9.9
+    vss_via = 10.9
+    pad_jog = 1.0
+
+    # columns
+    driver = 0.45
+    tie = 1.6
+    dut_x = 2.45
+    tap_x = 3.55
+    second_n = 4.85
+    second_p = 5.6
+    nand_n3 = 4.8
+    nand_en = 5.85
+    n4_x = 1.9
+    n3_drop = 5.73
+    en_x = 6.6
+    vss_columns = (2.4, 3.7, 5.0)
+    vdd_columns = (1.4, 3.5, 6.4)
+
+    # resistor array
+    pitch = 0.9
+    array_x = 0.25
+    array_y = 14.0
+    length = 72
+    head_low = array_y - 0.28
+    head_high = array_y + length + 0.28
+
+    def strip(i):
+        return array_x + pitch * i
+
+    def head(i):
+        return strip(i) + 0.25
+
+    for i in range(6):
+        block.device("rppd", strip(i), array_y, w="0.5u", l="72u", b=0, ps="0.18u")
+
+    # Abutted strips leave 0.04 um slots in pSD and EXTBlock, under their 0.31 um space, so
+    # both layers are filled across the array.
+    for name in ("pSD", "EXTBlock"):
+        block.rect(name, strip(0) - 0.18, array_y - 0.61, strip(5) + 0.68, array_y + length + 0.61)
+
+    # series joins, segment 4 at strip 1 (VDD) to segment 1 at strip 4 (x)
+    for left, y in [(1, head_high), (3, head_high), (2, head_low)]:
+        block.rect("Metal1", strip(left) + 0.02, y - 0.15, strip(left + 1) + 0.48, y + 0.15)
+
+    # stage transistors: DUT, tap inverter, second inverter, gate driver
+    xgn = block.device("nmos", driver, stage_n, w="1.5u", l="0.13u", ng=1)
+    xgp = block.device("pmos", driver, stage_p - 0.35, w="0.35u", l="2.2u", ng=1)
+    block.device("ptap1", tie, stage_n, w="0.5u", l="1u")
+    dut = block.device("nmos", dut_x, stage_n + 1.7, w="0.15u", l="0.13u", ng=1)
+    xtn = block.device("nmos", tap_x, stage_n, w="2u", l="0.4u", ng=1)
+    xtp = block.device("pmos", tap_x, stage_p - 0.5, w="0.5u", l="0.4u", ng=1)
+    xan = block.device("nmos", second_n, stage_n, w="0.4u", l="0.9u", ng=1)
+    xap = block.device("pmos", second_p, stage_p - 1.5, w="1.5u", l="0.13u", ng=1)
+
+    # NAND transistors and the well tie
+    xnp2 = block.device("pmos", nand_n3, nand_p, w="1.5u", l="0.13u", ng=1)
+    xnp1 = block.device("pmos", nand_en, nand_p, w="1.5u", l="0.13u", ng=1)
+    xnn2 = block.device("nmos", nand_n3, nand_n, w="1.5u", l="0.13u", ng=1)
+    xnn1 = block.device("nmos", nand_en, nand_n, w="1.5u", l="0.13u", ng=1)
+    block.device("ntap1", tie, nand_p + 0.5, w="1u", l="1u")
+
+    # one well for both pMOS rows and the tie
+    block.rect("NWell", driver - 0.31, nand_p - 0.31, width - 0.03, stage_p + 0.31)
+
+    # gate bridges
+    for gate in (xgn.gates[0], xtn.gates[0], xap.gates[0]):
+        block.rect("GatPoly", gate.left, stage_p + 0.1, gate.right, stage_n - 0.1)
+    for gate in (xnn2.gates[0], xnn1.gates[0]):
+        block.rect("GatPoly", gate.left, nand_n + 1.6, gate.right, nand_p - 0.1)
+
+    # node x: resistor head, DUT drain, tap inverter gate
+    x_gate = tap_x + 0.5
+    x_wire = stage_n + 2.3
+    block.rect("GatPoly", x_gate - 0.15, x_wire - 0.2, x_gate + 0.15, x_wire + 0.15)
+    block.via(x_gate, x_wire, "GatPoly", "Metal1")
+    drain = dut.metal[1]
+    block.rect("Metal1", drain.left, x_wire - 0.1, x_gate + 0.1, x_wire + 0.1)
+    block.rect("Metal1", drain.left, drain.top - 0.1, drain.right, x_wire)
+    block.rect("Metal1", strip(4) + 0.02, x_wire, strip(4) + 0.48, head_low)
+
+    # DUT gate, down to the gap
+    dut_gate = dut.gates[0]
+    gate_x = dut_gate.center().x
+    block.rect("GatPoly", dut_gate.left, gate_track, dut_gate.right, dut_gate.bottom + 0.05)
+    block.rect("GatPoly", gate_x - 0.15, gate_track - 0.15, gate_x + 0.15, gate_track + 0.15)
+    block.via(gate_x, gate_track, "GatPoly", "Metal1")
+    block.rect("Metal1", gate_x - 0.16, gate_track - 0.16, gate_x + 0.16, gate_track + 0.16)
+    block.via(gate_x, gate_track, "Metal1", "Metal2")
+
+    # driver gate n4, on the pull-up's long poly
+    block.rect("GatPoly", n4_x - 0.15, xgp.gates[0].top - 0.08, n4_x + 0.15, gate_track + 0.15)
+    block.via(n4_x, gate_track, "GatPoly", "Metal1")
+    block.rect("Metal1", n4_x - 0.16, gate_track - 0.16, n4_x + 0.16, gate_track + 0.16)
+    block.via(n4_x, gate_track, "Metal1", "Metal2")
+
+    # trap_drive
+    drive_x = xgn.metal[0].center().x
+    block.wire("Metal1", 0.2, (drive_x, xgp.metal[0].bottom), (drive_x, xgn.metal[0].top))
+    block.via(drive_x, gate_track, "Metal1", "Metal2")
+
+    # VSS in the stage nMOS row
+    dut_source = dut.metal[0]
+    block.rect("Metal1", xgn.metal[1].left, vss_via - 0.15, dut_source.right, vss_via + 0.15)
+    block.rect("Metal1", dut_source.left, vss_via - 0.15, dut_source.right, dut_source.top)
+
+    # tap: inverter drains, second inverter gate above its nMOS
+    tap_column = xtn.metal[1].center().x
+    tap_gate = second_n + 0.45
+    tap_wire = stage_n + 0.8
+    block.wire("Metal1", 0.2, (tap_column, xtp.metal[1].bottom), (tap_column, tap_wire), (tap_gate, tap_wire))
+    block.rect("GatPoly", tap_gate - 0.15, stage_n + 0.5, tap_gate + 0.15, tap_wire + 0.15)
+    block.via(tap_gate, tap_wire, "GatPoly", "Metal1")
+    block.via(tap_column, stage_p - 0.25, "Metal1", "Metal2")
+
+    # n3: second inverter drains, down over the bus to the NAND gate
+    n3_column = (xan.metal[1].center().x + xap.metal[1].center().x) / 2
+    n3_gate = xnn2.gates[0].center().x
+    block.wire("Metal1", 0.2, (n3_column, xap.metal[1].bottom), (n3_column, xan.metal[1].top))
+    block.via(n3_column, xap.metal[1].bottom + 0.15, "Metal1", "Metal2")
+    block.wire("Metal2", 0.2, (n3_column, xap.metal[1].bottom + 0.15), (n3_drop, xap.metal[1].bottom + 0.15), (n3_drop, nand_gate))
+    block.via(n3_drop, nand_gate, "Metal1", "Metal2")
+    block.wire("Metal1", 0.2, (n3_drop, nand_gate), (n3_gate, nand_gate))
+    block.rect("GatPoly", n3_gate - 0.15, nand_gate - 0.15, n3_gate + 0.15, nand_gate + 0.15)
+    block.via(n3_gate, nand_gate, "GatPoly", "Metal1")
+    block.rect("Metal1", n3_gate - 0.16, nand_gate - 0.16, n3_gate + 0.16, nand_gate + 0.16)
+
+    # nm and n4 in the NAND
+    block.rect("Metal1", xnn2.metal[1].left, nand_n, xnn1.metal[0].right, nand_n + 1.5)
+    block.rect("Metal1", xnp2.metal[1].left, nand_p, xnp1.metal[0].right, nand_p + 1.5)
+    n4_column = xnn1.metal[1].center().x
+    block.wire("Metal1", 0.2, (n4_column, nand_n + 1.4), (n4_column, n4_track), (n4_x, n4_track))
+    block.wire("Metal1", 0.2, (n3_drop, n4_track), (n3_drop, nand_p + 0.1))
+    block.via(n4_x, n4_track, "Metal1", "Metal2")
+    block.wire("Metal2", 0.2, (n4_x, n4_track), (n4_x, gate_track))
+
+    # en gate below the NAND
+    en_gate = xnn1.gates[0].center().x
+    en_wire = nand_n - 0.45
+    block.rect("GatPoly", xnn1.gates[0].left, en_wire, xnn1.gates[0].right, nand_n - 0.1)
+    block.rect("GatPoly", en_gate - 0.15, en_wire - 0.15, en_gate + 0.15, en_wire + 0.15)
+    block.via(en_gate, en_wire, "GatPoly", "Metal1")
+    block.wire("Metal1", 0.2, (en_gate, en_wire), (en_x, en_wire))
+    block.via(en_x, en_wire, "Metal1", "Metal2")
+
+    # VDD bus between the pMOS rows
+    block.rect("Metal1", driver, bus - 0.15, width - 0.3, bus + 0.15)
+    for column in (xgp.metal[1], xtp.metal[0], xap.metal[0]):
+        block.rect("Metal1", column.left, bus, column.right, column.bottom + 0.1)
+    for column in (xnp2.metal[0], xnp1.metal[1]):
+        block.rect("Metal1", column.left, column.top - 0.1, column.right, bus)
+    block.rect("Metal1", tie + 0.3, nand_p + 1.4, tie + 0.7, bus)
+    for x in vdd_columns:
+        block.via(x, bus, "Metal1", "Metal3")
+        block.rect("Metal2", x - 0.15, bus - 0.25, x + 0.15, bus + 0.25)
+
+    # VDD to segment 4
+    block.via(head(1), head_low, "Metal1", "Metal2")
+    block.wire("Metal2", 0.2, (head(1), head_low), (head(1), bus))
+
+    # VSS vias, the NAND's through a spine to the stage row
+    for x in vss_columns:
+        block.via(x, vss_via, "Metal1", "Metal3")
+        block.rect("Metal2", x - 0.15, vss_via - 0.25, x + 0.15, vss_via + 0.25)
+    spine = xnn2.metal[0].center().x
+    block.via(spine, nand_n + 0.3, "Metal1", "Metal2")
+    block.wire("Metal2", 0.2, (spine, nand_n + 0.3), (spine, vss_via))
+
+    # dummy strips, both heads to VSS
+    for i in (0, 5):
+        block.via(head(i), head_low, "Metal1", "Metal2")
+        block.via(head(i), head_high, "Metal1", "Metal2")
+    block.wire("Metal2", 0.3, (head(0), head_low), (head(0), head_high), (head(5), head_high))
+    block.wire("Metal2", 0.3, (head(5), head_high), (head(5), vss_via))
+
+    # port pads on the bottom edge
+    pads = {"trap_drive": drive_x, "trap_gate": 2.6, "tap": 4.6, "en": en_x}
+    for name, x in pads.items():
+        block.rect("Metal2", x - 0.25, 0, x + 0.25, 0.6)
+        block.pin(name, "Metal2", x, 0.3)
+    block.wire("Metal2", 0.2, (drive_x, gate_track), (drive_x, 0.3))
+    block.wire("Metal2", 0.2, (gate_x, gate_track), (gate_x, pad_jog), (pads["trap_gate"], pad_jog), (pads["trap_gate"], 0.3))
+    block.wire("Metal2", 0.2, (tap_column, stage_p - 0.25), (tap_column, 0.3))
+    block.wire("Metal2", 0.2, (en_x, en_wire), (en_x, 0.3))
+
+    # supply rails
+    for name, y in [("VSS", vss_via), ("VDD", bus)]:
+        block.rect("Metal3", 0, y - 0.5, width, y + 0.5)
+        block.pin(name, "Metal3", width / 2, y)
+
+    return block
+
+
+# homtrap_core
+
+CORE_GAP = 4.0          # between blocks, past NBL.d's 2.2 um from one block's wells to the next
+CORE_TRACK = 0.8        # channel track pitch, Metal3
+CORE_WIRE = 0.3
+CORE_STRAP = 1.0        # supply straps, Metal4
+
+
+def ports(block):
+    """Port labels of a drawn block: name -> (x, y) in the block's own coordinates."""
+    found = {}
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        index = layout.find_layer(LAYER[metal][0], PIN_PURPOSE)
+        if index is None:
+            continue
+        for shape in block.cell.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = (shape.dtext.x, shape.dtext.y)
+    return found
+
+
+def draw_homtrap_core(alln, allp, single, selector, slicer):
+    core = Block("homtrap_core")
+    rings = [(alln, "0", "alln"), (allp, "1", "allp"), (single, "2", "single")]
+    ring_height = max(block.cell.dbbox().top for block, _, _ in rings)
+    row_height = max(selector.cell.dbbox().top, slicer.cell.dbbox().top)
+
+    # floorplan: supply rails, the bottom row, the channel, the rings
+    vdd_y, vss_y = 1.0, 3.0
+    row_y = 5.5
+    channel_y = row_y + row_height + 1.0
+    tracks = ["en0", "en1", "en2", "tap_alln", "tap_allp", "tap_single", "selected"]
+    track_y = {net: channel_y + CORE_TRACK * k for k, net in enumerate(tracks)}
+    ring_y = channel_y + CORE_TRACK * len(tracks) + 1.2
+
+    where = {}
+    x = CORE_GAP
+    for block, _, _ in rings:
+        where[block.name] = core.place(block, x, ring_y)
+        x = where[block.name].right + CORE_GAP
+    width = x
+    row_x = CORE_GAP + 4.0
+    where["selector"] = core.place(selector, row_x, row_y)
+    where["slicer"] = core.place(slicer, where["selector"].right + CORE_GAP + 2.0, row_y)
+
+    def pad(block, name):
+        x, y = ports(block)[name]
+        return x + where[block.name].left, y + where[block.name].bottom
+
+    def drop(x, y_from, y_to, net=None):
+        """Metal2 from a pad to a track, with a Via2 up to the track's Metal3."""
+        core.wire("Metal2", CORE_WIRE, (x, y_from), (x, y_to))
+        core.via(x, y_to, "Metal2", "Metal3")
+
+    def track(net, x1, x2):
+        core.wire("Metal3", CORE_WIRE, (x1, track_y[net]), (x2, track_y[net]))
+
+    # supply rails along the bottom, each block's rails strapped down to them on Metal4
+    core.rect("Metal3", 0, vdd_y - 0.6, width, vdd_y + 0.6)
+    core.rect("Metal3", 0, vss_y - 0.6, width, vss_y + 0.6)
+    core.pin("VDD", "Metal3", 0.6, vdd_y)
+    core.pin("VSS", "Metal3", 0.6, vss_y)
+    # The slicer's straps sit at its right end, clear of ring_allp's above it.
+    for block, start in ((alln, "left"), (allp, "left"), (single, "left"), (selector, "left"), (slicer, "right")):
+        box = where[block.name]
+        first = box.left + 1.0 if start == "left" else box.right - 2.6
+        for x, net, rail_y in ((first, "VDD", vdd_y), (first + 1.6, "VSS", vss_y)):
+            _, y = pad(block, net)
+            core.via(x, y, "Metal3", "Metal4", 2, 2)
+            core.via(x, rail_y, "Metal3", "Metal4", 2, 2)
+            core.wire("Metal4", CORE_STRAP, (x, rail_y), (x, y))
+
+    # rings: trap pairs joined, taps and enables down to the channel
+    for block, number, name in rings:
+        gate_x, gate_y = pad(block, "trap_gate")
+        drive_x, drive_y = pad(block, "trap_drive")
+        join_y = ring_y - 0.8
+        core.wire("Metal2", CORE_WIRE, (gate_x, gate_y), (gate_x, join_y), (drive_x, join_y), (drive_x, drive_y))
+
+        tap_x, tap_y = pad(block, "tap")
+        drop(tap_x, tap_y, track_y["tap_" + name])
+        en_x, en_y = pad(block, "en")
+        drop(en_x, en_y, track_y["en" + number])
+
+        # taps into the selector
+        input_x, input_y = pad(selector, "in_" + name)
+        drop(input_x, input_y, track_y["tap_" + name])
+        track("tap_" + name, tap_x, input_x)
+        core.pin("tap_" + name, "Metal3", (tap_x + input_x) / 2, track_y["tap_" + name])
+
+        # enables past the bottom row's left side to the bottom edge
+        edge_x = row_x - 3.0 + 0.8 * int(number)
+        track("en" + number, en_x, edge_x)
+        core.via(edge_x, track_y["en" + number], "Metal2", "Metal3")
+        core.wire("Metal2", CORE_WIRE, (edge_x, track_y["en" + number]), (edge_x, 0))
+        core.pin("en" + number, "Metal2", edge_x, 0.2)
+
+    # selector output under the selector, up the gap and into the slicer
+    out_x, out_y = pad(selector, "out")
+    in_x, in_y = pad(slicer, "in")
+    under_y = row_y - 1.0
+    gap_x = where["selector"].right + CORE_GAP / 2 + 1.0
+    core.wire("Metal2", CORE_WIRE, (out_x, out_y), (out_x, under_y))
+    core.via(out_x, under_y, "Metal2", "Metal3")
+    core.wire("Metal3", CORE_WIRE, (out_x, under_y), (gap_x, under_y))
+    core.via(gap_x, under_y, "Metal2", "Metal3")
+    drop(gap_x, under_y, track_y["selected"])
+    track("selected", gap_x, in_x)
+    drop(in_x, in_y, track_y["selected"])
+    core.pin("selected", "Metal3", gap_x, track_y["selected"])
+
+    # bottom row controls and outputs to the bottom edge
+    for block, names in ((selector, ("sel0", "sel1", "sel2")), (slicer, ("clear", "count_clk", "sliced"))):
+        for name in names:
+            x, y = pad(block, name)
+            core.wire("Metal2", CORE_WIRE, (x, y), (x, 0))
+            core.pin(name, "Metal2", x, 0.2)
+
+    return core
+
+
+def main():
+    leaves = [draw_ring_alln(), draw_ring_allp(), draw_ring_single(), draw_selector(), draw_slicer()]
+    for block in leaves + [draw_homtrap_core(*leaves)]:
+        write(block)
+
+
+if __name__ == "__main__":
+    main()
