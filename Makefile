@@ -3,9 +3,14 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/homtrap.toml
 
-.PHONY: all typical test test-scripts signoff pending cmos-traps plots lock clean
+.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff pending crossings cmos-traps plots lock clean
 
-all: cosim
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+BLOCKS   := ring_alln ring_allp ring_single selector slicer homtrap_core
+GDS      := $(BLOCKS:%=build/gds/%.gds)
+
+all: cosim layout
 
 include rtl/logic.mk
 
@@ -14,20 +19,47 @@ typical: cosim
 	$(SIGNOFF) sim $(CONFIG) counting --corner tt
 	@grep -h -E '^(\* |count =|tap_mhz =|count_error =)' build/signoff/homtrap.sim.counting/spec/counting/tt/post.log
 
-test: test-scripts test-logic signoff pending
+test: test-scripts test-logic rules signoff pending
 
 test-scripts:
 	python3 -m pytest -q tests
 
+# the drawn core, every block from source
+layout:
+	rm -f $(GDS)
+	$(KLAYOUT) -r layout/homtrap_layout.py
+	for gds in $(GDS); do test -s $$gds || { echo "error: $$gds was not written"; exit 1; }; done
+
+# own measurement of LU.b and the wide-metal spacing on every drawn block
+rules: layout
+	python3 scripts/metal_rules.py $(GDS)
+
 # every configuration in signoff/, whole
-signoff: cosim
+signoff: cosim layout
+	status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending, still open:"
 	@cat signoff/pending
+
+# wire loads between the blocks from the extracted core, written into benches/wire_load.inc
+wire-load: layout
+	$(SIGNOFF) extract signoff/homtrap_core.toml
+	$(SIGNOFF) extract $(CONFIG)
+	python3 scripts/wire_load.py build/extracted benches/wire_load.inc \
+		--run "make wire-load on commit $$(git rev-parse --short HEAD)"
+
+# the shortest bench of each block at the crossings of the ranges, a recorded run outside CI
+CROSSINGS := signoff/crossings/crossings.toml
+CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
+crossings: layout
+	for bench in startup trap edges leakage; do \
+		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 || exit 1; \
+	done
 
 # each ring_single device's trap sensitivity at tt, a recorded run outside CI (6 CPU minutes)
 CMOS_TRAPS := build/cmos_traps
@@ -41,6 +73,10 @@ plots:
 	$(SIGNOFF) sim $(CONFIG) rings --corner tt -j 1
 	python3 scripts/plot_rings.py build/signoff/homtrap.sim.rings/spec/rings/tt doc/rings_tt.png \
 		--title "Rings at tt (schematic), signoff sim rings --corner tt"
+
+# the committed picture of the drawn core
+layout-plot: layout
+	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=build/gds/homtrap_core.gds -rd png=doc/layout_core.png
 
 # the project's copy of the locked limits
 lock:

@@ -5,7 +5,10 @@ counting: the whole circuit counts one 0.5 us window on each ring
 * each count is checked against the selected tap's edges afterwards.
 .include $ROOT/analog/homtrap_core.spice
 
-xcore en0 en1 en2 sel0 sel1 sel2 clear count_clk VDD VSS homtrap_core
+xcore en0 en1 en2 sel0 sel1 sel2 clear count_clk tap_alln tap_allp tap_single selected sliced
++ VDD VSS homtrap_core
+.include $ROOT/benches/wire_load.inc
+xwires tap_alln tap_allp tap_single selected sliced VSS wire_load
 
 * supply
 vdd VDD 0 {vdd}
@@ -60,17 +63,17 @@ aobserve [valid c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15]
 .tran 50p 2200n
 
 .control
-save v(VDD) v(xcore.tap_alln) v(xcore.tap_allp) v(xcore.tap_single) v(en0) v(en1) v(en2) v(valid_a)
+save v(VDD) v(tap_alln) v(tap_allp) v(tap_single) v(en0) v(en1) v(en2) v(valid_a)
 + v(c0_a) v(c1_a) v(c2_a) v(c3_a) v(c4_a) v(c5_a) v(c6_a) v(c7_a)
 + v(c8_a) v(c9_a) v(c10_a) v(c11_a) v(c12_a) v(c13_a) v(c14_a) v(c15_a)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata window_alln.dat v(VDD) v(xcore.tap_alln) v(en0) v(valid_a) v(c0_a) v(c1_a) v(c2_a) v(c3_a) v(c4_a)
+wrdata window_alln.dat v(VDD) v(tap_alln) v(en0) v(valid_a) v(c0_a) v(c1_a) v(c2_a) v(c3_a) v(c4_a)
 + v(c5_a) v(c6_a) v(c7_a) v(c8_a) v(c9_a) v(c10_a) v(c11_a) v(c12_a) v(c13_a) v(c14_a) v(c15_a)
-wrdata window_allp.dat v(VDD) v(xcore.tap_allp) v(en1) v(valid_a) v(c0_a) v(c1_a) v(c2_a) v(c3_a) v(c4_a)
+wrdata window_allp.dat v(VDD) v(tap_allp) v(en1) v(valid_a) v(c0_a) v(c1_a) v(c2_a) v(c3_a) v(c4_a)
 + v(c5_a) v(c6_a) v(c7_a) v(c8_a) v(c9_a) v(c10_a) v(c11_a) v(c12_a) v(c13_a) v(c14_a) v(c15_a)
-wrdata window_single.dat v(VDD) v(xcore.tap_single) v(en2) v(valid_a) v(c0_a) v(c1_a) v(c2_a) v(c3_a) v(c4_a)
+wrdata window_single.dat v(VDD) v(tap_single) v(en2) v(valid_a) v(c0_a) v(c1_a) v(c2_a) v(c3_a) v(c4_a)
 + v(c5_a) v(c6_a) v(c7_a) v(c8_a) v(c9_a) v(c10_a) v(c11_a) v(c12_a) v(c13_a) v(c14_a) v(c15_a)
 .endc
 .end

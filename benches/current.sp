@@ -3,6 +3,10 @@ current: supply current of homtrap_core with each ring running
 .include $ROOT/analog/homtrap_core.spice
 .include $ROOT/benches/one_ring.inc
 
+* wires between the blocks
+.include $ROOT/benches/wire_load.inc
+xwires tap_alln tap_allp tap_single selected sliced VSS wire_load
+
 .tran 50p 80n
 
 .control

@@ -12,6 +12,10 @@ xsingle en2 tap_single trap_single trap_single VDD VSS ring_single
 xselector tap_alln tap_allp tap_single sel0 sel1 sel2 slicer_in VDD VSS selector
 xslicer slicer_in clear count_clk sliced VDD VSS slicer
 
+* wires between the blocks, as in the core
+.include $ROOT/benches/wire_load.inc
+xwires tap_alln tap_allp tap_single slicer_in sliced VSS wire_load
+
 * first counter stage and its clock wire
 xcounter bit0 bit0_b count_clk bit0_b VDD VDD VSS sg13g2_dfrbp_1
 cwire count_clk VSS 5f

@@ -5,7 +5,10 @@ leakage: homtrap_core disabled, supply current from a settled transient
 
 .include $ROOT/analog/homtrap_core.spice
 
-xcore en0 en1 en2 sel0 sel1 sel2 clear count_clk VDD_CORE VSS homtrap_core
+xcore en0 en1 en2 sel0 sel1 sel2 clear count_clk tap_alln tap_allp tap_single selected sliced
++ VDD_CORE VSS homtrap_core
+.include $ROOT/benches/wire_load.inc
+xwires tap_alln tap_allp tap_single selected sliced VSS wire_load
 
 * supplies, the core on its own so that its current is measured alone
 vdd VDD 0 {vdd}

@@ -3,7 +3,8 @@
 * ring under test, 0 alln, 1 allp, 2 single
 .param ring=0
 
-xcore en0 en1 en2 sel0 sel1 sel2 clear count_clk VDD_CORE VSS homtrap_core
+xcore en0 en1 en2 sel0 sel1 sel2 clear count_clk tap_alln tap_allp tap_single selected sliced
++ VDD_CORE VSS homtrap_core
 
 * supplies, the core on its own so that its current can be measured alone
 vdd VDD 0 {vdd}

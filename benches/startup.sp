@@ -3,10 +3,14 @@ startup: enable to first slicer edge, each ring from the disabled state
 .include $ROOT/analog/homtrap_core.spice
 .include $ROOT/benches/one_ring.inc
 
+* wires between the blocks
+.include $ROOT/benches/wire_load.inc
+xwires tap_alln tap_allp tap_single selected sliced VSS wire_load
+
 .tran 20p 70n
 
 .control
-save v(VDD) v(en0) v(en1) v(en2) v(xcore.sliced)
+save v(VDD) v(en0) v(en1) v(en2) v(sliced)
 foreach index 0 1 2
   alterparam ring = $index
   reset
@@ -17,7 +21,7 @@ foreach index 0 1 2
   let enabled = -1
   let first_edge = -1
   meas tran enabled when v(en$index)=$&half rise=1
-  meas tran first_edge when v(xcore.sliced)=$&half cross=1 td=5n
+  meas tran first_edge when v(sliced)=$&half cross=1 td=5n
   if enabled < 0 | first_edge < 0
     echo "error: ring $index never reached the slicer"
     quit 1
