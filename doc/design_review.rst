@@ -110,3 +110,51 @@ Second review
        pull-down is 41 times the DUT's area and adds 0.48 times the DUT's trap noise; all CMOS
        devices together add 0.58 times.
      - make cmos-traps, a recorded run at tt outside CI (table in doc/ring_single.md)
+
+Review of the layout, model and logic plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - Wire estimates moved into homtrap_core.spice put ideal capacitors into the schematic
+       that the core's own LVS compares, and ideal elements fail LVS.
+     - breaks CI
+     - homtrap_core.spice holds wires only. The taps, the selector output and sliced are
+       ports of the core, and every bench hangs the wire_load subcircuit on them.
+     - LVS of homtrap_core in signoff/homtrap_core.toml
+   * - LR-2
+     - With the estimates gone from the selector, the trap, edges and model benches saw no
+       wire between blocks, and ring_single's tap sits inside its loop.
+     - breaks trap_sensitivity margin
+     - Every chain bench (trap, edges, rings) and every core bench hangs the same wire_load
+       subcircuit. Its values come from the extracted core.
+     - trap, edges and rings benches; the core bench prints each ring's frequency on the
+       extracted core for comparison
+   * - LR-3
+     - A model with no trap term is off by only 0.6% at 20 mV, inside the 3% agreement limit.
+     - degrades
+     - The model bench counts count_clk edges, and a row of our own holds the model's shift
+       from 0 to 20 mV within 10% of the transistors'.
+     - not yet: the model and its bench are not built
+   * - LR-4
+     - A start while busy or a refused start would clear the extremes, and lows cleared to 0
+       read as a 100% spread.
+     - degrades
+     - Only an accepted start clears, the highs to 0 and the lows to 0xFFFF.
+     - not yet: homtrap_extremes and its bench are not built
+   * - LR-5
+     - clear timed against the ripple stages' generated clocks misses removal by about 5.5 ns
+       at the slow corner.
+     - breaks flow_slack
+     - clear changes only while count_clk is static, and its paths to the counter and every
+       counter stage's paths into clk are commented false paths.
+     - not yet: the flow script is not written; the startup bench's fastest figure (2 ns)
+       bounds the time from clear to the first count_clk edge
