@@ -34,12 +34,18 @@ layout:
 rules: layout
 	python3 scripts/metal_rules.py $(GDS)
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole, side by side, each into its own log printed in turn
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: cosim layout
-	status=0; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		$(SIGNOFF) run $$config || status=1; \
+	mkdir -p build/logs
+	pids=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+		pids="$$pids $$!"; \
 	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
 pending:

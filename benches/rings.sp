@@ -56,38 +56,32 @@ save v(VDD) v(tap_alln) v(tap_allp) v(tap_single) v(xalln.n3) v(xallp.n3) v(xsin
 set wr_singlescale
 set wr_vecnames
 
-* the resistor-loaded node plotted for each ring, tap rises timed, and a run
-* long enough for them at the slowest corner
-set nodes = ( n3 n3 x )
-set last_rises = ( 12 12 22 )
-set stops = ( 220n 220n 140n )
-let number = 0
-foreach name alln allp single
-  let index = number
-  let number = number + 1
+* ALL rings: six periods from the second tap rise, free-running and then with a 10 mV
+* trap step on the same sample, and a run long enough for them at the slowest corner
+let periods = 6
+let index = 0
+foreach name alln allp
   alterparam ring = $&index
-
-  * free-running, then with a 10 mV trap step on the same sample
+  let index = index + 1
   foreach step 0 0.01
     alterparam dv = $step
     reset
-    tran 5p $stops[$&number] 0 50p
+    tran 5p 150n 0 50p
     let half = v(VDD)[0] / 2
     let first = -1
     let last = -1
     meas tran first when v(tap_{$name})=$&half rise=2
-    meas tran last when v(tap_{$name})=$&half rise=$last_rises[$&number]
+    meas tran last when v(tap_{$name})=$&half rise=8
     if first < 0 | last < 0
-      echo "error: ring_{$name} gave fewer than $last_rises[$&number] tap rises"
+      echo "error: ring_{$name} gave fewer than 8 tap rises"
       quit 1
     end
     if $step = 0
       set free_plot = $curplot
-      wrdata ring_{$name}.dat v(VDD) v(x{$name}.$nodes[$&number]) v(tap_{$name})
+      wrdata ring_{$name}.dat v(VDD) v(x{$name}.n3) v(tap_{$name})
     end
   end
 
-  let periods = $last_rises[$&number] - 2
   let free_hz = periods / ({$free_plot}.last - {$free_plot}.first)
   let trapped_hz = periods / (last - first)
   let mhz = free_hz / 1e6
@@ -96,5 +90,24 @@ foreach name alln allp single
   echo "{$name}_mhz = $&mhz"
   echo "{$name}_sensitivity_pct = $&sensitivity_pct"
 end
+
+* ring_single free-running over ten periods; its trap sensitivity is the trap bench's
+alterparam ring = 2
+alterparam dv = 0
+reset
+tran 5p 80n 0 50p
+let half = v(VDD)[0] / 2
+let first = -1
+let last = -1
+meas tran first when v(tap_single)=$&half rise=2
+meas tran last when v(tap_single)=$&half rise=12
+if first < 0 | last < 0
+  echo "error: ring_single gave fewer than 12 tap rises"
+  quit 1
+end
+wrdata ring_single.dat v(VDD) v(xsingle.x) v(tap_single)
+let mhz = 10 / (last - first) / 1e6
+echo "* ring_single"
+echo "single_mhz = $&mhz"
 .endc
 .end

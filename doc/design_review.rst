@@ -1,7 +1,8 @@
 Plan review
 ===========
 
-The plan was reviewed twice before and during the first cut. Each row is a case that was worked
+The plan was reviewed twice before and during the first cut, and its layout, model and logic
+sections once more before the core was drawn. Each row is a case that was worked
 through the plan and failed, with what was done about it and what now covers it. Rows marked
 "not yet" name the part that must carry the fix when it is built, and the same part stands in
 signoff/pending.

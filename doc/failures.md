@@ -60,6 +60,44 @@ reported misses that were not there. It leaves out the last nanosecond and count
 while clear still holds the toggle. That is correct, and the toggle check only counts rises after clear
 is released.
 
+**Crossings ran mismatch samples.** `signoff sim` runs a row's mismatch samples at every corner it is
+given, so the first crossings run of the edges and leakage benches also ran ten samples at each
+crossing. `make crossings` passes `--samples 0`.
+
+**Frequencies in another plot.** The rings bench first kept the free-running frequency as a vector in
+the plot of the first run, and the second run's plot could not see it. It now keeps the first plot's name
+and reads the two edge times from it after both runs.
+
+**Core bench too short for the slowest ring.** Drawn ring_allp at ss_cold reached its seventh rise at
+sliced after 110 ns, so the bench's measure failed. The run is 130 ns.
+
+## Layout
+
+**Abutted resistor strips left slots.** At a 0.9 um pitch the strips' salicide blocks abut, but the pSD
+and EXTBlock of neighbouring strips left 0.04 um slots, which fail pSD.b and EXTB.b. Each array is
+covered by one pSD and one EXTBlock rectangle.
+
+**Tall wells grew buried layer.** The enable buffers' 2.4 um pMOS made wells over 3 um tall, from which the
+kit's deck derives nBuLay, and its union with the ntap1's own nBuLay failed NBL.a. The buffers are drawn
+as two fingers of the same total width.
+
+**Core supply straps shorted VDD to VSS.** The first core dropped a VDD and a VSS strap at both ends of
+every block. Under ring_allp the slicer's straps and the ring's overlapped, their Via3 merged, and the
+core's LVS found VDD and VSS shorted. Each block now has one strap pair, the slicer's at its right end.
+
+**The drawn rings run faster than their schematics.** The rppd model puts half of a device's area and
+perimeter capacitance at each end. One 288 um device put about 14 fF on the resistive node, while a
+drawn 72 um segment puts about 3.5 fF there and spreads the rest along the load. At tt ring_alln runs at
+107 MHz drawn against 94 MHz in the first-cut schematic, and ring_single at 281 MHz against 241 MHz.
+ring_single's trap sensitivity rose from 0.33% to 0.45%. Its schematic with the load split into four
+segments gave 0.35%, so most of the rise comes with the drawn wires on the DUT gate (about 1.5 fF) and
+the tap (about 3 fF). The schematics keep one 288 um device, which LVS compares with the four segments
+in series, so a schematic run reads slow.
+
+**A GDS check that counted stale files.** `make layout` first counted the GDS files with `$(wildcard)`,
+which make expands before the recipe runs, so a fresh clone failed although every file was written.
+Each file is now tested in the shell after the script has run.
+
 ## Logic and co-simulation
 
 **Wrapper library named `.so`.** vlnggen names its output after the one `.v` file among its arguments,
