@@ -22,5 +22,7 @@ while not layers.at_end():
     view.set_layer_properties(layers, properties)
     layers.next()
 
+# image sized to the cell, 900 pixels across
+box = view.active_cellview().cell.dbbox()
 view.zoom_fit()
-view.save_image(png, 1400, 1000)
+view.save_image(png, 900, int(900 * box.height() / box.width()))

@@ -17,15 +17,22 @@ The tap inverter therefore has a weak pull-up (0.5/0.4 um) and the second invert
 (0.4/0.9 um, so it trips high), which together hold the DUT on for about 0.9 ns after X falls. Without
 them the figure fell to 0.11% at tt (doc/failures.md has the history).
 
-Trap sensitivity for a 10 mV step between the trap ports, schematic, from `signoff sim signoff/homtrap.toml
-trap --corner CORNER` with the selector and slicer as the load:
+Trap sensitivity for a 10 mV step between the trap ports, from the extracted layout with the wire
+load of the drawn core, the selector and slicer as the load (`signoff run signoff/homtrap.toml`, the
+trap bench, on commit 3c73546):
 
 | corner | frequency | slow-down for 10 mV |
 |---|---|---|
-| tt | 241.2 MHz | 0.329% |
-| ss_cold | 176.7 MHz | 0.461% |
-| ff_hot | 304.2 MHz | 0.295% |
-| tt, 10 mismatch samples | 237.3 to 244.6 MHz | 0.303% to 0.372% |
+| tt | 241.5 MHz | 0.396% |
+| ss_cold | 178.2 MHz | 0.514% |
+| ff_hot | 297.2 MHz | 0.362% |
+| tt, 10 mismatch samples | 236.9 to 248.4 MHz | 0.367% to 0.411% |
+
+The first-cut schematic gave 0.329%, 0.461% and 0.295% at the same corners. The drawn load puts less
+capacitance on x than the schematic's single 288 um resistor, and the wires on the DUT gate and the tap
+slow the edges that the figure rides on. The tap sits inside the loop, so its wire to the selector
+matters. With the first 5 fF estimate there and the selector and slicer as schematics, the same layout
+ran at 281 MHz at tt (0.446%). The drawn core puts 7.6 fF on it, and the ring runs at 241.5 MHz.
 
 ## Traps in the CMOS devices
 
