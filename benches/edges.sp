@@ -53,18 +53,20 @@ foreach index 0 1 2
   run
 
   * every rise of sliced after clear must give one count_clk edge
-  * Rises in the last nanosecond are left out, and count_clk edges are counted up to
-  * 0.7 ns after the last rise kept. That is longer than the toggle delay (0.42 ns at
-  * ss_cold) and shorter than a 200 ps pulse pair plus that delay.
+  * Rises in the last nanosecond are left out, and count_clk edges are counted up to the
+  * next rise after the last one kept, or the end of the run. A fixed window missed the
+  * last edge where the toggle took 0.72 ns (ss, -40 C, 1.08 V, extracted).
   let half = v(vdd)[0] / 2
   let points = length(time)
   let later = time[1,points-1]
   let sliced_high = v(sliced) gt half
   let clock_high = v(count_clk) gt half
   let kept = (later gt 3.5e-9) * (later lt 63e-9)
-  let sliced_rises = kept * (sliced_high[1,points-1] gt sliced_high[0,points-2])
+  let every_rise = sliced_high[1,points-1] gt sliced_high[0,points-2]
+  let sliced_rises = kept * every_rise
   let last_rise = vecmax(sliced_rises * later)
-  let clock_steps = (later lt last_rise + 0.7e-9) * abs(clock_high[1,points-1] - clock_high[0,points-2])
+  let next_rise = vecmin(later + 1 - every_rise * (later gt last_rise))
+  let clock_steps = (later lt next_rise) * abs(clock_high[1,points-1] - clock_high[0,points-2])
   let toggle_misses = mean(sliced_rises) * (points - 1) - mean(clock_steps) * (points - 1)
 
   * count_clk low and still under clear

@@ -29,17 +29,19 @@ save v(vdd) v(sliced) v(count_clk)
 run
 
 * one count_clk edge for each rise of sliced
-* Rises in the last nanosecond are not counted, and count_clk edges are taken up to
-* 0.7 ns past the last rise counted, longer than the toggle delay at ss_cold.
+* Rises in the last nanosecond are not counted, and count_clk edges are taken up to the
+* next rise after the last one counted, or the end of the run, however slow the toggle.
 let half = v(vdd)[0] / 2
 let points = length(time)
 let later = time[1,points-1]
 let sliced_high = v(sliced) gt half
 let clock_high = v(count_clk) gt half
 let counted = (later gt 4e-9) * (later lt 37.5e-9)
-let rises = counted * (sliced_high[1,points-1] gt sliced_high[0,points-2])
+let every_rise = sliced_high[1,points-1] gt sliced_high[0,points-2]
+let rises = counted * every_rise
 let last_rise = vecmax(rises * later)
-let clock_edges = (later lt last_rise + 0.7e-9) * abs(clock_high[1,points-1] - clock_high[0,points-2])
+let next_rise = vecmin(later + 1 - every_rise * (later gt last_rise))
+let clock_edges = (later lt next_rise) * abs(clock_high[1,points-1] - clock_high[0,points-2])
 let rise_count = mean(rises) * (points - 1)
 let toggle_misses = rise_count - mean(clock_edges) * (points - 1)
 if rise_count lt 10

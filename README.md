@@ -64,14 +64,25 @@ count error:
 
     make typical
 
-The tests, as CI runs them (script tests, the logic tests, then the whole sign-off):
+The tests, as CI runs them (script tests, the logic tests, the drawn core and our own rule script, then
+every configuration in signoff/):
 
     make test
 
+The layout is drawn by one KLayout script into build/gds/, one GDS a block and one for the core:
+
+    make layout
+
+Work that stays outside CI, each a recorded run: `make crossings` runs the shortest bench of every block at
+the four crossings of process, passives, supply and temperature (doc/crossings.md), `make wire-load` takes
+the wires between the blocks from the extracted core into benches/wire_load.inc, and `make plots` and
+`make layout-plot` draw the two PNGs in doc/.
+
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with pytest (and
-matplotlib for `make plots`), GNU make, and the IHP SG13G2 PDK under `PDK_ROOT`. The sign-off is the `signoff` command, which the project needs
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, KLayout with its Python
+module (klayout.db), Python 3 with pytest (and matplotlib for `make plots`), GNU make, and the IHP SG13G2 PDK
+under `PDK_ROOT`. The sign-off is the `signoff` command, which the project needs
 and does not ship. `signoff run signoff/homtrap.toml` judges every row of the locked limits, and only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list.
 
@@ -80,9 +91,10 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the p
 | folder | contents |
 |---|---|
 | analog | one hand-written SPICE subcircuit a block, and homtrap_core, which joins them |
+| layout | the KLayout script that draws every block and the core from the kit's PCells |
 | benches | ngspice decks, one for each bench that signoff runs |
 | rtl | SystemVerilog for the counter and window logic, and its d_cosim wrapper |
-| scripts | edge measurements on the benches' waveforms |
-| signoff | the configuration, the project's copy of the locked limits, and the pending list |
-| tests | script tests, logic tests, and their cases |
-| doc | the plan review table, design failures, ring_single's notes, and the logic's notes |
+| scripts | edge measurements on the benches' waveforms, the wire loads from the extracted core, the own layout rule script, plots |
+| signoff | the models configuration, one analog configuration for each drawn block and the core, the project's copy of the locked limits, and the pending list |
+| tests | script tests, logic tests, their cases, and the planted faults |
+| doc | the plan review table, design failures, the crossings, ring_single's notes, the logic's notes, and the plots |
