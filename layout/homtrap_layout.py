@@ -1,6 +1,5 @@
 # homtrap layout: the five leaf blocks and homtrap_core, drawn from the kit's PCells
 import os
-import sys
 
 import pya
 
@@ -45,9 +44,6 @@ class Device:
         self.metal.sort(key=lambda box: (box.left, box.bottom))
         self.gates = shape_boxes(cell, "GatPoly", trans)
         self.gates.sort(key=lambda box: (box.left, box.bottom))
-
-    def center(self, box):
-        return box.center().x, box.center().y
 
 
 class Block:
@@ -852,7 +848,6 @@ def ports(block):
 def draw_homtrap_core(alln, allp, single, selector, slicer):
     core = Block("homtrap_core")
     rings = [(alln, "0", "alln"), (allp, "1", "allp"), (single, "2", "single")]
-    ring_height = max(block.cell.dbbox().top for block, _, _ in rings)
     row_height = max(selector.cell.dbbox().top, slicer.cell.dbbox().top)
 
     # floorplan: supply rails, the bottom row, the channel, the rings
@@ -877,7 +872,7 @@ def draw_homtrap_core(alln, allp, single, selector, slicer):
         x, y = ports(block)[name]
         return x + where[block.name].left, y + where[block.name].bottom
 
-    def drop(x, y_from, y_to, net=None):
+    def drop(x, y_from, y_to):
         """Metal2 from a pad to a track, with a Via2 up to the track's Metal3."""
         core.wire("Metal2", CORE_WIRE, (x, y_from), (x, y_to))
         core.via(x, y_to, "Metal2", "Metal3")
