@@ -1,0 +1,58 @@
+# Crossings
+
+The three signed-off corners pair slow devices with slow passives, a low supply and cold, and the reverse.
+The specification's ranges also allow the crossings below, so each block's shortest bench was run once at
+each of them, outside CI: the startup bench for the rings, the trap bench for ring_single, the edges bench
+for the selector and slicer, and the leakage bench for the disabled core. `make crossings` runs them with
+the corners of signoff/crossings/crossings.toml and no mismatch samples.
+
+| crossing | process | resistors and capacitors | supply | temperature |
+|---|---|---|---|---|
+| slow_cold_high | ss | wcs | 1.32 V | -40 C |
+| fast_hot_low | ff | bcs | 1.08 V | 105 C |
+| slow_fast_passives | ss | bcs | 1.08 V | -40 C |
+| fast_slow_passives | ff | wcs | 1.32 V | 105 C |
+
+The edges row sweeps supply and temperature at every corner it runs, so at each crossing its figure is the
+worst of 1.08 and 1.32 V at -40 and 105 C, with that crossing's process and passives. The first number is
+at the crossing's own supply and temperature.
+
+## Schematic, before drawing
+
+Run with `signoff sim signoff/crossings/crossings.toml BENCH --corner ...` on the first-cut schematics with
+their wire estimates (commit 61ec9ed). That run of the edges and leakage benches also ran ten mismatch
+samples at each crossing, which `make crossings` now leaves out. The samples' worst narrowest pulse was
+1204 ps.
+
+| crossing | start-up, worst ring | trap sensitivity | narrowest slicer pulse | disabled leakage |
+|---|---|---|---|---|
+| slow_cold_high | 5.56 ns | 0.252% | 1547 ps (worst 1547 ps) | 0.25 nA |
+| fast_hot_low | 4.44 ns | 0.411% | 1992 ps (worst 1120 ps) | 134 nA |
+| slow_fast_passives | 5.91 ns | 0.526% | 2464 ps (worst 1612 ps) | 0.08 nA |
+| fast_slow_passives | 4.49 ns | 0.272% | 1250 ps (worst 1066 ps) | 161 nA |
+| limit | at most 50 ns | at least 0.1% | at least 200 ps | at most 500 nA |
+
+## Extracted leaves, after drawing
+
+Run with `make crossings` on commit ca161ba, every leaf simulated from its extracted layout with the wire
+load of the drawn core. The edges bench was run again on commit 74bf1a2 after its toggle check was
+mended (below); its pulse widths did not change.
+
+| crossing | start-up, worst ring | trap sensitivity | narrowest slicer pulse | disabled leakage |
+|---|---|---|---|---|
+| slow_cold_high | 6.19 ns | 0.309% | 1810 ps (worst 1810 ps) | 0.24 nA |
+| fast_hot_low | 4.96 ns | 0.485% | 1624 ps (worst 1297 ps) | 135 nA |
+| slow_fast_passives | 6.58 ns | 0.574% | 1559 ps (worst 1538 ps) | 0.08 nA |
+| fast_slow_passives | 5.09 ns | 0.345% | 1724 ps (worst 1454 ps) | 162 nA |
+| limit | at most 50 ns | at least 0.1% | at least 200 ps | at most 500 nA |
+
+Every block works at every crossing and every figure meets its limit, so no crossing became a row of its
+own. The lowest trap sensitivity is at slow_cold_high (0.309%), slow devices on the high supply. The highest leakage is at fast_slow_passives, within a nanoampere of ff_hot's.
+
+## What the crossings found
+
+The edges bench's toggle check counted count_clk edges in a fixed 0.7 ns after the last rise of sliced
+that it kept. At -40 C and 1.08 V on slow devices the drawn toggle takes 0.72 ns, and the check reported
+one miss on ring_alln and ring_single at slow_cold_high and slow_fast_passives, although every rise had its
+edge. The check now counts up to the next rise of sliced, and reads 0 there. The same happened at ss_cold
+in the signed-off corners.
