@@ -78,7 +78,7 @@ cmos-traps:
 plots:
 	$(SIGNOFF) sim $(CONFIG) rings --corner tt -j 1
 	python3 scripts/plot_rings.py build/signoff/homtrap.sim.rings/spec/rings/tt doc/rings_tt.png \
-		--title "Rings at tt (schematic), signoff sim rings --corner tt"
+		--title "Rings at tt (extracted leaves), signoff sim rings --corner tt"
 
 # the committed picture of the drawn core
 layout-plot: layout

@@ -19,41 +19,85 @@ of many windows and flags a part whose Delta F over Fmax is large. It runs from 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because no layout is drawn yet. They
-were printed by `signoff run signoff/homtrap.toml` inside `make test`, run by .ci/run in a fresh clone of
-commit 6a9c974 (7.7 minutes on 8 cores). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
-worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C, best-case).
+The core is drawn (below), and every locked transistor row runs on the extracted leaves with the wire
+load that the extracted core gives between them. Every figure here was printed by .ci/run in a fresh clone
+of commit 27a70b3, with an empty HOME: `signoff run signoff/homtrap.toml` and the six analog configurations,
+side by side inside `make test`, in 20.3 minutes of wall time and 131 CPU minutes on 8 cores. The corners are
+tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C,
+best-case).
 
-| figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| count error in a 0.5 us window, worst ring | at most 1 count | 0.5 | 0.5 | 0.5 |
-| enable to first slicer edge, worst ring | at most 50 ns | 5.04 ns | 6.87 ns | 3.87 ns |
-| trap sensitivity of ring_single for 10 mV | at least 0.1% | 0.329% | 0.461% | 0.295% |
-| the same, worst of 10 mismatch samples | at least 0.1% | 0.303% | | |
-| narrowest slicer pulse, worst of 1.08 and 1.32 V at -40 and 105 C | at least 200 ps | 1323 ps | 1547 ps | 1120 ps |
-| the same, worst of 10 mismatch samples | at least 200 ps | 1782 ps | | |
-| active current, worst ring running | at most 250 uA | 43.9 uA | | |
-| disabled leakage, worst of sel 000 and each ring | at most 500 nA | | | 161 nA |
-| unknown logic outputs after reset (Icarus) | 0 | 0 | | |
+| figure | limit | source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| count error in a 0.5 us window, worst ring | at most 1 count | extracted leaves | 0.5 | 0.5 | 0.5 |
+| enable to first slicer edge, worst ring | at most 50 ns | extracted leaves | 5.63 ns | 7.66 ns | 4.36 ns |
+| trap sensitivity of ring_single for 10 mV | at least 0.1% | extracted leaves | 0.396% | 0.514% | 0.362% |
+| the same, worst of 10 mismatch samples | at least 0.1% | extracted leaves | 0.367% | | |
+| narrowest slicer pulse, worst of 1.08 and 1.32 V at -40 and 105 C | at least 200 ps | extracted leaves | 1518 ps | 1810 ps | 1297 ps |
+| the same, worst of 10 mismatch samples | at least 200 ps | extracted leaves | 1608 ps | | |
+| active current, worst ring running | at most 250 uA | extracted leaves | 53.9 uA | | |
+| disabled leakage, worst of sel 000 and each ring | at most 500 nA | extracted leaves | | | 162 nA |
+| unknown logic outputs after reset (Icarus) | 0 | logic | 0 | | |
 
-Ring frequencies at the tap, from the same run's rings bench, and the spread from ss_cold to ff_hot:
+The specification asks only for the schematic on the counting and current rows. They run on the extracted
+leaves as well, because the models configuration simulates a drawn block from its layout in every bench.
+
+Ring frequencies at the tap and the ALL rings' trap sensitivity (10 mV on the pair at stage 1, signed,
+positive for a slow-down), from the rings bench of the same run, gating nothing:
 
 | ring | tt | ss_cold | ff_hot | spread |
 |---|---|---|---|---|
-| ring_alln | 94.4 MHz | 66.7 MHz | 130.6 MHz | 1.96 |
-| ring_allp | 81.8 MHz | 60.0 MHz | 109.2 MHz | 1.82 |
-| ring_single | 241.5 MHz | 176.8 MHz | 304.9 MHz | 1.72 |
+| ring_alln | 106.9 MHz, 0.381% | 69.6 MHz, 0.369% | 166.0 MHz, 0.420% | 2.38 |
+| ring_allp | 91.1 MHz, 0.319% | 62.4 MHz, 0.323% | 131.7 MHz, 0.312% | 2.11 |
+| ring_single | 241.5 MHz | 178.2 MHz | 297.3 MHz | 1.67 |
 
-A 50 us window holds f times 25 us counts after the toggle, so about 2,360 counts (0.04% a count) on ring_alln
-and 6,040 on ring_single at tt.
+The ALL rings' spread misses the stretch factor of 2. The drawn rings run about 13% faster than the
+first-cut schematic, because a 72 um resistor segment puts less capacitance on its node than one 288 um
+device (doc/failures.md). A 50 us window holds f times 25 us counts after the toggle, so about 2,670 counts
+(0.04% a count) on ring_alln and 6,040 on ring_single at tt.
 
-The plot below shows each ring's resistor-loaded node and its tap at tt (schematic). The resistive node
-rises slowly through the 150 kOhm load and stops short of the rail when the edge comes back round, and the
-tap inverter, which trips near the DUT's own switching point, turns it into a full-swing edge. The PNG is made
-by `make plots` (scripts/plot_rings.py on the waveforms of `signoff sim signoff/homtrap.toml rings --corner
-tt`).
+The core's own configuration runs the extracted core with no wire load added. Its frequencies agree with
+the chain's above within 0.5% on the ALL rings and 1.4% on ring_single:
+
+| ring | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ring_alln | 106.4 MHz | 69.3 MHz | 165.2 MHz |
+| ring_allp | 90.7 MHz | 62.1 MHz | 131.0 MHz |
+| ring_single | 242.4 MHz | 177.7 MHz | 301.4 MHz |
+
+Each drawn block passes DRC and LVS in its own analog configuration, with one row on the block alone at all
+three corners (same run, extracted):
+
+| block | area | row | worst figure |
+|---|---|---|---|
+| ring_alln | 1,811 um2 | narrowest tap pulse, selector as the load (at least 200 ps) | 2980 ps |
+| ring_allp | 1,854 um2 | narrowest tap pulse, selector as the load (at least 200 ps) | 3601 ps |
+| ring_single | 606 um2 | trap sensitivity, selector and slicer as the load (at least 0.1%) | 0.375% |
+| selector | 116 um2 | narrowest output pulse at 350 MHz, slicer as the load (at least 200 ps) | 1409 ps |
+| slicer | 216 um2 | narrowest pulse at sliced at 350 MHz (at least 200 ps) | 1399 ps |
+| homtrap_core | 7,262 um2 | enable to first slicer edge, every ring (at most 50 ns) | 7.70 ns |
+
+Three planted faults are caught in the same run: a gate driver of ring_single with its pull-up the size of
+its pull-down (trap sensitivity 0.044% at ff_hot), a missing series enable in ring_alln's stage 5 (9.8 uA
+disabled) and ring_single's trap pair left unjoined in the core (the core's LVS). `scripts/metal_rules.py`
+measures LU.b and the wide-metal spacing rules on every GDS and finds no violation.
+
+The crossings of process, passives, supply and temperature are recorded in doc/crossings.md, on the
+schematic and on the extracted leaves. Every block works there and meets every limit.
+
+The plot below shows each ring's resistor-loaded node and its tap at tt. The resistive node rises slowly
+through the 150 kOhm load and stops short of the rail when the edge comes back round, and the tap inverter,
+which trips near the DUT's own switching point, turns it into a sharp edge. ring_single's tap peaks near
+1.0 V, because x rises again before its weak pull-up reaches the rail, which still clears the slicer's upper
+threshold (about 0.65 VDD) by about 0.2 V. The PNG was drawn by scripts/plot_rings.py from the rings
+bench's waveforms of the CI run above; `make plots` draws it from a fresh `signoff sim` of the same bench.
 
 ![Rings at tt](doc/rings_tt.png)
+
+The drawn core, from `make layout-plot` (scripts/plot_layout.py on build/gds/homtrap_core.gds): the three
+rings with their resistor arrays, the selector and the slicer below them, the channel of Metal3 tracks
+between, and the Metal4 straps to the supply rails along the bottom.
+
+![homtrap_core layout](doc/layout_core.png)
 
 What is not built yet, and every figure that is not yet met, is listed in signoff/pending, which CI prints.
 
