@@ -68,6 +68,13 @@ crossing. `make crossings` passes `--samples 0`.
 the plot of the first run, and the second run's plot could not see it. It now keeps the first plot's name
 and reads the two edge times from it after both runs.
 
+**Toggle check window too short for the drawn toggle.** The edges and slicer benches counted
+count_clk edges in a fixed 0.7 ns after the last rise of sliced they kept. On the extracted slicer at ss,
+-40 C and 1.08 V the toggle takes 0.72 ns, so the last edge fell outside and the check reported one miss
+where there was none (`make crossings` on commit ca161ba, and ss_cold in the signed-off corners). The checks
+now count edges up to the next rise of sliced, or the end of the run, and read 0 at every crossing
+(commit 74bf1a2).
+
 **Core bench too short for the slowest ring.** Drawn ring_allp at ss_cold reached its seventh rise at
 sliced after 110 ns, so the bench's measure failed. The run is 130 ns.
 
@@ -88,7 +95,10 @@ core's LVS found VDD and VSS shorted. Each block now has one strap pair, the sli
 **The drawn rings run faster than their schematics.** The rppd model puts half of a device's area and
 perimeter capacitance at each end. One 288 um device put about 14 fF on the resistive node, while a
 drawn 72 um segment puts about 3.5 fF there and spreads the rest along the load. At tt ring_alln runs at
-107 MHz drawn against 94 MHz in the first-cut schematic, and ring_single at 281 MHz against 241 MHz.
+107 MHz extracted against 94 MHz in the first-cut schematic, and ring_single at 281 MHz against 241 MHz
+(extracted figures from `signoff run` of signoff/ring_alln.toml and signoff/ring_single.toml on commit
+2bdde3a, the latter with the first 5 fF tap estimate; the four-segment schematic figure below came from a
+scratch run that is not part of the project).
 ring_single's trap sensitivity rose from 0.33% to 0.45%. Its schematic with the load split into four
 segments gave 0.35%, so most of the rise comes with the drawn wires on the DUT gate (about 1.5 fF) and
 the tap (about 3 fF). The schematics keep one 288 um device, which LVS compares with the four segments
