@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/homtrap.toml
 
-.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff pending crossings cmos-traps plots lock clean
+.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff extremes pending crossings cmos-traps plots lock clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -47,6 +47,18 @@ signoff: cosim layout
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
+
+# the logic around the model, 10,000 windows of 50 us, built and run in EXTREMES_DIR
+EXTREMES_DIR ?= build/extremes
+EXTREMES_FLAGS ?=
+EXTREMES_SOURCES := $(LOGIC_RTL) rtl/homtrap_model.sv benches/extremes_bench.sv
+extremes:
+	rm -rf $(EXTREMES_DIR)/obj_dir
+	mkdir -p $(EXTREMES_DIR)
+	verilator --binary --timing --sched-zero-delay -O3 -j 2 --top-module extremes_bench \
+		-Mdir $(EXTREMES_DIR)/obj_dir -o extremes_bench $(abspath $(EXTREMES_SOURCES)) > $(EXTREMES_DIR)/verilator.log 2>&1 \
+		|| { cat $(EXTREMES_DIR)/verilator.log; exit 1; }
+	$(EXTREMES_DIR)/obj_dir/extremes_bench +verilator+quiet $(EXTREMES_FLAGS)
 
 pending:
 	@echo "signoff/pending, still open:"

@@ -30,16 +30,16 @@ vstart start_a 0 pwl(0 0 100.9n 0 101.1n {vdd} 140.9n {vdd} 141.1n 0
 vselect0 select0_a 0 pwl(0 0 780.9n 0 781.1n {vdd} 1480.9n {vdd} 1481.1n 0)
 vselect1 select1_a 0 pwl(0 0 1480.9n 0 1481.1n {vdd})
 
-* logic inputs: ring_select from the sources, window_cycles 25, windows 1
+* logic inputs: ring_select from the sources, window_cycles 25, windows 1, load and shift low
 ainputs [clk_a rst_a start_a count_clk select1_a select0_a VSS VDD]
 +       [clk rst_n start count_clk_d select1 select0 lo hi] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
 alogic [clk rst_n start count_clk_d select1 select0
 +       lo lo lo lo lo lo lo lo lo lo lo hi hi lo lo hi
-+       lo lo lo lo lo lo lo hi]
++       lo lo lo lo lo lo lo hi lo lo]
 +      [en2_d en1_d en0_d sel2_d sel1_d sel0_d clear_d busy refused valid overflow
-+       c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] logic
++       c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 sdo] logic
 * 100 ps stands in for a flip-flop's clock to output delay
 .model logic d_cosim(simulation="$ROOT/build/cosim/homtrap_logic_cosim.so" delay=100p)
 

@@ -23,8 +23,19 @@ module homtrap_counter #(
             else value <= ~value;
         end
 
-        assign count[i]     = value;
+        assign count[i] = value;
+
+        // The flow declares each stage's generated clock on this gate, because one on the
+        // register's own output stops the clock tree builder. A kit cell keeps it, and its
+        // name, through synthesis.
+`ifdef SYNTHESIS
+        sg13g2_inv_1 carry_gate (
+            .A(value),
+            .Y(carry[i + 1])
+        );
+`else
         assign carry[i + 1] = ~value;
+`endif
     end
 
     // sticky overflow stage

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Counter and window logic of homtrap
+// Counter, window, extremes and readout logic of homtrap
 module homtrap_logic #(
     parameter int RINGS        = 3,
     parameter int SELECT_WIDTH = (RINGS > 1) ? $clog2(RINGS) : 1
@@ -12,6 +12,8 @@ module homtrap_logic #(
     input  logic                    start,
     input  logic [15:0]             windows,
     input  logic                    count_clk,
+    input  logic                    load,
+    input  logic                    shift,
     output logic [RINGS-1:0]        en,
     output logic [RINGS-1:0]        sel,
     output logic                    clear,
@@ -19,11 +21,17 @@ module homtrap_logic #(
     output logic                    overflow,
     output logic                    count_valid,
     output logic                    busy,
-    output logic                    refused
+    output logic                    refused,
+    output logic                    sdo
 );
 
-    logic [15:0] counter_value;
-    logic        counter_overflow;
+    logic [15:0]      counter_value;
+    logic             counter_overflow;
+    logic             started;
+    logic [4:0][15:0] highest;
+    logic [4:0][15:0] lowest;
+    logic [15:0]      overflow_windows;
+    logic [15:0]      windows_done;
 
     // The counter has no reset of its own because clear is held high through reset and idle.
     homtrap_counter #(
@@ -54,7 +62,34 @@ module homtrap_logic #(
         .overflow        (overflow),
         .count_valid     (count_valid),
         .busy            (busy),
-        .refused         (refused)
+        .refused         (refused),
+        .started         (started)
+    );
+
+    homtrap_extremes extremes (
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .started         (started),
+        .count           (count),
+        .overflow        (overflow),
+        .count_valid     (count_valid),
+        .highest         (highest),
+        .lowest          (lowest),
+        .overflow_windows(overflow_windows),
+        .windows_done    (windows_done)
+    );
+
+    homtrap_readout readout (
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .busy            (busy),
+        .load            (load),
+        .shift           (shift),
+        .highest         (highest),
+        .lowest          (lowest),
+        .overflow_windows(overflow_windows),
+        .windows_done    (windows_done),
+        .sdo             (sdo)
     );
 
 endmodule

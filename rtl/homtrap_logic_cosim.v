@@ -9,30 +9,33 @@
 //
 // | digital_in | signal              |
 // |------------|---------------------|
-// | 29         | clk                 |
-// | 28         | rst_n               |
-// | 27         | start               |
-// | 26         | count_clk           |
-// | 25:24      | ring_select[1:0]    |
-// | 23:8       | window_cycles[15:0] |
-// | 7:0        | windows[7:0]        |
+// | 31         | clk                 |
+// | 30         | rst_n               |
+// | 29         | start               |
+// | 28         | count_clk           |
+// | 27:26      | ring_select[1:0]    |
+// | 25:10      | window_cycles[15:0] |
+// | 9:2        | windows[7:0]        |
+// | 1          | load                |
+// | 0          | shift               |
 //
 // | digital_out | signal      |
 // |-------------|-------------|
-// | 26:24       | en[2:0]     |
-// | 23:21       | sel[2:0]    |
-// | 20          | clear       |
-// | 19          | busy        |
-// | 18          | refused     |
-// | 17          | count_valid |
-// | 16          | overflow    |
-// | 15:0        | count[15:0] |
+// | 27:25       | en[2:0]     |
+// | 24:22       | sel[2:0]    |
+// | 21          | clear       |
+// | 20          | busy        |
+// | 19          | refused     |
+// | 18          | count_valid |
+// | 17          | overflow    |
+// | 16:1        | count[15:0] |
+// | 0           | sdo         |
 //
 // The ngspice shim sets and reads bits with a 32-bit int shift and corrupts a vector wider
 // than 32 bits. windows is cut to 8 bits here and its upper byte is tied low.
 module homtrap_logic_cosim (
-    input  logic [29:0] digital_in,
-    output logic [26:0] digital_out
+    input  logic [31:0] digital_in,
+    output logic [27:0] digital_out
 );
 
     logic [2:0]  en;
@@ -43,17 +46,20 @@ module homtrap_logic_cosim (
     logic        count_valid;
     logic        busy;
     logic        refused;
+    logic        sdo;
 
     homtrap_logic #(
         .RINGS(3)
     ) logic_core (
-        .clk          (digital_in[29]),
-        .rst_n        (digital_in[28]),
-        .start        (digital_in[27]),
-        .count_clk    (digital_in[26]),
-        .ring_select  (digital_in[25:24]),
-        .window_cycles(digital_in[23:8]),
-        .windows      ({8'd0, digital_in[7:0]}),
+        .clk          (digital_in[31]),
+        .rst_n        (digital_in[30]),
+        .start        (digital_in[29]),
+        .count_clk    (digital_in[28]),
+        .ring_select  (digital_in[27:26]),
+        .window_cycles(digital_in[25:10]),
+        .windows      ({8'd0, digital_in[9:2]}),
+        .load         (digital_in[1]),
+        .shift        (digital_in[0]),
         .en           (en),
         .sel          (sel),
         .clear        (clear),
@@ -61,9 +67,10 @@ module homtrap_logic_cosim (
         .overflow     (overflow),
         .count_valid  (count_valid),
         .busy         (busy),
-        .refused      (refused)
+        .refused      (refused),
+        .sdo          (sdo)
     );
 
-    assign digital_out = {en, sel, clear, busy, refused, count_valid, overflow, count};
+    assign digital_out = {en, sel, clear, busy, refused, count_valid, overflow, count, sdo};
 
 endmodule

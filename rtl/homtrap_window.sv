@@ -4,7 +4,8 @@
 // settings and runs that many windows back to back. Each window clears the counter and
 // the slicer's toggle for two cycles, enables the selected ring for window_cycles cycles,
 // lets the ring and the ripple settle for four cycles, and then samples the counter.
-// A start with a setting that cannot run is refused and leaves the rings off.
+// A start with a setting that cannot run is refused and leaves the rings off. started is
+// high for the cycle after an accepted start, which clears the extremes.
 module homtrap_window #(
     parameter int RINGS        = 3,
     parameter int SELECT_WIDTH = (RINGS > 1) ? $clog2(RINGS) : 1
@@ -24,7 +25,8 @@ module homtrap_window #(
     output logic                    overflow,
     output logic                    count_valid,
     output logic                    busy,
-    output logic                    refused
+    output logic                    refused,
+    output logic                    started
 );
 
     localparam logic [15:0] CLEAR_CYCLES  = 16'd2;
@@ -73,9 +75,11 @@ module homtrap_window #(
             count_valid    <= 1'b0;
             busy           <= 1'b0;
             refused        <= 1'b0;
+            started        <= 1'b0;
         end else begin
             start_previous <= start;
             count_valid    <= 1'b0;
+            started        <= 1'b0;
 
             case (state)
                 IDLE: begin
@@ -88,6 +92,7 @@ module homtrap_window #(
                             sel           <= ring_onehot;
                             busy          <= 1'b1;
                             refused       <= 1'b0;
+                            started       <= 1'b1;
                             state         <= CLEAR;
                         end else begin
                             refused <= 1'b1;

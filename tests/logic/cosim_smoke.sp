@@ -26,13 +26,14 @@ ainputs [clk_a rst_a start_a ring_a 0 vdd] [clk rst_n start ring lo hi] to_digit
 agate [ring en2] count_clk gate
 .model gate d_and(rise_delay=1p fall_delay=1p)
 
-* logic: ring_select 2, window_cycles 25, windows 1
+* logic: ring_select 2, window_cycles 25, windows 1, load and shift low
 alogic [clk rst_n start count_clk
 +       hi lo
 +       lo lo lo lo lo lo lo lo lo lo lo hi hi lo lo hi
-+       lo lo lo lo lo lo lo hi]
++       lo lo lo lo lo lo lo hi
++       lo lo]
 +      [en2 en1 en0 sel2 sel1 sel0 clear busy refused count_valid overflow
-+       c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] logic_core
++       c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 sdo] logic_core
 * 100 ps stands in for a flip-flop's clock to output delay
 .model logic_core d_cosim(simulation="build/cosim/homtrap_logic_cosim.so" delay=100p)
 

@@ -1,12 +1,14 @@
 `timescale 1ns / 1ps
 
-// Reset test for homtrap_logic: output bits that are X or Z during and after reset
+// Reset test for homtrap_logic: output bits that are X or Z during and after reset, and in a readout
 module reset_test;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
     logic        count_clk = 1'b0;
+    logic        load = 1'b0;
+    logic        shift = 1'b0;
     logic [1:0]  ring_select = 2'bxx;
     logic [15:0] window_cycles = 16'hxxxx;
     logic [15:0] windows = 16'hxxxx;
@@ -18,17 +20,18 @@ module reset_test;
     logic        count_valid;
     logic        busy;
     logic        refused;
+    logic        sdo;
 
     homtrap_logic dut (.*);
 
     always #10 clk = ~clk;
 
     // every output bit, in port order
-    localparam int OUTPUT_BITS = 27;
+    localparam int OUTPUT_BITS = 28;
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown;
 
-    assign outputs = {en, sel, clear, count, overflow, count_valid, busy, refused};
+    assign outputs = {en, sel, clear, count, overflow, count_valid, busy, refused, sdo};
 
     task automatic collect(input string phase);
         for (int i = 0; i < OUTPUT_BITS; i++) begin
@@ -51,6 +54,16 @@ module reset_test;
         rst_n = 1'b1;
         repeat (10) @(negedge clk);
         collect("after reset");
+
+        // The extremes reach the ports only through sdo, so we read every bit of them out.
+        @(negedge clk) load = 1'b1;
+        @(negedge clk) load = 1'b0;
+        collect("in readout");
+        repeat (191) begin
+            @(negedge clk) shift = 1'b1;
+            @(negedge clk) shift = 1'b0;
+            collect("in readout");
+        end
 
         for (int i = 0; i < OUTPUT_BITS; i++) total += unknown[i];
         $display("unknown_outputs = %0d", total);

@@ -10,6 +10,8 @@ module window_test;
     logic        start = 1'b0;
     logic [15:0] windows = 16'd1;
     logic        count_clk = 1'b0;
+    logic        load = 1'b0;
+    logic        shift = 1'b0;
     logic [2:0]  en;
     logic [2:0]  sel;
     logic        clear;
@@ -18,6 +20,7 @@ module window_test;
     logic        count_valid;
     logic        busy;
     logic        refused;
+    logic        sdo;
 
     homtrap_logic dut (.*);
 

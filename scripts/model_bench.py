@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""Model bench: ring parameters from the transistor chain, then the model against the chain at 20 mV."""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waveform import WaveformError, crossings, half_supply, read_wrdata  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RINGS = {"alln": 0, "allp": 1, "single": 2}
+STEPS_MV = (0, 10, 20)
+
+# Enable source at mid-ramp in benches/chain.inc. The start delay is measured from here,
+# and benches/model_check.sv raises the model's enable at the same time.
+ENABLE_S = 4.05e-9
+
+# Run length from the enable: seven periods or more at the slowest corner.
+RUN_NS = {"alln": 110, "allp": 120, "single": 50}
+
+DECK = """model bench: ring_{name} chain at 0, 10 and 20 mV between its trap ports
+.include {header}
+.include {netlist}
+.include {stdcell}
+.param ring={ring} dv=0
+.include {root}/benches/wire_load.inc
+.include {root}/benches/chain.inc
+.option trtol=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(VDD) v(count_clk)
+foreach mv {steps}
+  alterparam dv = $mv
+  reset
+  tran 5p {stop_ns}n 0 50p
+  wrdata chain_{name}_{{$mv}}v.dat v(VDD) v(count_clk)
+end
+quit 0
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def edges_after_enable(path):
+    """count_clk edges (both directions, one a ring period) after the enable, in seconds."""
+    time, supply, clock = read_wrdata(path, 3)
+    edges = [t for t in crossings(time, clock, half_supply(supply), 0) if t > ENABLE_S]
+    return edges, time[-1]
+
+
+def frequency(edges):
+    """Edges per second over the window, from its first edge to its last."""
+    if len(edges) < 3:
+        raise BenchError(f"only {len(edges)} count_clk edges in the window")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def start_chain(name, folder, environment):
+    deck = folder / f"chain_{name}.sp"
+    deck.write_text(DECK.format(
+        name=name, ring=RINGS[name], header=environment["SIGNOFF_HEADER"],
+        netlist=environment["SIGNOFF_NETLIST"],
+        stdcell=Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        root=ROOT, steps=" ".join(f"{mv / 1000:g}" for mv in STEPS_MV),
+        stop_ns=RUN_NS[name] + 4))
+    log = open(folder / f"chain_{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT, env=environment)
+
+
+def chain_edges(name, folder, process):
+    status = process.wait()
+    if status != 0:
+        raise BenchError(f"ngspice failed on chain_{name}.sp (status {status}), see chain_{name}.log")
+    return {mv: edges_after_enable(folder / f"chain_{name}_{mv / 1000:g}v.dat") for mv in STEPS_MV}
+
+
+def run_model(name, folder, mhz, start_ns, percent_per_mv, trap_mv, end_ns):
+    arguments = [f"+ring={RINGS[name]}", f"+mhz={mhz:.9g}", f"+start_ns={start_ns:.9g}",
+                 f"+percent_per_mv={percent_per_mv:.9g}", f"+trap_mv={trap_mv:g}", f"+end_ns={end_ns:.9g}"]
+    result = subprocess.run(["vvp", "-n", str(folder / "model_check.vvp"), *arguments], cwd=folder,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"model run failed: {result.stdout}{result.stderr}")
+    edges = []
+    for line in result.stdout.splitlines():
+        if line.startswith("edge "):
+            edges.append(float(line.split()[1]) * 1e-9)
+    return edges
+
+
+def compile_model(folder):
+    command = ["iverilog", "-g2012", "-o", str(folder / "model_check.vvp"),
+               str(ROOT / "rtl/homtrap_model.sv"), str(ROOT / "benches/model_check.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stdout}{result.stderr}")
+
+
+def ring_parameters(runs):
+    """Frequency, start delay and signed trap sensitivity from the 0 and 10 mV runs."""
+    free_edges, _ = runs[0]
+    free_hz = frequency(free_edges)
+    step_hz = frequency(runs[10][0])
+    return {"mhz": free_hz / 1e6, "start_ns": (free_edges[0] - ENABLE_S) * 1e9,
+            "percent_per_mv": 100 * (free_hz - step_hz) / free_hz / 10}
+
+
+def compare(name, runs, model_edges):
+    """Model against transistors at 20 mV, each from its edges counted over the same window,
+    and the shift from 0 to 20 mV in each."""
+    free_edges, stop = runs[0]
+    free_hz = frequency(free_edges)
+    check_edges = [t for t in runs[20][0] if t <= stop]
+    check_hz = frequency(check_edges)
+    model_free_hz = frequency([t for t in model_edges[0] if t <= stop])
+    model_check = [t for t in model_edges[20] if t <= stop]
+    model_check_hz = frequency(model_check)
+
+    transistor_shift = (free_hz - check_hz) / free_hz
+    model_shift = (model_free_hz - model_check_hz) / model_free_hz
+    if transistor_shift == 0:
+        raise BenchError(f"ring_{name}: 20 mV does not move the transistors' frequency")
+    return {"transistor_edges": len(check_edges), "model_edges": len(model_check),
+            "transistor_shift_pct": 100 * transistor_shift, "model_shift_pct": 100 * model_shift,
+            "freq_error_pct": 100 * abs(model_check_hz - check_hz) / check_hz,
+            "shift_error_pct": 100 * abs(model_shift - transistor_shift) / abs(transistor_shift)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rings", default=",".join(RINGS), help="comma list of rings")
+    args = parser.parse_args(argv)
+
+    environment = dict(os.environ)
+    for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not environment.get(variable):
+            print(f"error: {variable} is not set; the bench runs under signoff", file=sys.stderr)
+            return 1
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    environment["PDK"] = "ihp-sg13g2"
+    folder = Path(environment["SIGNOFF_DIR"])
+    spiceinit = Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(spiceinit, folder / ".spiceinit")
+
+    processes = {}
+    try:
+        compile_model(folder)
+        names = args.rings.split(",")
+        for name in names:
+            if name not in RINGS:
+                raise BenchError(f"unknown ring {name}")
+
+        # The three chains run side by side, one ngspice thread each.
+        processes = {name: start_chain(name, folder, environment) for name in names}
+        for name in names:
+            runs = chain_edges(name, folder, processes[name])
+            stop = runs[0][1]
+            parameters = ring_parameters(runs)
+            model_edges = {
+                mv: run_model(name, folder, parameters["mhz"], parameters["start_ns"],
+                              parameters["percent_per_mv"], mv, stop * 1e9)
+                for mv in (0, 20)}
+            figures = {**parameters, **compare(name, runs, model_edges)}
+            print(f"* ring_{name}: parameters from the chain at 0 and 10 mV, check case 20 mV")
+            for key in ("mhz", "start_ns", "percent_per_mv", "transistor_edges", "model_edges",
+                        "transistor_shift_pct", "model_shift_pct"):
+                print(f"{name}_{key} = {figures[key]:.6g}")
+            print(f"freq_error_pct = {figures['freq_error_pct']:.4f}")
+            print(f"shift_error_pct = {figures['shift_error_pct']:.4f}")
+    except (BenchError, WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
