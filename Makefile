@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/homtrap.toml
 
-.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff extremes pending crossings cmos-traps plots lock clean
+.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff extremes datasheet-plots pending crossings cmos-traps plots lock clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -91,6 +91,21 @@ plots:
 	$(SIGNOFF) sim $(CONFIG) rings --corner tt -j 1
 	python3 scripts/plot_rings.py build/signoff/homtrap.sim.rings/spec/rings/tt doc/rings_tt.png \
 		--title "Rings at tt (extracted leaves), signoff sim rings --corner tt"
+
+# datasheet plots, each from its own recorded run outside CI except the sensitivity plot,
+# which reads the trap and model benches of a signoff run folder given as RUN
+SWEEPS := build/signoff/sweep_vdd build/signoff/sweep_temp
+RUN    ?= build/signoff/homtrap
+datasheet-plots:
+	$(SIGNOFF) sim $(CONFIG) rings --corner tt --at vdd=1.08,1.2,1.32 -j 3 --out build/signoff/sweep_vdd
+	$(SIGNOFF) sim $(CONFIG) rings --corner tt --at temp=-40,27,105 -j 3 --out build/signoff/sweep_temp
+	python3 scripts/plot_datasheet.py frequency $(SWEEPS:%=%/spec/rings) doc/ring_frequency.png \
+		--title "Rings at tt (extracted leaves), signoff sim rings --at vdd, --at temp, commit $$(git rev-parse --short HEAD)"
+	$(MAKE) extremes EXTREMES_DIR=build/extremes EXTREMES_FLAGS=+record=build/extremes/windows.csv
+	python3 scripts/plot_datasheet.py extremes build/extremes/windows.csv doc/extremes_counts.png \
+		--title "Extremes bench (model), ring_alln with two traps, 10,000 windows of 50 us, commit $$(git rev-parse --short HEAD)"
+	python3 scripts/plot_datasheet.py sensitivity $(RUN)/spec/trap $(RUN)/spec/model doc/trap_sensitivity.png \
+		--title "Trap sensitivity (extracted leaves), trap and model benches of $(RUN)"
 
 # the committed picture of the drawn core
 layout-plot: layout

@@ -32,7 +32,7 @@ First review
      - 10,000 windows of 50 us on a 1 ps phase grid is 5e11 steps in Verilator.
      - breaks CI
      - The model is event-driven and schedules the next count_clk edge from the phase.
-     - not yet: the model and the extremes bench are not built
+     - extremes bench, 10,000 windows in about 2.5 CPU minutes
    * - DR-3
      - At ff_hot the resistive node of ring_alln peaks near 0.7 VDD and would barely cross a
        0.65 VDD Schmitt threshold. ring_allp mirrors it at the low threshold.
@@ -45,8 +45,8 @@ First review
        minimum.
      - degrades
      - The counter has a 17th stage as a sticky overflow bit, sampled with the count.
-     - logic window test (overflow case); the extremes that leave overflowed windows out are
-       not yet built
+     - logic window test (overflow case); extremes bench, ring_single sped up to overflow one of
+       four 400 us windows
    * - DR-5
      - CI time was counted for the counting bench only. Mismatch samples, supply and
        temperature points and faults add up to 300 CPU minutes.
@@ -86,7 +86,8 @@ Second review
      - The drawn core must have a configuration of kind analog of its own, with DRC and LVS, and
        its extracted netlist must serve the extracted rows. Leaf views stay for the trap bench,
        which opens the trap pair.
-     - not yet: no layout is drawn
+     - signoff/homtrap_core.toml (DRC, LVS and the core_startup row on the extracted core); the
+       fault unjoined_trap_pair
    * - SR-2
      - The edge row could be read at count_clk, whose pulses last a whole ring period and hide
        runt pulses at the Schmitt output.
@@ -144,13 +145,15 @@ Review of the layout, model and logic plan
      - degrades
      - The model bench counts count_clk edges, and a row of our own holds the model's shift
        from 0 to 20 mV within 10% of the transistors'.
-     - not yet: the model and its bench are not built
+     - model bench (rows model_agreement and model_shift), and tests/test_model_bench.py with
+       a model of twice the edges and one with a reversed trap term
    * - LR-4
      - A start while busy or a refused start would clear the extremes, and lows cleared to 0
        read as a 100% spread.
      - degrades
      - Only an accepted start clears, the highs to 0 and the lows to 0xFFFF.
-     - not yet: homtrap_extremes and its bench are not built
+     - extremes bench cases (start while busy, refused starts, a run of three windows, reset in
+       mid-window) and tests/logic/extremes_test.sv
    * - LR-5
      - clear timed against the ripple stages' generated clocks misses removal by about 5.5 ns
        at the slow corner.
