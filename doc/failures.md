@@ -119,3 +119,20 @@ that its input vector stays at 30 bits.
 
 **vlnggen exits 0 after a Verilator error.** The make recipe deletes the old library first and checks that
 a new one exists.
+
+## Model
+
+**An edge after the ring was stopped (Icarus).** The first model forked each pending count_clk edge with
+a ticket number held in the task's automatic variables, and compared it when the wait ended. Icarus
+reuses a returned task's frame, so a stale wait read the newest ticket and fired 10 ns after en fell.
+The forked block now reads module variables only, and a wait fires only where the module's due time
+equals the current time.
+
+**No edges after the first (Verilator).** With the model in nanoseconds, `$realtime` inside a function
+returned whole nanoseconds under Verilator 5.046, so no wait ever matched its due time. The model now
+runs in a 1 ps time unit and keeps whole picoseconds, carrying the rounding in the phase.
+
+**A first dwell far beyond its mean.** The first telegraph generator was a bare xorshift64, whose first
+output from a small seed is tiny, so the first dwell of a seeded trap came out many times its mean (no switch at all in a 1 us test). The model
+uses splitmix64, which mixes the seed first. All three were seen on scratch runs of the model alone
+before its benches existed.
