@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/homtrap.toml
 
-.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff extremes datasheet-plots pending crossings cmos-traps plots lock clean
+.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff extremes datasheet-plots pending crossings cmos-traps stage-traps plots lock clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -85,6 +85,13 @@ cmos-traps:
 	python3 scripts/cmos_traps.py write $(CMOS_TRAPS)
 	$(SIGNOFF) sim $(CMOS_TRAPS)/cmos_traps.toml cmos_traps --corner tt -j 1
 	python3 scripts/cmos_traps.py table $(CMOS_TRAPS) --runs build/signoff/cmos_traps.sim.cmos_traps/spec/cmos_traps/tt
+
+# each ALL-ring stage's trap sensitivity at tt on the schematic, a recorded run outside CI (5 CPU minutes)
+STAGE_TRAPS := build/stage_traps
+stage-traps:
+	python3 scripts/stage_traps.py write $(STAGE_TRAPS)
+	$(SIGNOFF) sim $(STAGE_TRAPS)/stage_traps.toml stage_traps_alln stage_traps_allp --corner tt -j 2
+	python3 scripts/stage_traps.py table $(STAGE_TRAPS) --runs "build/signoff/stage_traps.sim.stage_traps_alln+stage_traps_allp/spec"
 
 # the committed plot of the rings at tt, made from the rings bench
 plots:

@@ -35,12 +35,12 @@ DECK = """model bench: ring_{name} chain at 0, 10 and 20 mV between its trap por
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(VDD) v(count_clk)
+save v(VDD) v(count_clk) v(tap_{name})
 foreach mv {steps}
   alterparam dv = $mv
   reset
   tran 5p {stop_ns}n 0 50p
-  wrdata chain_{name}_{{$mv}}v.dat v(VDD) v(count_clk)
+  wrdata chain_{name}_{{$mv}}v.dat v(VDD) v(count_clk) v(tap_{name})
 end
 quit 0
 .endc
@@ -53,10 +53,13 @@ class BenchError(Exception):
 
 
 def edges_after_enable(path):
-    """count_clk edges (both directions, one a ring period) after the enable, in seconds."""
-    time, supply, clock = read_wrdata(path, 3)
-    edges = [t for t in crossings(time, clock, half_supply(supply), 0) if t > ENABLE_S]
-    return edges, time[-1]
+    """count_clk edges (both directions, one a ring period) and the tap's rises after the enable,
+    in seconds, and the end of the run."""
+    time, supply, clock, tap = read_wrdata(path, 4)
+    mid = half_supply(supply)
+    edges = [t for t in crossings(time, clock, mid, 0) if t > ENABLE_S]
+    rises = [t for t in crossings(time, tap, mid, +1) if t > ENABLE_S]
+    return edges, time[-1], rises
 
 
 def frequency(edges):
@@ -109,10 +112,13 @@ def compile_model(folder):
 
 
 def ring_parameters(runs):
-    """Frequency, start delay and signed trap sensitivity from the 0 and 10 mV runs."""
-    free_edges, _ = runs[0]
-    free_hz = frequency(free_edges)
-    step_hz = frequency(runs[10][0])
+    """Frequency and signed trap sensitivity at the ring's tap, from the 0 and 10 mV runs, and the
+    start delay from the enable to the first count_clk edge."""
+    free_edges, _, free_rises = runs[0]
+    if not free_edges:
+        raise BenchError("no count_clk edge after the enable")
+    free_hz = frequency(free_rises)
+    step_hz = frequency(runs[10][2])
     return {"mhz": free_hz / 1e6, "start_ns": (free_edges[0] - ENABLE_S) * 1e9,
             "percent_per_mv": 100 * (free_hz - step_hz) / free_hz / 10}
 
@@ -120,7 +126,7 @@ def ring_parameters(runs):
 def compare(name, runs, model_edges):
     """Model against transistors at 20 mV, each from its edges counted over the same window,
     and the shift from 0 to 20 mV in each."""
-    free_edges, stop = runs[0]
+    free_edges, stop, _ = runs[0]
     free_hz = frequency(free_edges)
     check_edges = [t for t in runs[20][0] if t <= stop]
     check_hz = frequency(check_edges)
@@ -168,13 +174,15 @@ def main(argv=None):
             runs = chain_edges(name, folder, processes[name])
             stop = runs[0][1]
             parameters = ring_parameters(runs)
+            print(f"* ring_{name}: parameters from the chain at 0 and 10 mV, check case 20 mV")
+            for key in ("mhz", "start_ns", "percent_per_mv"):
+                print(f"{name}_{key} = {parameters[key]:.6g}", flush=True)
             model_edges = {
                 mv: run_model(name, folder, parameters["mhz"], parameters["start_ns"],
                               parameters["percent_per_mv"], mv, stop * 1e9)
                 for mv in (0, 20)}
-            figures = {**parameters, **compare(name, runs, model_edges)}
-            print(f"* ring_{name}: parameters from the chain at 0 and 10 mV, check case 20 mV")
-            for key in ("mhz", "start_ns", "percent_per_mv", "transistor_edges", "model_edges",
+            figures = compare(name, runs, model_edges)
+            for key in ("transistor_edges", "model_edges",
                         "transistor_shift_pct", "model_shift_pct"):
                 print(f"{name}_{key} = {figures[key]:.6g}")
             print(f"freq_error_pct = {figures['freq_error_pct']:.4f}")

@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 RINGS = ("alln", "allp", "single")
 CORNERS = ("tt", "ss_cold", "ff_hot")
+TRACE_WINDOWS = 1000
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -107,11 +108,12 @@ def extremes(args):
     highest, lowest = max(counts), min(counts)
     figure, (trace, histogram) = plt.subplots(1, 2, figsize=(8, 3.2), gridspec_kw={"width_ratios": [3, 1]},
                                               sharey=True)
-    trace.plot([k * 50e-3 for k in range(len(counts))], counts, linewidth=0.4)
-    trace.set_xlabel("time (ms), one 50 us window a point")
+    shown = counts[:TRACE_WINDOWS]
+    trace.plot(range(1, len(shown) + 1), shown, linewidth=0.6)
+    trace.set_xlabel(f"window, the first {len(shown)} (each 50 us, 50.14 us apart)")
     trace.set_ylabel("count")
     histogram.hist(counts, bins=range(lowest, highest + 2), orientation="horizontal")
-    histogram.set_xlabel("windows")
+    histogram.set_xlabel(f"windows of {len(counts)}")
     for axis in (trace, histogram):
         axis.grid(True, alpha=0.3)
     ratio = 100 * (highest - lowest) / highest

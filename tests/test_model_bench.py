@@ -16,10 +16,10 @@ def regular(start_ns, period_ns, count):
 
 
 def chain_runs(free_ns=10.0, step_ns=10.1, check_ns=10.2, count=12):
+    """count_clk edges from 5 ns after the enable, and tap rises 0.3 ns ahead of them."""
     stop = ENABLE + 200e-9
-    return {0: (regular(5.0, free_ns, count), stop),
-            10: (regular(5.0, step_ns, count), stop),
-            20: (regular(5.0, check_ns, count), stop)}
+    return {mv: (regular(5.0, period, count), stop, regular(4.7, period, count))
+            for mv, period in ((0, free_ns), (10, step_ns), (20, check_ns))}
 
 
 def test_frequency_counts_edges_over_the_window():
@@ -42,6 +42,13 @@ def test_parameters_faster_step_is_a_negative_sensitivity():
     parameters = model_bench.ring_parameters(chain_runs(step_ns=9.9))
     assert parameters["percent_per_mv"] == pytest.approx(100 * (1 - 10 / 9.9) / 10)
     assert parameters["percent_per_mv"] < 0
+
+
+def test_parameters_need_a_count_clk_edge():
+    runs = chain_runs()
+    runs[0] = ([], runs[0][1], runs[0][2])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.ring_parameters(runs)
 
 
 def test_matching_model_has_no_error():
