@@ -1,0 +1,71 @@
+# homtrap model
+
+rtl/homtrap_model.sv stands in for the analog core (the three rings, the selector, the slicer and its
+toggle) wherever a run is too long for transistors. It takes en, sel and clear from the logic and drives
+count_clk. The selected ring runs at
+
+    f = f0 (1 - sum over its traps of s dV x / 100)
+
+where f0 is the ring's free-running frequency, s a trap's sensitivity in percent per mV at the stage that
+holds it, dV its step and x its state (1 while captured). count_clk toggles once per ring period, as the
+toggle flip-flop does, so the counter sees f / 2. A ring that is enabled and selected reaches its first
+count_clk edge after its start delay.
+
+The model is event-driven. It keeps the phase of the running ring (the share of a period since the last
+edge) and schedules the next edge at (1 - phase) / f from now. When a trap switches or a control moves,
+the phase is brought up to date at the old frequency and the edge is scheduled again at the new one. A
+50 us window of ring_alln then costs about 5,300 events, so the 10,000 windows of the extremes bench take
+about 2.5 CPU minutes in Verilator. Each trap is a two-state telegraph source whose dwell times are drawn
+from exponential distributions with the given mean capture and emission times, from a seeded splitmix64
+generator, so a seed gives the same sequence in Icarus and in Verilator.
+
+| task | arguments |
+|---|---|
+| set_ring | ring, f0 (MHz), start delay (ns) |
+| set_trap | trap, ring, s (% per mV), dV (mV), mean capture time (ns), mean emission time (ns), captured, seed |
+
+A mean of 0 holds a trap in its given state, which the model bench uses for its check case.
+
+## Parameters and agreement
+
+The model bench (scripts/model_bench.py, a command bench) takes the parameters at each corner from the
+extracted leaves. It runs the chain of the core (all three rings with their trap sources, the selector, the
+slicer, the wire load of the drawn core and the first counter stage, benches/chain.inc) once for each ring
+with 0, 10 and 20 mV between the ring's trap ports. The 0 mV run gives f0 at the tap and the start delay
+from enable to the first count_clk edge, and the 10 mV run gives s. The model is then run in Icarus
+(benches/model_check.sv) with the same controls and with both traps on the ring captured, 10 mV each.
+
+The 20 mV case did not set any parameter. In both the model and the transistors, the bench counts the
+count_clk edges from enable to the end of the transistor run and takes the frequency from the first to
+the last of them. It prints the difference as freq_error_pct for every ring (limit 3%). Because f0 and s
+come from the same netlist, a model with no trap term would still agree within about 0.8%, so the bench
+also compares the shift from 0 to 20 mV and prints shift_error_pct (our own row, 10%). A model that
+toggled count_clk twice a period reads 100% off, and one with the trap term reversed reads 200% off on the
+shift (tests/test_model_bench.py).
+
+At tt, on the sources of commit 7615186 (`signoff sim signoff/homtrap.toml model --corner tt`, extracted leaves), the
+model bench took 2.6 minutes of wall time and 7 CPU minutes, with the three chains running side by side:
+
+| ring | f0 | start delay | s | edges, model and transistors | freq error | shift error |
+|---|---|---|---|---|---|---|
+| ring_alln | 106.7 MHz | 5.75 ns | 0.0382 % per mV | 12, 12 | 0.03% | 0.65% |
+| ring_allp | 91.1 MHz | 11.83 ns | 0.0319 % per mV | 10, 10 | 0.04% | 0.83% |
+| ring_single | 241.6 MHz | 3.64 ns | 0.0396 % per mV | 12, 12 | 0.06% | 0.95% |
+
+The edge counts are short (the runs stop 110, 120 and 50 ns after enable) to keep the bench near 7 CPU
+minutes a corner. The frequencies are taken from edge times, not from the counts alone, so the short runs
+still resolve a fraction of a percent.
+
+## Extremes bench
+
+benches/extremes_bench.sv runs homtrap_logic around the model in Verilator (`make extremes`, a command
+bench with no corner). The ring parameters are the extracted figures at tt. The main run takes 10,000
+windows of 50 us on ring_alln with two traps on its stage 1 pair (10 mV with mean capture and emission
+times of 300 and 200 us, and 6 mV with 800 and 500 us), so the count has four levels. The testbench
+counts the model's rising count_clk edges in every window and checks each sampled count against them. It
+reads all 192 bits of the readout and compares them with the five highest and five lowest of its own
+record, and prints the error of Delta F over Fmax from the registers in counts (delta_error_counts).
+
+The short runs after it check refused settings (window_cycles 0, windows 0, ring_select 3), an overflowed
+window (ring_single at twice its frequency for one of four 400 us windows), a run of three windows with a
+start while busy, and a reset in mid-window. Every miss prints a line and adds to failures.
