@@ -15,37 +15,66 @@ ROOT = Path(__file__).resolve().parent.parent
 RINGS = {"alln": 0, "allp": 1, "single": 2}
 STEPS_MV = (0, 10, 20)
 
-# Enable source at mid-ramp in benches/chain.inc. The start delay is measured from here,
+# Enable source at mid-ramp in the deck below. The start delay is measured from here,
 # and benches/model_check.sv raises the model's enable at the same time.
 ENABLE_S = 4.05e-9
 
 # Run length from the enable: seven periods or more at the slowest corner.
 RUN_NS = {"alln": 110, "allp": 120, "single": 50}
 
+# The chain of the core for one ring: the other selector inputs and their wires are held low,
+# as the disabled rings' taps are. Traps raise the DUT's threshold, so gate = drive - dv in the
+# nMOS rings and gate = drive + dv in ring_allp.
 DECK = """model bench: ring_{name} chain at 0, 10 and 20 mV between its trap ports
 .include {header}
 .include {netlist}
 .include {stdcell}
-.param ring={ring} dv=0
 .include {root}/benches/wire_load.inc
-.include {root}/benches/chain.inc
+.param dv=0
+
+xring en tap drive gate VDD VSS ring_{name}
+vtrap {trap_nodes} {{dv}}
+
+xselector {selector_inputs} slicer_in VDD VSS selector
+xslicer slicer_in clear count_clk sliced VDD VSS slicer
+xwires {selector_inputs_taps} slicer_in sliced VSS wire_load
+xcounter bit0 bit0_b count_clk bit0_b VDD VDD VSS sg13g2_dfrbp_1
+cwire count_clk VSS 5f
+
+vdd VDD 0 {{vdd}}
+vss VSS 0 0
+
+* selected first, then clear released, then enabled, through kit buffers
+vsel sel_src 0 pwl(0 0 1n 0 1.1n {{vdd}})
+ven en_src 0 pwl(0 0 4n 0 4.1n {{vdd}})
+vclear clear_src 0 pwl(0 {{vdd}} 3n {{vdd}} 3.1n 0)
+xbsel sel sel_src VDD VSS sg13g2_buf_1
+xben en en_src VDD VSS sg13g2_buf_1
+xbclear clear clear_src VDD VSS sg13g2_buf_1
 .option trtol=1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(VDD) v(count_clk) v(tap_{name})
+save v(VDD) v(count_clk) v(tap)
 foreach mv {steps}
   alterparam dv = $mv
   reset
   tran 5p {stop_ns}n 0 50p
-  wrdata chain_{name}_{{$mv}}v.dat v(VDD) v(count_clk) v(tap_{name})
+  wrdata chain_{name}_{{$mv}}v.dat v(VDD) v(count_clk) v(tap)
 end
 quit 0
 .endc
 .end
 """
+
+
+def selector_ports(name):
+    """Selector inputs and select pins with the ring's tap and sel in its place."""
+    inputs = ["tap" if ring == name else "VSS" for ring in RINGS]
+    selects = ["sel" if ring == name else "VSS" for ring in RINGS]
+    return " ".join(inputs + selects), " ".join(inputs)
 
 
 class BenchError(Exception):
@@ -71,8 +100,11 @@ def frequency(edges):
 
 def start_chain(name, folder, environment):
     deck = folder / f"chain_{name}.sp"
+    selector_inputs, taps = selector_ports(name)
     deck.write_text(DECK.format(
-        name=name, ring=RINGS[name], header=environment["SIGNOFF_HEADER"],
+        name=name, header=environment["SIGNOFF_HEADER"],
+        trap_nodes="gate drive" if name == "allp" else "drive gate",
+        selector_inputs=selector_inputs, selector_inputs_taps=taps,
         netlist=environment["SIGNOFF_NETLIST"],
         stdcell=Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         root=ROOT, steps=" ".join(f"{mv / 1000:g}" for mv in STEPS_MV),
