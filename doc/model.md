@@ -29,9 +29,9 @@ A mean of 0 holds a trap in its given state, which the model bench uses for its 
 ## Parameters and agreement
 
 The model bench (scripts/model_bench.py, a command bench) takes the parameters at each corner from the
-extracted leaves. It runs the chain of the core (all three rings with their trap sources, the selector, the
-slicer, the wire load of the drawn core and the first counter stage, benches/chain.inc) once for each ring
-with 0, 10 and 20 mV between the ring's trap ports. The 0 mV run gives f0 at the tap and the start delay
+extracted leaves. It runs the chain of the core once for each ring: the ring with a source between its
+trap ports, the selector with the other inputs held low (as the disabled rings' taps are), the slicer, the
+wire load of the drawn core and the first counter stage, each at 0, 10 and 20 mV. The 0 mV run gives f0 at the tap and the start delay
 from enable to the first count_clk edge, and the 10 mV run gives s. The model is then run in Icarus
 (benches/model_check.sv) with the same controls and with both traps on the ring captured, 10 mV each.
 
@@ -43,16 +43,16 @@ also compares the shift from 0 to 20 mV and prints shift_error_pct (our own row,
 toggled count_clk twice a period reads 100% off, and one with the trap term reversed reads 200% off on the
 shift (tests/test_model_bench.py).
 
-At tt, on the sources of commit 7615186 (`signoff sim signoff/homtrap.toml model --corner tt`, extracted leaves), the
-model bench took 2.6 minutes of wall time and 7 CPU minutes, with the three chains running side by side:
+At tt, on commit ac9d741 (`signoff sim signoff/homtrap.toml model --corner tt`, extracted leaves), the
+model bench took 1.6 minutes of wall time and 4 CPU minutes, with the three chains running side by side:
 
 | ring | f0 | start delay | s | edges, model and transistors | freq error | shift error |
 |---|---|---|---|---|---|---|
 | ring_alln | 106.7 MHz | 5.75 ns | 0.0382 % per mV | 12, 12 | 0.03% | 0.65% |
-| ring_allp | 91.1 MHz | 11.83 ns | 0.0319 % per mV | 10, 10 | 0.04% | 0.83% |
-| ring_single | 241.6 MHz | 3.64 ns | 0.0396 % per mV | 12, 12 | 0.06% | 0.95% |
+| ring_allp | 91.1 MHz | 11.83 ns | 0.0319 % per mV | 10, 10 | 0.04% | 0.92% |
+| ring_single | 241.6 MHz | 3.64 ns | 0.0398 % per mV | 12, 12 | 0.07% | 0.08% |
 
-The edge counts are short (the runs stop 110, 120 and 50 ns after enable) to keep the bench near 7 CPU
+The edge counts are short (the runs stop 110, 120 and 50 ns after enable) to keep the bench near 4 CPU
 minutes a corner. The frequencies are taken from edge times, not from the counts alone, so the short runs
 still resolve a fraction of a percent.
 
