@@ -200,9 +200,9 @@ def main(argv=None):
             if name not in RINGS:
                 raise BenchError(f"unknown ring {name}")
 
-        # The three chains run side by side, one ngspice thread each.
-        processes = {name: start_chain(name, folder, environment) for name in names}
+        # One chain at a time, because signoff counts a bench as one core.
         for name in names:
+            processes[name] = start_chain(name, folder, environment)
             runs = chain_edges(name, folder, processes[name])
             stop = runs[0][1]
             parameters = ring_parameters(runs)

@@ -44,7 +44,7 @@ toggled count_clk twice a period reads 100% off, and one with the trap term reve
 shift (tests/test_model_bench.py).
 
 At tt, on commit ac9d741 (`signoff sim signoff/homtrap.toml model --corner tt`, extracted leaves), the
-model bench took 1.6 minutes of wall time and 4 CPU minutes, with the three chains running side by side:
+model bench took 4 CPU minutes (1.6 minutes of wall time with the three chains side by side, as the bench then ran them; it now runs one chain at a time):
 
 | ring | f0 | start delay | s | edges, model and transistors | freq error | shift error |
 |---|---|---|---|---|---|---|
