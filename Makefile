@@ -13,6 +13,7 @@ GDS      := $(BLOCKS:%=build/gds/%.gds)
 all: cosim layout
 
 include rtl/logic.mk
+include flow/flow.mk
 
 # the whole circuit at typical, one window on each ring
 typical: cosim

@@ -136,3 +136,15 @@ runs in a 1 ps time unit and keeps whole picoseconds, carrying the rounding in t
 output from a small seed is tiny, so the first dwell of a seeded trap came out many times its mean (no switch at all in a 1 us test). The model
 uses splitmix64, which mixes the seed first. All three were seen on scratch runs of the model alone
 before its benches existed.
+
+## Logic flow
+
+**The clock tree builder crashed (OpenROAD signal 11 in TritonCTS).** The flow's clock inverter repair
+before clock tree synthesis replaced each carry inverter with a copy beside each load, so the ripple
+stages' generated clocks named pins that no longer existed. flow/carry_gates.tcl marks the 16 carry gates
+dont_touch right after synthesis.
+
+**The flow over its CPU figure.** The first working run took 1,584 CPU seconds, 1,150 of them in detailed
+routing, against the plan's 10 CPU minutes. Per-layer capacity limits for the global router and a
+placement density of 0.45 brought it to 852 s (doc/flow.md). The rest is mostly pin access, which the
+stock flow runs twice, and the flow stays over its figure by about 4 CPU minutes.
