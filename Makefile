@@ -62,7 +62,7 @@ extremes:
 	$(EXTREMES_DIR)/obj_dir/extremes_bench +verilator+quiet $(EXTREMES_FLAGS)
 
 pending:
-	@echo "signoff/pending, still open:"
+	@echo "signoff/pending, still open (empty when nothing is):"
 	@cat signoff/pending
 
 # wire loads between the blocks from the extracted core, written into benches/wire_load.inc
@@ -113,7 +113,7 @@ datasheet-plots:
 	python3 scripts/plot_datasheet.py extremes build/extremes/windows.csv doc/extremes_counts.png \
 		--title "Extremes bench (model), ring_alln with two traps, 10,000 windows of 50 us, commit $$(git rev-parse --short HEAD)"
 	python3 scripts/plot_datasheet.py sensitivity $(RUN)/spec/trap $(RUN)/spec/model doc/trap_sensitivity.png \
-		--title "Trap sensitivity (extracted leaves), trap and model benches of $(RUN)"
+		--title "Trap sensitivity for 10 mV, extracted leaves, $(RUN)"
 
 # the committed picture of the drawn core
 layout-plot: layout

@@ -3,9 +3,7 @@ Plan review
 
 The plan was reviewed twice before and during the first cut, and its layout, model and logic
 sections once more before the core was drawn. Each row is a case that was worked
-through the plan and failed, with what was done about it and what now covers it. Rows marked
-"not yet" name the part that must carry the fix when it is built, and the same part stands in
-signoff/pending.
+through the plan and failed, with what was done about it and what now covers it.
 
 First review
 ------------
@@ -160,5 +158,6 @@ Review of the layout, model and logic plan
      - breaks flow_slack
      - clear changes only while count_clk is static, and its paths to the counter and every
        counter stage's paths into clk are commented false paths.
-     - not yet: the flow script is not written; the startup bench's fastest figure (2 ns)
-       bounds the time from clear to the first count_clk edge
+     - flow bench (flow/homtrap_logic.sdc, worst slack 0.154 ns at the fast corner's hold); the
+       startup bench's fastest figure (2.49 ns) bounds the time from clear to the first count_clk
+       edge

@@ -13,18 +13,21 @@ of many windows and flags a part whose Delta F over Fmax is large. It runs from 
            |  ring_alln   --tap_alln---+                     |
            +- ring_allp   --tap_allp---+- selector -- slicer (Schmitt + toggle) -- count_clk --> homtrap_logic
            +- ring_single --tap_single-+     ^                 ^    |                         |  16-bit ripple counter,
-                                             sel[2:0]          clear sliced                   |  window state machine
- clk 50 MHz, rst_n -----------------------------------------------------------------------------+  en, sel, clear out
+                                             sel[2:0]          clear sliced                   |  window state machine,
+ clk 50 MHz, rst_n -----------------------------------------------------------------------------+  extremes, readout (sdo)
 ```
+
+The datasheet (doc/datasheet.md) has the pins, the operating conditions, every figure with its source,
+the areas, the curves and the limitations.
 
 ## Results
 
-The core is drawn (below), and every locked transistor row runs on the extracted leaves with the wire
-load that the extracted core gives between them. Every figure here was printed by .ci/run in a fresh clone
-of commit 27a70b3, with an empty HOME: `signoff run signoff/homtrap.toml` and the six analog configurations,
-side by side inside `make test`, in 20.3 minutes of wall time and 131 CPU minutes on 8 cores. The corners are
-tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C,
-best-case).
+The core is drawn (below), and every locked transistor row runs on the extracted leaves with the wire load
+that the extracted core gives between them. Every figure here was printed by .ci/run in a fresh clone of
+commit 25eb00f with an empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the
+six analog configurations side by side), in 23.5 minutes of wall time and 149 CPU minutes on 8 cores. The
+corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot (1.32 V,
+105 C, best-case).
 
 | figure | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -36,7 +39,14 @@ best-case).
 | the same, worst of 10 mismatch samples | at least 200 ps | extracted leaves | 1608 ps | | |
 | active current, worst ring running | at most 250 uA | extracted leaves | 53.9 uA | | |
 | disabled leakage, worst of sel 000 and each ring | at most 500 nA | extracted leaves | | | 162 nA |
+| model frequency against the transistors at 20 mV, worst ring | at most 3% | model against extracted leaves | 0.067% | 0.084% | 0.031% |
+| model shift from 0 to 20 mV against the transistors', worst ring (own row) | at most 10% | model against extracted leaves | 0.92% | 1.79% | 4.01% |
+| Delta F over Fmax from the registers, 10,000 windows of 50 us | within 1 count | model and logic | 0 counts | | |
+| self-check failures around the model | 0 | model and logic | 0 | | |
 | unknown logic outputs after reset (Icarus) | 0 | logic | 0 | | |
+| routing, DRC and antenna violations of homtrap_logic | 0 | stock OpenROAD flow | 0 | | |
+| worst setup and hold slack, slow and fast corners, 5% derate | at least 0 | stock OpenROAD flow | 0.154 ns | | |
+| jitter-limited resolution of Delta F over F, 50 us, worst ring (stretch) | at most 0.05% | estimate from .noise | 0.0049% | 0.0054% | 0.0042% |
 
 The specification asks only for the schematic on the counting and current rows. They run on the extracted
 leaves as well, because the models configuration simulates a drawn block from its layout in every bench.
@@ -76,9 +86,10 @@ three corners (same run, extracted):
 | slicer | 216 um2 | narrowest pulse at sliced at 350 MHz (at least 200 ps) | 1399 ps |
 | homtrap_core | 7,262 um2 | enable to first slicer edge, every ring (at most 50 ns) | 7.70 ns |
 
-Three planted faults are caught in the same run: a gate driver of ring_single with its pull-up the size of
+Four planted faults are caught in the same run: a gate driver of ring_single with its pull-up the size of
 its pull-down (trap sensitivity 0.044% at ff_hot), a missing series enable in ring_alln's stage 5 (9.8 uA
-disabled) and ring_single's trap pair left unjoined in the core (the core's LVS). `scripts/metal_rules.py`
+disabled), ring_single's trap pair left unjoined in the core (the core's LVS) and a readout that sends each
+list of extremes out from its fifth place (the extremes bench's self-checks). `scripts/metal_rules.py`
 measures LU.b and the wide-metal spacing rules on every GDS and finds no violation.
 
 The crossings of process, passives, supply and temperature are recorded in doc/crossings.md, on the
@@ -99,7 +110,7 @@ between, and the Metal4 straps to the supply rails along the bottom.
 
 ![homtrap_core layout](doc/layout_core.png)
 
-What is not built yet, and every figure that is not yet met, is listed in signoff/pending, which CI prints.
+What is not built yet, and every figure that is not yet met, would be listed in signoff/pending, which CI prints. It is empty now.
 
 ## Running it
 
@@ -117,16 +128,24 @@ The layout is drawn by one KLayout script into build/gds/, one GDS a block and o
 
     make layout
 
+The logic around the real-number model (10,000 windows of 50 us in Verilator), and the logic through the
+stock OpenROAD flow into build/flow:
+
+    make extremes
+    make flow
+
 Work that stays outside CI, each a recorded run: `make crossings` runs the shortest bench of every block at
 the four crossings of process, passives, supply and temperature (doc/crossings.md), `make wire-load` takes
-the wires between the blocks from the extracted core into benches/wire_load.inc, and `make plots` and
-`make layout-plot` draw the two PNGs in doc/.
+the wires between the blocks from the extracted core into benches/wire_load.inc, `make cmos-traps` and
+`make stage-traps` step one gate at a time in ring_single and in the ALL rings, and `make plots`,
+`make datasheet-plots` and `make layout-plot` draw the PNGs in doc/.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, KLayout with its Python
-module (klayout.db), Python 3 with pytest (and matplotlib for `make plots`), GNU make, and the IHP SG13G2 PDK
-under `PDK_ROOT`. The sign-off is the `signoff` command, which the project needs
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator 5 (with --timing), Icarus Verilog, KLayout
+with its Python module (klayout.db), Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts (under
+`FLOW_HOME`, default /opt/orfs/flow), Python 3 with pytest (and matplotlib for the plots), GNU make, and the
+IHP SG13G2 PDK under `PDK_ROOT`. The sign-off is the `signoff` command, which the project needs
 and does not ship. `signoff run signoff/homtrap.toml` judges every row of the locked limits, and only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list.
 
@@ -136,9 +155,10 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the p
 |---|---|
 | analog | one hand-written SPICE subcircuit a block, and homtrap_core, which joins them |
 | layout | the KLayout script that draws every block and the core from the kit's PCells |
-| benches | ngspice decks, one for each bench that signoff runs |
-| rtl | SystemVerilog for the counter and window logic, and its d_cosim wrapper |
-| scripts | edge measurements on the benches' waveforms, the wire loads from the extracted core, the own layout rule script, plots |
+| benches | ngspice decks for the benches that signoff runs, and the SystemVerilog testbenches around the model |
+| rtl | SystemVerilog for the counter, window, extremes and readout logic, its d_cosim wrapper, and the real-number model of the analog core |
+| flow | the configuration, constraints and script of the stock OpenROAD flow on homtrap_logic |
+| scripts | edge measurements on the benches' waveforms, the model bench, the flow's figures, the wire loads from the extracted core, the own layout rule script, trap steps, plots |
 | signoff | the models configuration, one analog configuration for each drawn block and the core, the project's copy of the locked limits, and the pending list |
 | tests | script tests, logic tests, their cases, and the planted faults |
-| doc | the plan review table, design failures, the crossings, ring_single's notes, the logic's notes, and the plots |
+| doc | the datasheet, the plan review table, design failures, the crossings, notes on ring_single, the logic, the model, the flow and the jitter estimate, and the plots |

@@ -1,0 +1,196 @@
+# homtrap datasheet
+
+homtrap is a random-telegraph-noise and drift monitor for IHP SG13G2. It runs one of three ring
+oscillators for a fixed window of the 50 MHz clock, counts the ring's halved edges in a 16-bit ripple
+counter, and keeps the five highest and five lowest counts of a run of windows. Firmware shifts them out
+and computes Delta F over Fmax as (Nmax - Nmin) / Nmax. ring_alln has five resistor-loaded nMOS stages, so
+only nMOS traps move its frequency, and ring_allp mirrors it in pMOS. ring_single has one resistor-loaded
+stage whose pull-down is a single minimum-size device under test (DUT), plus four CMOS stages sized so
+that their own traps stay small against the DUT's. The IP runs from 1.08 to 1.32 V and from -40 to 105 C
+on sg13_lv devices, with no trim.
+
+```
+           +-- ring_alln   -- tap_alln --+
+ en[2:0] --+-- ring_allp   -- tap_allp --+-- selector -- slicer ------ count_clk --> homtrap_logic --> sdo
+           +-- ring_single -- tap_single +      ^      (Schmitt and      ^          counter, window,
+                                                |       toggle)          |          extremes, readout
+                                             sel[2:0]                  clear
+ homtrap_core (analog, drawn)                                                     clk 50 MHz, rst_n
+```
+
+Every figure below names its source: extracted (the drawn leaves, extracted capacitance, with the wire load
+that the extracted core puts between them), schematic, model (the real-number model of the analog core) or
+logic. Unless a row says otherwise, the figures come from .ci/run in a fresh clone of commit 25eb00f with an
+empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the six analog configurations
+side by side), in 23.5 minutes of wall time and 149 CPU minutes on 8 cores. The corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C, best-case). Minimum
+and maximum are taken over the three corners, and typical is tt.
+
+## Pins
+
+The analog core, homtrap_core:
+
+| pin | dir | meaning |
+|---|---|---|
+| en0, en1, en2 | in | enable of ring_alln, ring_allp, ring_single, one at a time |
+| sel0, sel1, sel2 | in | selector control, one-hot; 000 pulls the slicer input low |
+| clear | in | resets the toggle flip-flop (high while no window runs) |
+| count_clk | out | toggle output, half the ring frequency, to the counter |
+| tap_alln, tap_allp, tap_single, selected, sliced | out | inner nets brought out for test and for the bench wire load |
+| VDD, VSS | supply | 1.2 V nominal |
+
+The logic, homtrap_logic (clk domain unless noted):
+
+| pin | dir | width | meaning |
+|---|---|---|---|
+| clk, rst_n | in | 1 | 50 MHz clock, asynchronous active-low reset |
+| ring_select | in | 2 | ring to measure: 0 alln, 1 allp, 2 single (3 is refused) |
+| window_cycles | in | 16 | window length in clk cycles, 2500 for 50 us (0 is refused) |
+| windows | in | 16 | windows in a run (0 is refused) |
+| start | in | 1 | a rising edge in idle starts a run |
+| count_clk | in | 1 | from the core; clocks the ripple counter |
+| load, shift | in | 1 | readout: load the registers, move the next bit to sdo |
+| en, sel, clear | out | 3, 3, 1 | to the core |
+| count, overflow, count_valid | out | 16, 1, 1 | last window's count and its overflow bit, with a one-cycle strobe |
+| busy, refused | out | 1 | a run is in progress; the last start was refused |
+| sdo | out | 1 | readout data, most significant bit first |
+
+After a load, sdo shows bit 15 of the highest count, and each shift pulse moves the next bit up. The 192
+bits are the five highest counts (highest first), the five lowest (lowest first), the number of windows
+left out for overflow and the number of windows sampled, 16 bits each. Only an accepted start clears
+them, the highs to 0 and the lows to FFFF, so places that a short run did not fill keep those values.
+doc/logic.md has the window sequence and the register table.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 105 | C |
+| clk | | 50 | | MHz |
+| window, ring_single at ff_hot, before the counter overflows | | | 440 | us |
+
+## Characteristics
+
+| figure | min | typ | max | unit | limit | source |
+|---|---|---|---|---|---|---|
+| ring_alln frequency at the tap | 69.6 | 106.9 | 166.0 | MHz | | extracted |
+| ring_allp frequency at the tap | 62.4 | 91.1 | 131.7 | MHz | | extracted |
+| ring_single frequency at the tap | 178.2 | 241.5 | 297.3 | MHz | | extracted |
+| counts in a 50 us window, ring_alln | 1,740 | 2,673 | 4,150 | count | | extracted, f times 25 us |
+| counts in a 50 us window, ring_single | 4,455 | 6,038 | 7,432 | count | | extracted, f times 25 us |
+| ring_single slow-down for 10 mV on the DUT gate | 0.362 | 0.396 | 0.514 | % | at least 0.1 | extracted |
+| the same, 10 mismatch samples at tt | 0.367 | | 0.411 | % | at least 0.1 | extracted |
+| ring_alln slow-down for 10 mV at stage 1 | 0.369 | 0.381 | 0.420 | % | | extracted |
+| ring_allp slow-down for 10 mV at stage 1 | 0.312 | 0.319 | 0.323 | % | | extracted |
+| enable to first slicer edge, worst ring | 4.36 | 5.63 | 7.66 | ns | at most 50 | extracted |
+| narrowest slicer pulse, 1.08 and 1.32 V at -40 and 105 C | 1,297 | 1,518 | 1,810 | ps | at least 200 | extracted |
+| the same, 10 mismatch samples at tt | 1,608 | | | ps | at least 200 | extracted |
+| count against the tap's edges, 0.5 us window, every ring | 0 | | 0.5 | count | at most 1 | extracted, counter in d_cosim |
+| supply current, one ring running, tt | 33.4 | | 53.9 | uA | at most 250 | extracted |
+| disabled leakage, ff_hot, sel 000 and each ring selected | 159 | | 162 | nA | at most 500 | extracted |
+| jitter-limited resolution, 50 us window, worst ring | 0.0042 | 0.0049 | 0.0054 | % | at most 0.05 (stretch) | estimate from .noise |
+| model against transistors at 20 mV, worst ring | 0.031 | 0.067 | 0.084 | % | at most 3 | model against extracted |
+| model shift 0 to 20 mV against the transistors', worst ring | 0.92 | 0.92 | 4.01 | % | at most 10 | model against extracted |
+| Delta F over Fmax from the registers against the model's edges | | 0 | | count | at most 1 | model |
+| self-check failures around the model | | 0 | | | 0 | model |
+| unknown logic outputs after reset, Icarus | | 0 | | | 0 | logic |
+| routing, DRC and antenna violations of homtrap_logic | | 0 | | | 0 | stock OpenROAD flow |
+| worst setup and hold slack, slow and fast, 5% derate | | 0.154 | | ns | at least 0 | stock OpenROAD flow |
+
+The current and leakage rows spread over the rings and the selector settings at their one corner rather
+than over corners. The ALL rings' frequency spread across the corners is 2.38 (ring_alln) and 2.11
+(ring_allp), which misses the stretch factor of 2. ring_single's spread is 1.67.
+
+One count of a 50 us window is 0.037% of ring_alln's frequency at tt and 0.017% of ring_single's, so a
+single 10 mV trap on ring_single moves its count by about 24 counts and one on ring_alln's stage 1 by
+about 10.
+
+## Area
+
+From the drawn GDS (`make layout`), the bounding box of each top cell:
+
+| block | area |
+|---|---|
+| ring_alln | 1,811 um2 |
+| ring_allp | 1,854 um2 |
+| ring_single | 606 um2 |
+| selector | 116 um2 |
+| slicer with toggle | 216 um2 |
+| homtrap_core | 7,262 um2 |
+| homtrap_logic, standard cells (3,580 cells, flow core 144,426 um2) | 56,566 um2 |
+
+![homtrap_core layout](layout_core.png)
+
+## Curves
+
+Ring frequency over supply at 27 C and over temperature at 1.2 V, tt process, extracted leaves, from
+`make datasheet-plots` (the rings bench with `--at vdd` and `--at temp`, commit 08741b3):
+
+![ring frequency](ring_frequency.png)
+
+Trap sensitivity at each corner, extracted leaves: ring_single from the trap bench, and the ALL rings'
+stage 1 from the model bench's 10 mV runs (scripts/plot_datasheet.py on the run folders of the CI run above):
+
+![trap sensitivity](trap_sensitivity.png)
+
+The extremes bench's main run, 10,000 windows of 50 us of the model of ring_alln with two traps on its
+stage 1 pair (10 mV and 6 mV), from `make datasheet-plots` on commit 08741b3. The four levels of the two
+traps are plain in the histogram, and the registers give Nmax 2673, Nmin 2656 and Delta F over Fmax
+0.636%, exactly what the model's own edges give:
+
+![extremes bench](extremes_counts.png)
+
+## Trap sensitivity of every stage
+
+A trap in any DUT of an ALL ring moves its frequency, but the stages are not alike. Stage 4, whose gate is
+the node that drives the tap inverter, is the most sensitive, and stage 5 the least. These are schematic
+figures at tt from `make stage-traps` on commit bd8ed38, because an extracted ring cannot be cut open at an
+inner gate. Note that the schematic reads about 20% below the extracted layout at stage 1 (0.302% against
+0.381% for ring_alln) and runs slower, because it keeps one 288 um resistor per load.
+
+| stage | ring_alln | ring_allp |
+|---|---|---|
+| 1 | 0.302% | 0.261% |
+| 2 | 0.305% | 0.261% |
+| 3 | 0.302% | 0.265% |
+| 4 | 0.362% | 0.320% |
+| 5 | 0.287% | 0.241% |
+
+## Trap noise of ring_single's CMOS devices
+
+Each device of ring_single was stepped by 10 mV in turn (`make cmos-traps`, schematic, tt, recorded on
+commit 7c9a948). A device's trap noise scales as its sensitivity over the root of its gate area, so the
+last column compares every device with the DUT on that scale. Taken together, as the root of the sum of
+squares, the CMOS devices add 0.58 times the DUT's own trap noise.
+
+| device | W/L (um) | area over DUT | % per 10 mV | area-scaled |
+|---|---|---|---|---|
+| DUT | 0.15/0.13 | 1.0 | 0.330 | 0.330 |
+| tap pull-down | 2/0.4 | 41.0 | 1.015 | 0.158 |
+| tap pull-up | 0.5/0.4 | 10.3 | 0.176 | 0.055 |
+| gate driver pull-down | 1.5/0.13 | 10.0 | 0.158 | 0.050 |
+| gate driver pull-up | 0.35/2.2 | 39.5 | 0.300 | 0.048 |
+| second inverter pull-down | 0.4/0.9 | 18.5 | 0.193 | 0.045 |
+| second inverter pull-up | 1.5/0.13 | 10.0 | 0.120 | 0.038 |
+| NAND devices | 1.5/0.13 | 10.0 | 0.083 or less | 0.026 or less |
+
+## Limitations
+
+- The ALL rings' frequency spread across the corners exceeds 2 (stretch row, recorded, gating nothing).
+- The jitter figure is an estimate from `.noise` at static switching points, and flicker noise above
+  20 kHz is taken as white (doc/jitter.md).
+- The stage and CMOS-device tables are schematic figures at tt only.
+- start must be synchronous to clk. The count crosses into clk without a synchroniser, four settle cycles
+  after the ring stops, which the flow's constraints declare as a false path.
+- Only one ring may be enabled and selected at a time. The model takes the lowest ring that is both.
+- The model has no jitter and uses the 0 mV start delay whatever the traps' states. Its parameters are
+  taken at the three corners only.
+- The ngspice co-simulation wrapper carries 8 bits of windows (up to 255), because ngspice's shim handles
+  at most 32 bits a vector. The logic itself takes 16.
+
+## Pending
+
+signoff/pending, which CI prints, is empty: every row, block and fault of the specification is built, and
+every binding row is met. The stretch rows print their figures, and the ALL rings' corner spread above 2
+is the one stretch figure that is not met.
