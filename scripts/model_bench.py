@@ -98,7 +98,8 @@ def frequency(edges):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def start_chain(name, folder, environment):
+def run_chain(name, folder, environment):
+    """The ring's chain at every step, and the edges of each run."""
     deck = folder / f"chain_{name}.sp"
     selector_inputs, taps = selector_ports(name)
     deck.write_text(DECK.format(
@@ -109,13 +110,9 @@ def start_chain(name, folder, environment):
         stdcell=Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         root=ROOT, steps=" ".join(f"{mv / 1000:g}" for mv in STEPS_MV),
         stop_ns=RUN_NS[name] + 4))
-    log = open(folder / f"chain_{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT, env=environment)
-
-
-def chain_edges(name, folder, process):
-    status = process.wait()
+    with open(folder / f"chain_{name}.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment).returncode
     if status != 0:
         raise BenchError(f"ngspice failed on chain_{name}.sp (status {status}), see chain_{name}.log")
     return {mv: edges_after_enable(folder / f"chain_{name}_{mv / 1000:g}v.dat") for mv in STEPS_MV}
@@ -192,7 +189,6 @@ def main(argv=None):
     spiceinit = Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copy(spiceinit, folder / ".spiceinit")
 
-    processes = {}
     try:
         compile_model(folder)
         names = args.rings.split(",")
@@ -202,8 +198,7 @@ def main(argv=None):
 
         # One chain at a time, because signoff counts a bench as one core.
         for name in names:
-            processes[name] = start_chain(name, folder, environment)
-            runs = chain_edges(name, folder, processes[name])
+            runs = run_chain(name, folder, environment)
             stop = runs[0][1]
             parameters = ring_parameters(runs)
             print(f"* ring_{name}: parameters from the chain at 0 and 10 mV, check case 20 mV")
@@ -222,10 +217,6 @@ def main(argv=None):
     except (BenchError, WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    finally:
-        for process in processes.values():
-            if process.poll() is None:
-                process.kill()
     return 0
 
 
