@@ -123,9 +123,12 @@ def read_periods(folder, devices):
         if not path.is_file():
             raise TrapsError(f"{path}: no such file")
         found = re.search(r"period\s*=\s*(\S+)", path.read_text())
-        if not found:
-            raise TrapsError(f"{path}: no period")
-        periods[name] = float(found.group(1))
+        try:
+            periods[name] = float(found.group(1))
+        except (AttributeError, ValueError):
+            raise TrapsError(f"{path}: no period") from None
+        if periods[name] <= 0:
+            raise TrapsError(f"{path}: period {periods[name]} is not positive")
     return periods
 
 

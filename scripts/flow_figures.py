@@ -19,6 +19,14 @@ def nanoseconds(value):
     return f"{math.floor(value * 1e4) / 1e4:.4f}"
 
 
+def read_lines(path):
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise FigureError(f"{path}: {error}")
+
+
 def read_metrics(path, keys):
     """Named numbers from one of the flow's metrics files."""
     try:
@@ -38,12 +46,7 @@ def read_metrics(path, keys):
 def read_corner_slack(path):
     """Worst slack of each corner and check, from lines such as 'slow setup 4.3882'."""
     slack = {}
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise FigureError(f"{path}: {error}")
-    for line in lines:
+    for line in read_lines(path):
         fields = line.split()
         if not fields:
             continue
@@ -80,12 +83,7 @@ def count_drc(path):
 def read_times(path):
     """Wall and CPU seconds from /usr/bin/time lines such as 'user_s 12.3'."""
     times = {}
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise FigureError(f"{path}: {error}")
-    for line in lines:
+    for line in read_lines(path):
         fields = line.split()
         if len(fields) == 2:
             try:

@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from cmos_traps import TrapsError, read_periods
+
 ROOT = Path(__file__).resolve().parent.parent
 RINGS = ("alln", "allp")
 DUT = re.compile(r"^(xd(\d)) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) (.*)$")
@@ -73,10 +75,6 @@ MEASURE = """  reset
 """
 
 
-class TrapsError(Exception):
-    pass
-
-
 def gated_netlist(text, ring):
     """The ring with a step source in series with every DUT gate, as a subcircuit
     RING_gates. A trap raises the threshold's magnitude, so an nMOS gate sees its
@@ -131,22 +129,6 @@ def deck(chain, ring, devices):
             f".control\nsave v(VDD) v(tap_{ring})\nset device = none\n" + measure
             + f"foreach device {names}\n  alterparam step_{ring}_$device = {STEP_V}\n"
             + measure + f"  alterparam step_{ring}_$device = 0\nend\n.endc\n\n.end\n")
-
-
-def read_periods(folder, devices):
-    periods = {}
-    for name in ["none"] + [d[0] for d in devices]:
-        path = Path(folder) / f"period_{name}.txt"
-        if not path.is_file():
-            raise TrapsError(f"{path}: no such file")
-        found = re.search(r"period\s*=\s*(\S+)", path.read_text())
-        try:
-            periods[name] = float(found.group(1))
-        except (AttributeError, ValueError):
-            raise TrapsError(f"{path}: no period") from None
-        if periods[name] <= 0:
-            raise TrapsError(f"{path}: period {periods[name]} is not positive")
-    return periods
 
 
 def table(periods, devices):
