@@ -10,12 +10,14 @@ module extremes_bench;
     localparam int RINGS        = 3;
     localparam int READOUT_BITS = 192;
 
-    // ring parameters, extracted leaves at tt (CI run on 27a70b3)
-    localparam real ALLN_MHZ    = 106.9;
-    localparam real ALLP_MHZ    = 91.1;
-    localparam real SINGLE_MHZ  = 241.5;
-    localparam real START_NS    = 5.6;
-    localparam real ALLN_PCT_MV = 0.0381;
+    // ring parameters, from the model bench on the extracted leaves at tt (CI run on 5e99363)
+    localparam real ALLN_MHZ        = 106.7;
+    localparam real ALLP_MHZ        = 91.1;
+    localparam real SINGLE_MHZ      = 241.6;
+    localparam real ALLN_START_NS   = 5.75;
+    localparam real ALLP_START_NS   = 11.83;
+    localparam real SINGLE_START_NS = 3.64;
+    localparam real ALLN_PCT_MV     = 0.0382;
 
     // telegraph sources of the main run
     localparam longint unsigned SEED_SHALLOW_TRAP = 64'd20180521;
@@ -208,9 +210,9 @@ module extremes_bench;
             $fdisplay(record, "window,model_edges,count");
         end
 
-        model.set_ring(0, ALLN_MHZ, START_NS);
-        model.set_ring(1, ALLP_MHZ, START_NS);
-        model.set_ring(2, SINGLE_MHZ, START_NS);
+        model.set_ring(0, ALLN_MHZ, ALLN_START_NS);
+        model.set_ring(1, ALLP_MHZ, ALLP_START_NS);
+        model.set_ring(2, SINGLE_MHZ, SINGLE_START_NS);
         cycles(4);
         rst_n = 1'b1;
         cycles(4);
@@ -266,10 +268,10 @@ module extremes_bench;
         if (refused) fail("overflow run was refused");
         wait (count_valid);
         @(posedge clk);
-        model.set_ring(2, 2.0 * SINGLE_MHZ, START_NS);
+        model.set_ring(2, 2.0 * SINGLE_MHZ, SINGLE_START_NS);
         @(posedge count_valid);
         @(posedge clk);
-        model.set_ring(2, SINGLE_MHZ, START_NS);
+        model.set_ring(2, SINGLE_MHZ, SINGLE_START_NS);
         wait_idle();
         if (overflowed != 1) fail($sformatf("overflow run: %0d windows overflowed, not 1", overflowed));
         check_registers("overflow run", expected_registers(true_counts, overflowed, samples));

@@ -10,7 +10,8 @@ vtrap drive gate {dv}
 * A configuration that lists these cells drops the two includes and supplies its own.
 .include $ROOT/analog/selector.spice
 .include $ROOT/analog/slicer.spice
-xselector VSS VSS tap VSS VSS VDD slicer_in VDD VSS selector
+* the idle rings' taps where they rest, ring_allp's high
+xselector VSS VDD tap VSS VSS VDD slicer_in VDD VSS selector
 xslicer slicer_in clear count_clk sliced VDD VSS slicer
 
 * wires between the blocks, as in the core, the other rings' taps on VSS

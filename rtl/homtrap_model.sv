@@ -28,6 +28,7 @@ module homtrap_model #(
     real             emission_ns [TRAPS];  // mean dwell while captured
     logic            captured    [TRAPS];
     logic            switching   [TRAPS];
+    int unsigned     settings    [TRAPS];  // set_trap calls, so a pending dwell can see it was replaced
     longint unsigned random      [TRAPS];
 
     // edge schedule
@@ -64,6 +65,7 @@ module homtrap_model #(
             emission_ns[t] = 0.0;
             captured[t]    = 1'b0;
             switching[t]   = 1'b0;
+            settings[t]    = 0;
             random[t]      = 64'd1;
         end
     end
@@ -74,7 +76,7 @@ module homtrap_model #(
         start_ns[ring] = start;
     endtask
 
-    // A mean dwell of 0 holds the trap in its given state.
+    // A mean dwell of 0 holds the trap in its given state. Any dwell still pending is dropped.
     task automatic set_trap(input int trap, input int ring, input real percent_per_mv, input real mv,
                             input real mean_capture_ns, input real mean_emission_ns,
                             input logic is_captured, input longint unsigned seed);
@@ -86,6 +88,7 @@ module homtrap_model #(
         captured[trap]    = is_captured;
         random[trap]      = seed;
         switching[trap]   = (mean_capture_ns > 0.0) && (mean_emission_ns > 0.0);
+        settings[trap]    = settings[trap] + 1;
         retime();
     endtask
 
@@ -173,16 +176,27 @@ module homtrap_model #(
         return (real'(z >> 11) + 1.0) / 9007199254740992.0;
     endfunction
 
+    // A dwell ends early, with no switch, when set_trap is called during it.
     for (genvar t = 0; t < TRAPS; t++) begin : telegraph
         always begin
-            real mean_ns;
+            real         mean_ns;
+            longint      dwell_ps;
+            int unsigned setting;
 
             wait (switching[t]);
-            mean_ns = captured[t] ? emission_ns[t] : capture_ns[t];
-            #(longint'(-mean_ns * 1000.0 * $ln(uniform(t))));
-            captured[t]   = ~captured[t];
-            trap_switches = trap_switches + 1;
-            if (trap_ring[t] == running) retime();
+            setting  = settings[t];
+            mean_ns  = captured[t] ? emission_ns[t] : capture_ns[t];
+            dwell_ps = longint'(-mean_ns * 1000.0 * $ln(uniform(t)));
+            fork
+                #(dwell_ps);
+                wait (settings[t] != setting);
+            join_any
+            disable fork;
+            if (settings[t] == setting) begin
+                captured[t]   = ~captured[t];
+                trap_switches = trap_switches + 1;
+                if (trap_ring[t] == running) retime();
+            end
         end
     end
 

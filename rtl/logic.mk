@@ -1,4 +1,5 @@
-# Counter, window, extremes and readout logic: Verilator model for d_cosim, Icarus tests
+# Counter, window, extremes and readout logic: Verilator model for d_cosim, Icarus tests, and the
+# analog model's own test
 
 LOGIC_RTL       := rtl/homtrap_counter.sv rtl/homtrap_window.sv rtl/homtrap_extremes.sv \
                    rtl/homtrap_readout.sv rtl/homtrap_logic.sv
@@ -39,16 +40,22 @@ $(LOGIC_TEST_DIR)/extremes_test.vvp: tests/logic/extremes_test.sv $(LOGIC_RTL)
 	mkdir -p $(LOGIC_TEST_DIR)
 	$(LOGIC_IVERILOG) -o $@ -s extremes_test $(LOGIC_RTL) tests/logic/extremes_test.sv
 
+$(LOGIC_TEST_DIR)/model_test.vvp: tests/logic/model_test.sv rtl/homtrap_model.sv
+	mkdir -p $(LOGIC_TEST_DIR)
+	$(LOGIC_IVERILOG) -o $@ -s model_test rtl/homtrap_model.sv tests/logic/model_test.sv
+
 $(LOGIC_TEST_DIR)/reset_test.vvp: tests/logic/reset_test.sv $(LOGIC_RTL)
 	mkdir -p $(LOGIC_TEST_DIR)
 	$(LOGIC_IVERILOG) -o $@ -s reset_test $(LOGIC_RTL) tests/logic/reset_test.sv
 
 test-logic: lint-logic $(LOGIC_TEST_DIR)/window_test.vvp $(LOGIC_TEST_DIR)/extremes_test.vvp \
-		$(LOGIC_COSIM_SO)
+		$(LOGIC_TEST_DIR)/model_test.vvp $(LOGIC_COSIM_SO)
 	$(LOGIC_TIMEOUT) vvp -n $(LOGIC_TEST_DIR)/window_test.vvp | tee $(LOGIC_TEST_DIR)/window_test.log
 	tail -n 1 $(LOGIC_TEST_DIR)/window_test.log | grep -qE '^[0-9]+ passed, 0 failed$$'
 	$(LOGIC_TIMEOUT) vvp -n $(LOGIC_TEST_DIR)/extremes_test.vvp | tee $(LOGIC_TEST_DIR)/extremes_test.log
 	tail -n 1 $(LOGIC_TEST_DIR)/extremes_test.log | grep -qE '^[0-9]+ passed, 0 failed$$'
+	$(LOGIC_TIMEOUT) vvp -n $(LOGIC_TEST_DIR)/model_test.vvp | tee $(LOGIC_TEST_DIR)/model_test.log
+	tail -n 1 $(LOGIC_TEST_DIR)/model_test.log | grep -qE '^[0-9]+ passed, 0 failed$$'
 	$(LOGIC_TIMEOUT) ngspice -b tests/logic/cosim_smoke.sp > $(LOGIC_TEST_DIR)/cosim_smoke.log 2>&1
 	tests/logic/expect_lines.sh $(LOGIC_TEST_DIR)/cosim_smoke.log \
 		"count = $(LOGIC_SMOKE_COUNT)" "overflow = 0" "en_high_ns = 500" \

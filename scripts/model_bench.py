@@ -14,6 +14,7 @@ from waveform import WaveformError, crossings, half_supply, read_wrdata  # noqa:
 ROOT = Path(__file__).resolve().parent.parent
 RINGS = {"alln": 0, "allp": 1, "single": 2}
 STEPS_MV = (0, 10, 20)
+IDLE_TAP = {"alln": "VSS", "allp": "VDD", "single": "VSS"}
 
 # Enable source at mid-ramp in the deck below. The start delay is measured from here,
 # and benches/model_check.sv raises the model's enable at the same time.
@@ -22,8 +23,8 @@ ENABLE_S = 4.05e-9
 # Run length from the enable: seven periods or more at the slowest corner.
 RUN_NS = {"alln": 110, "allp": 120, "single": 50}
 
-# The chain of the core for one ring: the other selector inputs and their wires are held low,
-# as the disabled rings' taps are. Traps raise the DUT's threshold, so gate = drive - dv in the
+# The chain of the core for one ring: the other selector inputs sit where the disabled rings'
+# taps idle (ring_allp's high, the others low). Traps raise the DUT's threshold, so gate = drive - dv in the
 # nMOS rings and gate = drive + dv in ring_allp.
 DECK = """model bench: ring_{name} chain at 0, 10 and 20 mV between its trap ports
 .include {header}
@@ -71,10 +72,12 @@ quit 0
 
 
 def selector_ports(name):
-    """Selector inputs and select pins with the ring's tap and sel in its place."""
-    inputs = ["tap" if ring == name else "VSS" for ring in RINGS]
+    """Selector inputs and select pins with the ring's tap and sel in its place, and the
+    wire-load nodes of the taps."""
+    inputs = ["tap" if ring == name else IDLE_TAP[ring] for ring in RINGS]
     selects = ["sel" if ring == name else "VSS" for ring in RINGS]
-    return " ".join(inputs + selects), " ".join(inputs)
+    wires = ["tap" if ring == name else "VSS" for ring in RINGS]
+    return " ".join(inputs + selects), " ".join(wires)
 
 
 class BenchError(Exception):

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -185,7 +184,6 @@ def test_time_running_backwards_fails(tmp_path, capsys):
     code, out = run(["pulses", path], capsys)
     assert code == 1
     assert "backwards" in out.err
-    assert not math.isnan(0.0)
 
 
 def test_count_reports_tap_frequency(tmp_path, capsys):
