@@ -106,7 +106,8 @@ bench's waveforms of the CI run above; `make plots` draws it from a fresh `signo
 
 The drawn core, from `make layout-plot` (scripts/plot_layout.py on build/gds/homtrap_core.gds): the three
 rings with their resistor arrays, the selector and the slicer below them, the channel of Metal3 tracks
-between, and the Metal4 straps to the supply rails along the bottom.
+between, and the VDD and VSS rails round the whole, VSS outside, with each block's own Metal4 strap pair
+down to the bottom rails. The labels are the core's ports on its outline.
 
 ![homtrap_core layout](doc/layout_core.png)
 

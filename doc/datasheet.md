@@ -117,7 +117,7 @@ From the drawn GDS (`make layout`), the bounding box of each top cell:
 | ring_single | 606 um2 |
 | selector | 116 um2 |
 | slicer with toggle | 216 um2 |
-| homtrap_core | 7,262 um2 |
+| homtrap_core | 7,629 um2 |
 | homtrap_logic, standard cells (3,580 cells, flow core 144,426 um2) | 56,566 um2 |
 
 ![homtrap_core layout](layout_core.png)

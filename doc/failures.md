@@ -92,6 +92,14 @@ as two fingers of the same total width.
 every block. Under ring_allp the slicer's straps and the ring's overlapped, their Via3 merged, and the
 core's LVS found VDD and VSS shorted. Each block now has one strap pair, the slicer's at its right end.
 
+**Core supply and ports left inside the core.** The first core ended its supply in two Metal3 rails along
+the bottom, and labelled the taps and selected on their channel tracks in the middle of the core, so a
+parent could reach neither without drawing into it. VDD and VSS now run round the core, on Metal3 across
+and Metal4 up the sides, and each block's own strap pair lands on the bottom rails, so the slicer's VSS
+meets the rings' only there. Every port is run out to the outline and labelled on it. The core is placed
+from the leaves' outlines, port labels and supply rails alone. It keeps the straps clear of any Metal4 in
+a leaf, and stops with an error where a ring's other port would lie along its trap join.
+
 **The drawn rings run faster than their schematics.** The rppd model puts half of a device's area and
 perimeter capacitance at each end. One 288 um device put about 14 fF on the resistive node, while a
 drawn 72 um segment puts about 3.5 fF there and spreads the rest along the load. At tt ring_alln runs at
