@@ -29,7 +29,6 @@ RUN_NS = {"alln": 110, "allp": 120, "single": 50}
 DECK = """model bench: ring_{name} chain at 0, 10 and 20 mV between its trap ports
 .include {header}
 .include {netlist}
-.include {stdcell}
 .include {root}/benches/wire_load.inc
 .param dv=0
 
@@ -110,7 +109,6 @@ def run_chain(name, folder, environment):
         trap_nodes="gate drive" if name == "allp" else "drive gate",
         selector_inputs=selector_inputs, selector_inputs_taps=taps,
         netlist=environment["SIGNOFF_NETLIST"],
-        stdcell=Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         root=ROOT, steps=" ".join(f"{mv / 1000:g}" for mv in STEPS_MV),
         stop_ns=RUN_NS[name] + 4))
     with open(folder / f"chain_{name}.log", "w") as log:
