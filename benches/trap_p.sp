@@ -10,12 +10,13 @@ vtrap gate drive {dv}
 * A configuration that lists these cells drops the two includes and supplies its own.
 .include $ROOT/analog/selector.spice
 .include $ROOT/analog/slicer.spice
-xselector VSS VSS tap VSS VSS VDD slicer_in VDD VSS selector
+xselector VSS VDD tap VSS VSS VDD slicer_in VDD VSS selector
 xslicer slicer_in clear count_clk sliced VDD VSS slicer
 
-* wires between the blocks, as in the core, the other rings' taps on VSS
+* wires between the blocks, as in the core, the idle rings' taps where they rest
+* (ring_alln's at VSS, ring_allp's at VDD)
 .include $ROOT/benches/wire_load.inc
-xwires VSS VSS tap slicer_in sliced VSS wire_load
+xwires VSS VDD tap slicer_in sliced VSS wire_load
 
 * The counter's clock pin is a plain 5 fF here, because a kit flip-flop adds a third
 * to the CPU time and nothing past the slicer reaches the tap.

@@ -617,12 +617,74 @@ def draw_slicer():
     return block
 
 
-# ring_single
+# ring_single and ring_single_p
 
-def draw_ring_single():
-    block = Block("ring_single")
-    width = 7.0
+SINGLE_WIDTH = 7.0
+SINGLE_PITCH = 0.9
+SINGLE_ARRAY_X = 0.25
 
+
+class SingleArray:
+    """Four 72 um rppd segments in series from strip 1 (the supply end) to strip 4 (x), and a
+    dummy strip at each end."""
+
+    def __init__(self, block, y):
+        self.low = y - 0.28
+        self.high = y + 72 + 0.28
+        for i in range(6):
+            block.device("rppd", self.strip(i), y, w="0.5u", l="72u", b=0, ps="0.18u")
+
+        # Abutted strips leave 0.04 um slots in pSD and EXTBlock, under their 0.31 um space, so
+        # both layers are filled across the array.
+        for name in ("pSD", "EXTBlock"):
+            block.rect(name, self.strip(0) - 0.18, y - 0.61, self.strip(5) + 0.68, y + 72 + 0.61)
+
+        # series joins
+        for left, head_y in [(1, self.high), (3, self.high), (2, self.low)]:
+            block.rect("Metal1", self.strip(left) + 0.02, head_y - 0.15, self.strip(left + 1) + 0.48, head_y + 0.15)
+
+    @staticmethod
+    def strip(i):
+        return SINGLE_ARRAY_X + SINGLE_PITCH * i
+
+    def head(self, i):
+        return self.strip(i) + 0.25
+
+    def dummies(self, block, vss_y):
+        """Both heads of both dummies on one Metal2 wire, down from strip 5 to VSS at vss_y."""
+        for i in (0, 5):
+            block.via(self.head(i), self.low, "Metal1", "Metal2")
+            block.via(self.head(i), self.high, "Metal1", "Metal2")
+        block.wire("Metal2", 0.3, (self.head(0), self.low), (self.head(0), self.high), (self.head(5), self.high))
+        block.wire("Metal2", 0.3, (self.head(5), self.high), (self.head(5), vss_y))
+
+
+def draw_ring_single(polarity="n"):
+    """ring_single with an nMOS DUT, or ring_single_p with a pMOS DUT: the same load array,
+    dummies, pads and rails, and each its own five stages below the array."""
+    block = Block("ring_single" if polarity == "n" else "ring_single_p")
+    if polarity == "n":
+        array = SingleArray(block, 14.0)
+        vss_y, pads, rails = single_stages_n(block, array)
+    else:
+        array = SingleArray(block, 14.2)
+        vss_y, pads, rails = single_stages_p(block, array)
+    array.dummies(block, vss_y)
+
+    # ports
+    for name, x in pads.items():
+        block.rect("Metal2", x - 0.25, 0, x + 0.25, 0.6)
+        block.pin(name, "Metal2", x, 0.3)
+    for name, y in rails:
+        block.rect("Metal3", 0, y - 0.5, SINGLE_WIDTH, y + 0.5)
+        block.pin(name, "Metal3", SINGLE_WIDTH / 2, y)
+    return block
+
+
+def single_stages_n(block, array):
+    """nMOS DUT stage, tap inverter, second inverter, enable NAND and gate driver. Returns the VSS
+    rail's y, the pads' x and the rails."""
+    width = SINGLE_WIDTH
     # rows, bottom to top: NAND nMOS, NAND pMOS, VDD bus, stage pMOS, stage nMOS
     nand_n = 2.0
     nand_p = 5.1
@@ -649,32 +711,6 @@ def draw_ring_single():
     en_x = 6.6
     vss_columns = (2.4, 3.7, 5.0)
     vdd_columns = (1.4, 3.5, 6.4)
-
-    # resistor array
-    pitch = 0.9
-    array_x = 0.25
-    array_y = 14.0
-    length = 72
-    head_low = array_y - 0.28
-    head_high = array_y + length + 0.28
-
-    def strip(i):
-        return array_x + pitch * i
-
-    def head(i):
-        return strip(i) + 0.25
-
-    for i in range(6):
-        block.device("rppd", strip(i), array_y, w="0.5u", l="72u", b=0, ps="0.18u")
-
-    # Abutted strips leave 0.04 um slots in pSD and EXTBlock, under their 0.31 um space, so
-    # both layers are filled across the array.
-    for name in ("pSD", "EXTBlock"):
-        block.rect(name, strip(0) - 0.18, array_y - 0.61, strip(5) + 0.68, array_y + length + 0.61)
-
-    # series joins, segment 4 at strip 1 (VDD) to segment 1 at strip 4 (x)
-    for left, y in [(1, head_high), (3, head_high), (2, head_low)]:
-        block.rect("Metal1", strip(left) + 0.02, y - 0.15, strip(left + 1) + 0.48, y + 0.15)
 
     # stage transistors: DUT, tap inverter, second inverter, gate driver
     xgn = block.device("nmos", driver, stage_n, w="1.5u", l="0.13u", ng=1)
@@ -710,7 +746,7 @@ def draw_ring_single():
     drain = dut.metal[1]
     block.rect("Metal1", drain.left, x_wire - 0.1, x_gate + 0.1, x_wire + 0.1)
     block.rect("Metal1", drain.left, drain.top - 0.1, drain.right, x_wire)
-    block.rect("Metal1", strip(4) + 0.02, x_wire, strip(4) + 0.48, head_low)
+    block.rect("Metal1", array.strip(4) + 0.02, x_wire, array.strip(4) + 0.48, array.low)
 
     # DUT gate, down to the gap
     dut_gate = dut.gates[0]
@@ -788,8 +824,8 @@ def draw_ring_single():
         block.rect("Metal2", x - 0.15, bus - 0.25, x + 0.15, bus + 0.25)
 
     # VDD to segment 4
-    block.via(head(1), head_low, "Metal1", "Metal2")
-    block.wire("Metal2", 0.2, (head(1), head_low), (head(1), bus))
+    block.via(array.head(1), array.low, "Metal1", "Metal2")
+    block.wire("Metal2", 0.2, (array.head(1), array.low), (array.head(1), bus))
 
     # VSS vias, the NAND's through a spine to the stage row
     for x in vss_columns:
@@ -799,29 +835,175 @@ def draw_ring_single():
     block.via(spine, nand_n + 0.3, "Metal1", "Metal2")
     block.wire("Metal2", 0.2, (spine, nand_n + 0.3), (spine, vss_via))
 
-    # dummy strips, both heads to VSS
-    for i in (0, 5):
-        block.via(head(i), head_low, "Metal1", "Metal2")
-        block.via(head(i), head_high, "Metal1", "Metal2")
-    block.wire("Metal2", 0.3, (head(0), head_low), (head(0), head_high), (head(5), head_high))
-    block.wire("Metal2", 0.3, (head(5), head_high), (head(5), vss_via))
-
     # port pads on the bottom edge
     pads = {"trap_drive": drive_x, "trap_gate": 2.6, "tap": 4.6, "en": en_x}
-    for name, x in pads.items():
-        block.rect("Metal2", x - 0.25, 0, x + 0.25, 0.6)
-        block.pin(name, "Metal2", x, 0.3)
     block.wire("Metal2", 0.2, (drive_x, gate_track), (drive_x, 0.3))
     block.wire("Metal2", 0.2, (gate_x, gate_track), (gate_x, pad_jog), (pads["trap_gate"], pad_jog), (pads["trap_gate"], 0.3))
     block.wire("Metal2", 0.2, (tap_column, stage_p - 0.25), (tap_column, 0.3))
     block.wire("Metal2", 0.2, (en_x, en_wire), (en_x, 0.3))
 
-    # supply rails
-    for name, y in [("VSS", vss_via), ("VDD", bus)]:
-        block.rect("Metal3", 0, y - 0.5, width, y + 0.5)
-        block.pin(name, "Metal3", width / 2, y)
+    return vss_via, pads, [("VSS", vss_via), ("VDD", bus)]
 
-    return block
+
+def single_landing(block, x, y):
+    """Metal1 grown to its minimum area under a lone contact and via."""
+    block.rect("Metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def single_stages_p(block, array):
+    """pMOS DUT stage, tap inverter, enable NAND, third inverter and gate driver, the mirror of
+    ring_single's with the NAND one stage earlier. Returns the same as single_stages_n."""
+    width = SINGLE_WIDTH
+
+    # rows, bottom to top: VDD bus, NAND and third inverter pMOS, channel, their nMOS, VSS bus,
+    # driver pull-down, tap pull-down, then one well for the stage pMOS and the DUT
+    vdd_low = 1.15
+    low_p = 1.6
+    channel = 4.0
+    tap_contact = 3.5
+    en_contact = 4.45
+    low_n = 5.0
+    bus = 7.0
+    n4_contact = 7.55
+    driver_n = 8.0
+    tap_n = 8.9
+    tap_join = 9.6
+    well_low = 9.6
+    stage_p = 10.0
+    vdd = 10.6
+    dut_y = 11.2
+    gate_contact = 12.0
+    x_wire = 12.55
+    well_high = 13.1
+
+    # columns
+    drive_x = 0.6
+    n4_x = 1.66
+    gate_x = 2.55
+    en_x = 6.2
+    spine = 6.75
+
+    # NAND and third inverter
+    xbp = block.device("pmos", 1.0, low_p, w="1.5u", l="0.13u", ng=1)
+    xap = block.device("pmos", 2.6, low_p, w="0.4u", l="0.6u", ng=1)
+    xep = block.device("pmos", 4.4, low_p, w="1.5u", l="0.13u", ng=1)
+    block.device("ntap1", 5.7, low_p, w="1u", l="1u")
+    xbn = block.device("nmos", 1.0, low_n, w="1.5u", l="0.13u", ng=1)
+    xan = block.device("nmos", 2.9, low_n, w="1.5u", l="0.13u", ng=1)
+    xen = block.device("nmos", 4.4, low_n, w="1.5u", l="0.13u", ng=1)
+    block.rect("NWell", 0.1, vdd_low - 0.05, width - 0.1, xep.metal[0].top + 0.4)
+    # The pSD of the weak pull-up and of the en pMOS stand 0.16 um apart, so the gap is filled.
+    block.rect("pSD", 3.9, low_p - 0.3, 4.4, low_p + 0.7)
+
+    # driver and tap pull-downs, and the tie beside the DUT
+    xgn = block.device("nmos", 0.4, driver_n, w="0.15u", l="5u", ng=1)
+    xtn = block.device("nmos", 3.4, tap_n, w="0.3u", l="0.7u", ng=1)
+    block.device("ptap1", 5.2, tap_n - 0.15, w="1u", l="0.5u")
+
+    # stage pMOS, DUT and the well tie
+    xgp = block.device("pmos", 0.45, stage_p, w="1.5u", l="0.13u", ng=1)
+    dut = block.device("pmos", 2.45, dut_y, w="0.15u", l="0.13u", ng=1)
+    xtp = block.device("pmos", 3.55, stage_p, w="2u", l="0.4u", ng=1)
+    block.device("ntap1", 5.4, stage_p + 0.2, w="1u", l="1u")
+    # The DUT sits 1.6 um inside this well on every side.
+    block.rect("NWell", 0.1, well_low, width - 0.1, well_high)
+
+    # gate bridges
+    for low, high in ((xbp, xbn), (xap, xan), (xep, xen)):
+        gate = high.gates[0]
+        block.rect("GatPoly", gate.left, low.gates[0].top, gate.right, gate.bottom)
+    for low, high in ((xgn, xgp), (xtn, xtp)):
+        gate = high.gates[0]
+        block.rect("GatPoly", gate.left, low.gates[0].top, gate.right, gate.bottom)
+
+    # n3: NAND drains to the third inverter's gate
+    n3_column = xep.metal[0]
+    block.rect("Metal1", xap.metal[1].left, low_p + 0.1, n3_column.right, low_p + 0.3)
+    block.rect("Metal1", n3_column.left, n3_column.top - 0.1, n3_column.right, channel + 0.1)
+    n3_gate = xbn.gates[0].center().x
+    block.via(n3_gate, channel, "GatPoly", "Metal1")
+    block.rect("Metal1", n3_gate - 0.16, channel - 0.1, n3_column.right, channel + 0.1)
+    block.rect("Metal1", xan.metal[0].left, channel, xan.metal[0].right, low_n + 0.1)
+
+    # nm between the NAND nMOS
+    block.rect("Metal1", xan.metal[1].left, low_n, xen.metal[0].right, low_n + 1.5)
+
+    # tap: inverter drains, down to the NAND gate and the pad
+    tap_x = xan.gates[0].center().x
+    block.rect("Metal1", xtp.metal[1].left, xtn.metal[1].top - 0.1, xtn.metal[1].right, xtp.metal[1].bottom + 0.1)
+    block.via(4.45, tap_join)
+    block.via(tap_x, tap_contact, "GatPoly", "Metal1")
+    block.via(tap_x, tap_contact)
+    single_landing(block, tap_x, tap_contact)
+    block.wire("Metal2", 0.2, (4.45, tap_join), (tap_x, tap_join), (tap_x, 0.3))
+
+    # en, from the right of its gate bridge
+    en_gate = xen.gates[0]
+    block.rect("GatPoly", en_gate.left, en_contact - 0.15, 5.45, en_contact + 0.15)
+    block.via(5.3, en_contact, "GatPoly", "Metal1")
+    block.wire("Metal1", 0.2, (5.3, en_contact), (en_x, en_contact))
+    block.via(en_x, en_contact)
+    block.wire("Metal2", 0.2, (en_x, en_contact), (en_x, 0.3))
+
+    # n4: third inverter drains up to the driver's gate, on the pull-down's long poly
+    block.via(n4_x, low_p + 0.75)
+    block.via(n4_x, low_n + 0.75)
+    block.rect("GatPoly", n4_x - 0.15, n4_contact - 0.15, n4_x + 0.15, xgn.gates[0].bottom)
+    block.via(n4_x, n4_contact, "GatPoly", "Metal1")
+    block.via(n4_x, n4_contact)
+    single_landing(block, n4_x, n4_contact)
+    block.wire("Metal2", 0.2, (n4_x, low_p + 0.75), (n4_x, n4_contact))
+
+    # trap_drive: driver drains to the pad
+    block.via(drive_x, driver_n + 0.15)
+    single_landing(block, drive_x, driver_n + 0.15)
+    block.via(drive_x, stage_p + 0.2)
+    block.wire("Metal2", 0.2, (drive_x, 0.3), (drive_x, stage_p + 0.2))
+
+    # node x: resistor head, DUT drain, tap inverter gate
+    x_gate = xtp.gates[0].center().x
+    block.rect("GatPoly", xtp.gates[0].left, xtp.gates[0].top - 0.05, xtp.gates[0].right, x_wire + 0.15)
+    block.via(x_gate, x_wire, "GatPoly", "Metal1")
+    drain = dut.metal[1]
+    block.rect("Metal1", drain.left, drain.top - 0.1, drain.right, x_wire + 0.1)
+    block.rect("Metal1", drain.left, x_wire - 0.1, array.strip(4) + 0.48, x_wire + 0.1)
+    block.rect("Metal1", array.strip(4) + 0.02, x_wire, array.strip(4) + 0.48, array.low)
+
+    # DUT gate, up and left to its contact, then down to the pad
+    dut_gate = dut.gates[0]
+    block.rect("GatPoly", dut_gate.left, dut_gate.top - 0.05, dut_gate.right, gate_contact + 0.15)
+    block.rect("GatPoly", gate_x - 0.15, gate_contact - 0.15, dut_gate.right, gate_contact + 0.15)
+    block.via(gate_x, gate_contact, "GatPoly", "Metal1")
+    block.via(gate_x, gate_contact)
+    single_landing(block, gate_x, gate_contact)
+    block.wire("Metal2", 0.2, (gate_x, gate_contact), (gate_x, 0.3))
+
+    # VDD: the lower bus, up a Metal2 spine to the rail over the stage pMOS
+    block.rect("Metal1", xbp.metal[0].left, vdd_low - 0.15, width - 0.1, vdd_low + 0.15)
+    for column in (xbp.metal[0], xap.metal[0], xep.metal[1]):
+        block.rect("Metal1", column.left, vdd_low, column.right, low_p + 0.1)
+    block.rect("Metal1", 6.0, vdd_low, 6.4, low_p + 0.1)
+    block.via(spine, vdd_low)
+    block.wire("Metal2", 0.2, (spine, vdd_low), (spine, vdd))
+    block.via(spine, vdd, "Metal2", "Metal3")
+    block.rect("Metal1", xgp.metal[1].left, dut_y + 0.05, dut.metal[0].right, dut_y + 0.25)
+    for x in (xgp.metal[1].center().x, xtp.metal[0].center().x, 5.9):
+        ring_tie(block, x, vdd)
+
+    # VSS bus between the nMOS rows, with the supply end of the load on dummy strip 0
+    block.rect("Metal1", 0.9, bus - 0.15, width - 0.1, bus + 0.15)
+    for column in (xbn.metal[0], xen.metal[1]):
+        block.rect("Metal1", column.left, column.top - 0.1, column.right, bus)
+    for column in (xtn.metal[0], xgn.metal[1]):
+        block.rect("Metal1", column.left, bus, column.right, column.bottom + 0.1)
+    block.rect("Metal1", xgn.metal[1].left, xgn.metal[1].top - 0.1, xgn.metal[1].right, tap_n + 0.15)
+    for x in (1.1, 4.3):
+        ring_tie(block, x, bus)
+    block.via(array.head(5), bus, "Metal2", "Metal3")
+    block.rect("Metal1", array.strip(0) + 0.02, array.low - 0.15, array.strip(1) + 0.48, array.low + 0.15)
+
+    pads = {"trap_drive": drive_x, "trap_gate": gate_x, "tap": tap_x, "en": en_x}
+    return bus, pads, [("VSS", bus), ("VDD", vdd)]
 
 
 # homtrap_core
@@ -946,7 +1128,7 @@ def draw_homtrap_core(alln, allp, single, selector, slicer):
 
 def main():
     leaves = [draw_ring_alln(), draw_ring_allp(), draw_ring_single(), draw_selector(), draw_slicer()]
-    for block in leaves + [draw_homtrap_core(*leaves)]:
+    for block in leaves + [draw_homtrap_core(*leaves), draw_ring_single("p")]:
         write(block)
 
 
