@@ -80,12 +80,16 @@ crossings: layout
 		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 || exit 1; \
 	done
 
-# each ring_single device's trap sensitivity at tt, a recorded run outside CI (6 CPU minutes)
+# each device's trap sensitivity at tt in the single-DUT rings, a recorded run outside CI
+# (6 CPU minutes for ring_single, 8 for ring_single_p)
 CMOS_TRAPS := build/cmos_traps
+CMOS_RINGS ?= ring_single ring_single_p
 cmos-traps:
-	python3 scripts/cmos_traps.py write $(CMOS_TRAPS)
-	$(SIGNOFF) sim $(CMOS_TRAPS)/cmos_traps.toml cmos_traps --corner tt -j 1
-	python3 scripts/cmos_traps.py table $(CMOS_TRAPS) --runs build/signoff/cmos_traps.sim.cmos_traps/spec/cmos_traps/tt
+	for ring in $(CMOS_RINGS); do \
+		python3 scripts/cmos_traps.py write $(CMOS_TRAPS)/$$ring --ring $$ring || exit 1; \
+		$(SIGNOFF) sim $(CMOS_TRAPS)/$$ring/cmos_traps.toml cmos_traps --corner tt -j 1 --out build/signoff/cmos_traps_$$ring || exit 1; \
+		python3 scripts/cmos_traps.py table $(CMOS_TRAPS)/$$ring --ring $$ring --runs build/signoff/cmos_traps_$$ring/spec/cmos_traps/tt || exit 1; \
+	done
 
 # each ALL-ring stage's trap sensitivity at tt on the schematic, a recorded run outside CI (5 CPU minutes)
 STAGE_TRAPS := build/stage_traps

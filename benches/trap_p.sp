@@ -35,7 +35,7 @@ xenbuf en en_in VDD VSS sg13g2_buf_1
 
 * Tight truncation control in place of a 5 ps step cap halves the CPU time. Against a
 * 2 ps fixed cap the sensitivity moved by 0.003% at most, inside the 0.01% needed.
-* The pMOS ring runs near 140 MHz at ss_cold, so 42 tap edges need 400 ns.
+* The drawn pMOS ring runs at 126 MHz at ss_cold, so 42 tap edges need 350 ns.
 .option trtol=1
 .tran 5p 400n 0 50p
 

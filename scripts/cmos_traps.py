@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trap sensitivity of every ring_single device, from 10 mV steps on one gate at a time."""
+"""Trap sensitivity of every device of a single-DUT ring, from 10 mV steps on one gate at a time."""
 
 import argparse
 import math
@@ -11,16 +11,22 @@ ROOT = Path(__file__).resolve().parent.parent
 DEVICE = re.compile(r"^(x\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) (.*?)\s*(;.*)?$")
 STEP_V = 0.01
 
+# each ring's trap bench, and how it places the trap step between the ring's trap ports
+RINGS = {
+    "ring_single": ("benches/trap.sp", "vtrap drive gate {dv}"),
+    "ring_single_p": ("benches/trap_p.sp", "vtrap gate drive {dv}"),
+}
+
 CONFIG = """include = "signoff/homtrap.limits.toml"
 
 [spice]
 options = "reltol=1e-4 method=gear"
 
 [[cell]]
-name = "ring_single_gates"
-schematic = "{folder}/ring_single_gates.spice"
+name = "{ring}_gates"
+schematic = "{folder}/{ring}_gates.spice"
 bench = "cmos_traps"
-reason = "a test copy of ring_single with a source on every gate"
+reason = "a test copy of {ring} with a source on every gate"
 
 [[cell]]
 name = "selector"
@@ -59,13 +65,13 @@ class TrapsError(Exception):
     pass
 
 
-def gated_netlist(text):
-    """ring_single with a step source in series with every MOS gate. A trap
+def gated_netlist(text, ring="ring_single"):
+    """The ring with a step source in series with every MOS gate. A trap
     raises the threshold's magnitude, so an nMOS gate sees its net less the
     step and a pMOS gate its net plus the step."""
     devices, lines = [], []
     for line in text.splitlines():
-        line = line.replace(".subckt ring_single ", ".subckt ring_single_gates ")
+        line = line.replace(f".subckt {ring} ", f".subckt {ring}_gates ")
         match = DEVICE.match(line)
         if not match:
             lines.append(line)
@@ -81,18 +87,18 @@ def gated_netlist(text):
             lines.append(f"v{name} {inner} {gate} {{step_{name}}}")
         lines.append(f"{name} {drain} {inner} {source} {bulk} {model} {sizes}")
     if not any(device[0] == "xdut" for device in devices):
-        raise TrapsError("ring_single has no device xdut")
+        raise TrapsError(f"{ring} has no device xdut")
     return "\n".join(lines) + "\n", devices
 
 
-def deck(trap_bench, devices):
+def deck(trap_bench, devices, ring="ring_single"):
     body = trap_bench.split(".control")[0]
-    body = body.replace(body.splitlines()[0], "cmos_traps: period of ring_single with one gate stepped at a time")
-    body = body.replace("xring en tap drive gate VDD VSS ring_single\nvtrap drive gate {dv}",
-                        "xring en tap drive drive VDD VSS ring_single_gates")
+    body = body.replace(body.splitlines()[0], f"cmos_traps: period of {ring} with one gate stepped at a time")
+    body = body.replace(f"xring en tap drive gate VDD VSS {ring}\n{RINGS[ring][1]}",
+                        f"xring en tap drive drive VDD VSS {ring}_gates")
     body = body.replace(".param dv=0", ".param " + " ".join(f"step_{d[0]}=0" for d in devices))
-    if "ring_single_gates" not in body:
-        raise TrapsError("the trap bench no longer instantiates ring_single as expected")
+    if f"{ring}_gates" not in body:
+        raise TrapsError(f"the trap bench no longer instantiates {ring} as expected")
     names = " ".join(d[0] for d in devices)
     return (body + ".control\nsave v(tap) v(mid)\nset device = none\n" + MEASURE
             + f"foreach device {names}\n  alterparam step_$device = {STEP_V}\n"
@@ -137,16 +143,18 @@ def main(argv=None):
     parser.add_argument("what", choices=["write", "table"])
     parser.add_argument("folder", help="where the copy, the deck and the configuration go")
     parser.add_argument("--runs", help="with table: the run folder of the bench")
+    parser.add_argument("--ring", choices=sorted(RINGS), default="ring_single")
     args = parser.parse_args(argv)
 
     try:
-        netlist, devices = gated_netlist((ROOT / "analog/ring_single.spice").read_text())
+        ring = args.ring
+        netlist, devices = gated_netlist((ROOT / f"analog/{ring}.spice").read_text(), ring)
         if args.what == "write":
             folder = Path(args.folder)
             folder.mkdir(parents=True, exist_ok=True)
-            (folder / "ring_single_gates.spice").write_text(netlist)
-            (folder / "cmos_traps.sp").write_text(deck((ROOT / "benches/trap.sp").read_text(), devices))
-            (folder / "cmos_traps.toml").write_text(CONFIG.format(folder=args.folder))
+            (folder / f"{ring}_gates.spice").write_text(netlist)
+            (folder / "cmos_traps.sp").write_text(deck((ROOT / RINGS[ring][0]).read_text(), devices, ring))
+            (folder / "cmos_traps.toml").write_text(CONFIG.format(folder=args.folder, ring=ring))
             return 0
         print("| device | kind | W/L (um) | area over DUT | % per 10 mV | area-scaled |")
         print("|---|---|---|---|---|---|")

@@ -61,3 +61,19 @@ def test_reads_ngspice_print(tmp_path):
     for name, value in [("none", "4.000000e-09"), ("xdut", "4.040000e-09"), ("xtp", "3.920000e-09")]:
         (tmp_path / f"period_{name}.txt").write_text(f"period = {value}\n")
     assert cmos_traps.read_periods(tmp_path, devices)["xdut"] == pytest.approx(4.04e-9)
+
+
+def test_deck_joins_each_rings_trap_pair():
+    _, devices = small()
+    for ring, step in [("ring_single", "vtrap drive gate {dv}"), ("ring_single_p", "vtrap gate drive {dv}")]:
+        bench = f"* trap\n.param dv=0\nxring en tap drive gate VDD VSS {ring}\n{step}\n.control\n.endc\n"
+        text = cmos_traps.deck(bench, devices, ring)
+        assert f"xring en tap drive drive VDD VSS {ring}_gates" in text.splitlines()
+        assert "vtrap" not in text
+
+
+def test_deck_refuses_the_wrong_trap_sign():
+    _, devices = small()
+    bench = "* trap_p\n.param dv=0\nxring en tap drive gate VDD VSS ring_single_p\nvtrap drive gate {dv}\n.control\n.endc\n"
+    with pytest.raises(cmos_traps.TrapsError, match="ring_single_p"):
+        cmos_traps.deck(bench, devices, "ring_single_p")
