@@ -76,7 +76,7 @@ wire-load: layout
 CROSSINGS := signoff/crossings/crossings.toml
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 crossings: layout
-	for bench in startup trap edges leakage; do \
+	for bench in startup trap trap_p edges leakage; do \
 		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 || exit 1; \
 	done
 
