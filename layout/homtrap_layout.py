@@ -909,10 +909,7 @@ def single_stages_p(block, array):
     block.rect("NWell", 0.1, well_low, width - 0.1, well_high)
 
     # gate bridges
-    for low, high in ((xbp, xbn), (xap, xan), (xep, xen)):
-        gate = high.gates[0]
-        block.rect("GatPoly", gate.left, low.gates[0].top, gate.right, gate.bottom)
-    for low, high in ((xgn, xgp), (xtn, xtp)):
+    for low, high in ((xbp, xbn), (xap, xan), (xep, xen), (xgn, xgp), (xtn, xtp)):
         gate = high.gates[0]
         block.rect("GatPoly", gate.left, low.gates[0].top, gate.right, gate.bottom)
 
