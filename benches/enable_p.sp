@@ -16,6 +16,7 @@ cwire count_clk VSS 5f
 * supply
 vdd VDD 0 {vdd}
 vss VSS 0 0
+vmid mid 0 {vdd/2}
 
 * enabled from 2 to 102 ns
 vclear clear_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
@@ -26,22 +27,22 @@ xenbuf en en_in VDD VSS sg13g2_buf_1
 .tran 20p 400n 0 100p
 
 .control
-save v(tap) v(drive) v(en) i(vring)
+save v(tap) v(drive) v(en) v(mid) i(vring)
 run
 
 * A failed measure keeps its old value, so each starts from one it cannot take.
-let half = vdd / 2
+let half = v(mid)[0]
 let enabled = -1
 let disabled = -1
 let first_fall = -1
-let twentieth_fall = -1
+let tenth_fall = -1
 let last_edge = -1
 meas tran enabled when v(en)=$&half rise=1
 meas tran disabled when v(en)=$&half fall=1
 meas tran first_fall when v(tap)=$&half fall=1
-meas tran twentieth_fall when v(tap)=$&half fall=20
+meas tran tenth_fall when v(tap)=$&half fall=10
 meas tran last_edge when v(tap)=$&half cross=last
-if enabled < 0 | disabled < 0 | first_fall < 0 | twentieth_fall < 0 | last_edge < 0
+if enabled < 0 | disabled < 0 | first_fall < 0 | tenth_fall < 0 | last_edge < 0
   echo "error: the ring did not start, run and stop"
   quit 1
 end
@@ -55,7 +56,7 @@ meas tran drive_rest find v(drive) at=400n
 meas tran tap_rest find v(tap) at=400n
 
 let first_edge_ns = (first_fall - enabled) * 1e9
-let running_mhz = 19 / (twentieth_fall - first_fall) / 1e6
+let running_mhz = 9 / (tenth_fall - first_fall) / 1e6
 let stop_ns = (last_edge - disabled) * 1e9
 let rest_na = -rest_current * 1e9
 let drive_rest_v = drive_rest
