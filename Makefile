@@ -87,8 +87,8 @@ CMOS_RINGS ?= ring_single ring_single_p
 cmos-traps:
 	for ring in $(CMOS_RINGS); do \
 		python3 scripts/cmos_traps.py write $(CMOS_TRAPS)/$$ring --ring $$ring || exit 1; \
-		$(SIGNOFF) sim $(CMOS_TRAPS)/$$ring/cmos_traps.toml cmos_traps --corner tt -j 1 --out build/signoff/cmos_traps_$$ring || exit 1; \
-		python3 scripts/cmos_traps.py table $(CMOS_TRAPS)/$$ring --ring $$ring --runs build/signoff/cmos_traps_$$ring/spec/cmos_traps/tt || exit 1; \
+		$(SIGNOFF) sim $(CMOS_TRAPS)/$$ring/cmos_traps.toml cmos_traps --corner tt -j 1 --out $(CMOS_TRAPS)/$$ring/run || exit 1; \
+		python3 scripts/cmos_traps.py table $(CMOS_TRAPS)/$$ring --ring $$ring --runs $(CMOS_TRAPS)/$$ring/run/spec/cmos_traps/tt || exit 1; \
 	done
 
 # each ALL-ring stage's trap sensitivity at tt on the schematic, a recorded run outside CI (5 CPU minutes)
