@@ -10,9 +10,9 @@ xdut x trap_gate VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 * tap inverter
 * The slow tap fall keeps the DUT on until x has settled near VDD, the mirror of
 * ring_single's slow tap rise.
-* weak pull-down, holds the DUT on for about 1.6 ns after x passes the trip
+* weak pull-down, holds the DUT on for about 1.5 ns after x rises through mid-supply
 xtn tap x VSS VSS sg13_lv_nmos w=0.3u l=0.7u
-* 41x DUT area, because x falls at about 0.1 V/ns through its threshold
+* 41x DUT area, because x falls at about 0.15 V/ns through its threshold
 xtp tap x VDD VDD sg13_lv_pmos w=2u l=0.4u
 
 * enable NAND
@@ -31,6 +31,6 @@ xbn n4 n3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 * DUT gate driver
 * strong pull-up, DUT gate rises at over 40 V/ns, 10x DUT area
 xgp trap_drive n4 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-* weak pull-down, DUT gate falls at about 1.2 V/ns where the DUT turns on, 38x DUT area
+* weak pull-down, DUT gate falls at about 0.8 V/ns where the DUT turns on, 38x DUT area
 xgn trap_drive n4 VSS VSS sg13_lv_nmos w=0.15u l=5u
 .ends

@@ -845,8 +845,11 @@ def single_stages_n(block, array):
     return vss_via, pads, [("VSS", vss_via), ("VDD", bus)]
 
 
-def single_landing(block, x, y):
-    """Metal1 grown to its minimum area under a lone contact and via."""
+def single_landing(block, x, y, gate=False):
+    """A via to Metal2, on a gate contact where gate is set, with its Metal1 grown to the minimum area."""
+    if gate:
+        block.via(x, y, "GatPoly", "Metal1")
+    block.via(x, y)
     block.rect("Metal1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
 
 
@@ -929,9 +932,7 @@ def single_stages_p(block, array):
     tap_x = xan.gates[0].center().x
     block.rect("Metal1", xtp.metal[1].left, xtn.metal[1].top - 0.1, xtn.metal[1].right, xtp.metal[1].bottom + 0.1)
     block.via(4.45, tap_join)
-    block.via(tap_x, tap_contact, "GatPoly", "Metal1")
-    block.via(tap_x, tap_contact)
-    single_landing(block, tap_x, tap_contact)
+    single_landing(block, tap_x, tap_contact, gate=True)
     block.wire("Metal2", 0.2, (4.45, tap_join), (tap_x, tap_join), (tap_x, 0.3))
 
     # en, from the right of its gate bridge
@@ -946,13 +947,10 @@ def single_stages_p(block, array):
     block.via(n4_x, low_p + 0.75)
     block.via(n4_x, low_n + 0.75)
     block.rect("GatPoly", n4_x - 0.15, n4_contact - 0.15, n4_x + 0.15, xgn.gates[0].bottom)
-    block.via(n4_x, n4_contact, "GatPoly", "Metal1")
-    block.via(n4_x, n4_contact)
-    single_landing(block, n4_x, n4_contact)
+    single_landing(block, n4_x, n4_contact, gate=True)
     block.wire("Metal2", 0.2, (n4_x, low_p + 0.75), (n4_x, n4_contact))
 
     # trap_drive: driver drains to the pad
-    block.via(drive_x, driver_n + 0.15)
     single_landing(block, drive_x, driver_n + 0.15)
     block.via(drive_x, stage_p + 0.2)
     block.wire("Metal2", 0.2, (drive_x, 0.3), (drive_x, stage_p + 0.2))
@@ -970,9 +968,7 @@ def single_stages_p(block, array):
     dut_gate = dut.gates[0]
     block.rect("GatPoly", dut_gate.left, dut_gate.top - 0.05, dut_gate.right, gate_contact + 0.15)
     block.rect("GatPoly", gate_x - 0.15, gate_contact - 0.15, dut_gate.right, gate_contact + 0.15)
-    block.via(gate_x, gate_contact, "GatPoly", "Metal1")
-    block.via(gate_x, gate_contact)
-    single_landing(block, gate_x, gate_contact)
+    single_landing(block, gate_x, gate_contact, gate=True)
     block.wire("Metal2", 0.2, (gate_x, gate_contact), (gate_x, 0.3))
 
     # VDD: the lower bus, up a Metal2 spine to the rail over the stage pMOS

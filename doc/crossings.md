@@ -2,9 +2,9 @@
 
 The three signed-off corners pair slow devices with slow passives, a low supply and cold, and the reverse.
 The specification's ranges also allow the crossings below, so each block's shortest bench was run once at
-each of them, outside CI: the startup bench for the rings, the trap bench for ring_single, the edges bench
-for the selector and slicer, and the leakage bench for the disabled core. `make crossings` runs them with
-the corners of signoff/crossings/crossings.toml and no mismatch samples.
+each of them, outside CI: the startup bench for the rings, the trap bench for ring_single, the trap_p bench
+for ring_single_p, the edges bench for the selector and slicer, and the leakage bench for the disabled core.
+`make crossings` runs them with the corners of signoff/crossings/crossings.toml and no mismatch samples.
 
 | crossing | process | resistors and capacitors | supply | temperature |
 |---|---|---|---|---|
@@ -48,6 +48,25 @@ mended (below); its pulse widths did not change.
 
 Every block works at every crossing and every figure meets its limit, so no crossing became a row of its
 own. The lowest trap sensitivity is at slow_cold_high (0.309%), slow devices on the high supply. The highest leakage is at fast_slow_passives, within a nanoampere of ff_hot's.
+
+## ring_single_p
+
+ring_single_p is a block of the ring array, not of homtrap_core, so it has a table of its own. Its trap_p
+bench ran with `signoff sim signoff/crossings/crossings.toml trap_p --corner
+slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives --samples 0 -j 2` on commit cb7c9c6, which
+is the trap_p step of `make crossings` run alone. The ring, the selector and the slicer are extracted, with the wire
+load of the drawn core.
+
+| crossing | frequency | trap sensitivity |
+|---|---|---|
+| slow_cold_high | 167.8 MHz | 0.350% |
+| fast_hot_low | 151.6 MHz | 0.550% |
+| slow_fast_passives | 126.7 MHz | 0.660% |
+| fast_slow_passives | 181.8 MHz | 0.400% |
+| limit | | at least 0.1% |
+
+The ring runs and meets the limit at every crossing. As for ring_single, the lowest figure is at
+slow_cold_high, slow devices on the high supply.
 
 ## What the crossings found
 

@@ -81,6 +81,9 @@ doc/logic.md has the window sequence and the register table.
 | counts in a 50 us window, ring_single | 4,455 | 6,038 | 7,432 | count | | extracted, f times 25 us |
 | ring_single slow-down for 10 mV on the DUT gate | 0.362 | 0.396 | 0.514 | % | at least 0.1 | extracted |
 | the same, 10 mismatch samples at tt | 0.367 | | 0.411 | % | at least 0.1 | extracted |
+| ring_single_p frequency at the tap, a block of the ring array, not of homtrap_core | 125.6 | 164.9 | 199.4 | MHz | | extracted, below |
+| ring_single_p slow-down for 10 mV on the DUT gate, the same | 0.439 | 0.450 | 0.600 | % | at least 0.1 | extracted, below |
+| the same, 20 mismatch samples at tt | 0.424 | | 0.485 | % | at least 0.1 | extracted, below |
 | ring_alln slow-down for 10 mV at stage 1 | 0.369 | 0.381 | 0.420 | % | | extracted |
 | ring_allp slow-down for 10 mV at stage 1 | 0.312 | 0.319 | 0.323 | % | | extracted |
 | enable to first slicer edge, worst ring | 4.36 | 5.63 | 7.66 | ns | at most 50 | extracted |
@@ -97,6 +100,12 @@ doc/logic.md has the window sequence and the register table.
 | unknown logic outputs after reset, Icarus | | 0 | | | 0 | logic |
 | routing, DRC and antenna violations of homtrap_logic | | 0 | | | 0 | stock OpenROAD flow |
 | worst setup and hold slack, slow and fast, 5% derate | | 0.154 | | ns | at least 0 | stock OpenROAD flow |
+
+The ring_single_p rows are not from CI's run of the core. ring_single_p is a block of the ring array, and its
+figures come from its own configuration with the core's selector, slicer and wire load on its tap:
+`signoff run signoff/ring_single_p.toml -j 2` on commit EXTRACTED_COMMIT for the corners, and `signoff sim
+signoff/ring_single_p.toml trap_p --corner tt --samples 20 --seed 1 -j 2` on commit b2a08ff for the samples.
+The ring_single document, under ring_single_p, has its design and the schematic figures.
 
 The current and leakage rows spread over the rings and the selector settings at their one corner rather
 than over corners. The ALL rings' frequency spread across the corners is 2.38 (ring_alln) and 2.11
@@ -115,6 +124,7 @@ From the drawn GDS (`make layout`), the bounding box of each top cell:
 | ring_alln | 1,811 um2 |
 | ring_allp | 1,854 um2 |
 | ring_single | 606 um2 |
+| ring_single_p, a block of the ring array, not of homtrap_core | 608 um2 |
 | selector | 116 um2 |
 | slicer with toggle | 216 um2 |
 | homtrap_core | 7,262 um2 |

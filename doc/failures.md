@@ -148,3 +148,22 @@ dont_touch right after synthesis.
 routing, against the plan's 10 CPU minutes. Per-layer capacity limits for the global router and a
 placement density of 0.45 brought it to 852 s (doc/flow.md). The rest is mostly pin access, which the
 stock flow runs twice, and the flow stays over its figure by about 4 CPU minutes.
+
+## ring_single_p
+
+**Idle selector input on the wrong rail.** The first trap_p bench held ring_allp's selector input and its
+wire at VSS, as the trap bench holds both idle inputs. ring_allp's tap rests at VDD, so the bench now holds
+that input and wire at VDD. The figure moved by 0.002% at most (`signoff sim signoff/ring_single_p.toml
+trap_p --corner tt,ss_cold,ff_hot --schematic`, commits 90ec1c0 and 9c669c0).
+
+**pSD gap in the lower pMOS row.** The first drawing left the pSD of the NAND's weak pull-up (0.4/0.6 um)
+and of its en pMOS 0.16 um apart, under the 0.31 um of pSD.b. The gap is filled.
+
+**Lone contacts under the Metal1 area.** Four poly contacts and vias with nothing but their own Metal1 (the
+tap and n4 gate contacts, the DUT gate contact and the driver pull-down's drain via) failed M1.d. Each now
+has a 0.32 um square of Metal1.
+
+**Half supply from a parameter.** The first enable_p bench took mid-supply as `vdd / 2` in `.control`, where
+the netlist parameter vdd does not exist, so every measure failed and the bench reported a ring that did not
+start. It now reads a mid-supply source, as the trap bench does. It also asked for the twentieth tap fall in
+100 ns, which the ring reaches only above 200 MHz, and now uses the tenth.
