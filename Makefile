@@ -81,7 +81,7 @@ crossings: layout
 	done
 
 # each device's trap sensitivity at tt in the single-DUT rings, a recorded run outside CI
-# (6 CPU minutes for ring_single, 8 for ring_single_p)
+# (about 6 CPU minutes a ring)
 CMOS_TRAPS := build/cmos_traps
 CMOS_RINGS ?= ring_single ring_single_p
 cmos-traps:
