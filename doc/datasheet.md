@@ -103,7 +103,7 @@ doc/logic.md has the window sequence and the register table.
 
 The ring_single_p rows are not from CI's run of the core. ring_single_p is a block of the ring array, and its
 figures come from its own configuration with the core's selector, slicer and wire load on its tap:
-`signoff run signoff/ring_single_p.toml -j 2` on commit EXTRACTED_COMMIT for the corners, and `signoff sim
+`signoff run signoff/ring_single_p.toml -j 2` on commit e73e70d for the corners, and `signoff sim
 signoff/ring_single_p.toml trap_p --corner tt --samples 20 --seed 1 -j 2` on commit b2a08ff for the samples.
 The ring_single document, under ring_single_p, has its design and the schematic figures.
 

@@ -113,9 +113,10 @@ rings' taps do.
 
 The schematic columns come from `signoff sim signoff/ring_single_p.toml trap_p enable_p --corner
 tt,ss_cold,ff_hot --schematic -j 2` on commit 9c669c0, and the extracted ones from `signoff run
-signoff/ring_single_p.toml -j 2` on commit EXTRACTED_COMMIT. The mismatch row is `signoff sim
+signoff/ring_single_p.toml -j 2` on commit e73e70d. The mismatch row is `signoff sim
 signoff/ring_single_p.toml trap_p --corner tt --samples 20 --seed 1 -j 2` on commit b2a08ff, extracted,
-outside CI. Its worst sample is sample 10015, at 0.424% and 167.9 MHz. The extracted wires slow the ring by
+outside CI. Its worst sample is sample 10015, at 0.424% and 167.9 MHz. The configuration's whole run
+(DRC, LVS, extraction and the row at three corners) took 2.3 minutes of wall time and 3.4 CPU minutes. The extracted wires slow the ring by
 8% against the schematic, and the figure rises by a quarter at tt.
 
 The enable_p bench enables the ring from rest for 100 ns, with the trap bench's load, and then reads its own
