@@ -53,9 +53,9 @@ own. The lowest trap sensitivity is at slow_cold_high (0.309%), slow devices on 
 
 ring_single_p is a block of the ring array, not of homtrap_core, so it has a table of its own. Its trap_p
 bench ran with `signoff sim signoff/crossings/crossings.toml trap_p --corner
-slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives --samples 0 -j 2` on commit cb7c9c6, which
-is the trap_p step of `make crossings` run alone. The ring, the selector and the slicer are extracted, with the wire
-load of the drawn core.
+slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives --samples 0 -j 2` on commit cb7c9c6,
+which is the trap_p step of `make crossings` run alone. The ring, the selector and the slicer are
+extracted, with the wire load of the drawn core.
 
 | crossing | frequency | trap sensitivity |
 |---|---|---|

@@ -86,7 +86,8 @@ slope of its falling gate. The gate driver has a weak pull-down (0.15/5 um), so 
 ring_single, the DUT must stay on until X has settled, here near VDD. The tap inverter has a weak pull-down
 (0.3/0.7 um) and the NAND a weak pull-up on its tap input (0.4/0.6 um, so it trips low), which hold the DUT
 on for about 1.5 ns after X rises through mid-supply. X then stands within 60 mV of VDD when the DUT turns
-off (schematic, tt). The trap_p bench sets trap_gate = trap_drive + dV, and the ring slows.
+off. These slopes and times were read on the schematic at tt, from a copy of the enable_p deck with X probed
+(commit cb7c9c6). The trap_p bench sets trap_gate = trap_drive + dV, and the ring slows.
 
 ### Layout
 
@@ -115,9 +116,9 @@ The schematic columns come from `signoff sim signoff/ring_single_p.toml trap_p e
 tt,ss_cold,ff_hot --schematic -j 2` on commit 9c669c0, and the extracted ones from `signoff run
 signoff/ring_single_p.toml -j 2` on commit e73e70d. The mismatch row is `signoff sim
 signoff/ring_single_p.toml trap_p --corner tt --samples 20 --seed 1 -j 2` on commit b2a08ff, extracted,
-outside CI. Its worst sample is sample 10015, at 0.424% and 167.9 MHz. The configuration's whole run
-(DRC, LVS, extraction and the row at three corners) took 2.3 minutes of wall time and 3.4 CPU minutes. The extracted wires slow the ring by
-8% against the schematic, and the figure rises by a quarter at tt.
+outside CI. Its worst sample is sample 10015, at 0.424% and 167.9 MHz. The configuration's whole run (DRC,
+LVS, extraction and the row at three corners) took 2.3 minutes of wall time and 3.4 CPU minutes. The
+extracted wires slow the ring by 8% against the schematic, and the figure rises by a quarter at tt.
 
 The enable_p bench enables the ring from rest for 100 ns, with the trap bench's load, and then reads its own
 supply current over the last 100 ns of a 400 ns run (`signoff sim signoff/ring_single_p.toml enable_p --corner
@@ -137,9 +138,10 @@ selector.
 ### Traps in the CMOS devices
 
 `make cmos-traps CMOS_RINGS=ring_single_p` on commit 5349e5e (schematic, tt, 6.3 CPU minutes) gives the
-table below. X falls at about 0.15 V/ns through the tap inverter's threshold, so the tap pull-up is again the
-device that matters most after the DUT. At 41 times the DUT's area its share is 0.37 times the DUT's noise,
-and the CMOS devices together, as the root of the sum of squares, add 0.49 times the DUT's own trap noise.
+table below. X falls at about 0.15 V/ns through the tap inverter's threshold, so the tap pull-up, which X
+turns on, matters most after the DUT, as the tap pull-down does in ring_single. At 41 times the DUT's area
+its share is 0.37 times the DUT's noise, and the CMOS devices together, as the root of the sum of squares,
+add 0.49 times the DUT's own trap noise.
 
 | device | W/L (um) | area over DUT | % per 10 mV | area-scaled |
 |---|---|---|---|---|
