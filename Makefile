@@ -7,7 +7,7 @@ CONFIG  := signoff/homtrap.toml
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BLOCKS   := ring_alln ring_allp ring_single selector slicer homtrap_core
+BLOCKS   := ring_alln ring_allp ring_single ring_single_p selector slicer homtrap_core
 GDS      := $(BLOCKS:%=build/gds/%.gds)
 
 all: cosim layout
@@ -76,16 +76,20 @@ wire-load: layout
 CROSSINGS := signoff/crossings/crossings.toml
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
 crossings: layout
-	for bench in startup trap edges leakage; do \
+	for bench in startup trap trap_p edges leakage; do \
 		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 || exit 1; \
 	done
 
-# each ring_single device's trap sensitivity at tt, a recorded run outside CI (6 CPU minutes)
+# each device's trap sensitivity at tt in the single-DUT rings, a recorded run outside CI
+# (about 6 CPU minutes a ring)
 CMOS_TRAPS := build/cmos_traps
+CMOS_RINGS ?= ring_single ring_single_p
 cmos-traps:
-	python3 scripts/cmos_traps.py write $(CMOS_TRAPS)
-	$(SIGNOFF) sim $(CMOS_TRAPS)/cmos_traps.toml cmos_traps --corner tt -j 1
-	python3 scripts/cmos_traps.py table $(CMOS_TRAPS) --runs build/signoff/cmos_traps.sim.cmos_traps/spec/cmos_traps/tt
+	for ring in $(CMOS_RINGS); do \
+		python3 scripts/cmos_traps.py write $(CMOS_TRAPS)/$$ring --ring $$ring || exit 1; \
+		$(SIGNOFF) sim $(CMOS_TRAPS)/$$ring/cmos_traps.toml cmos_traps --corner tt -j 1 --out $(CMOS_TRAPS)/$$ring/run || exit 1; \
+		python3 scripts/cmos_traps.py table $(CMOS_TRAPS)/$$ring --ring $$ring --runs $(CMOS_TRAPS)/$$ring/run/spec/cmos_traps/tt || exit 1; \
+	done
 
 # each ALL-ring stage's trap sensitivity at tt on the schematic, a recorded run outside CI (5 CPU minutes)
 STAGE_TRAPS := build/stage_traps
