@@ -44,6 +44,8 @@ run
 * paired right. The five stage delays then add up to one period.
 let half = v(VDD)[0] / 2
 let periods = 3
+let limit_pct = 5
+let worst_both = 0
 foreach ring alln allp
   let node1 = v(x{$ring}.n1)
   let node2 = v(x{$ring}.n2)
@@ -108,7 +110,14 @@ foreach ring alln allp
   end
   let mhz = 1e-6 / period
   echo "{$ring}_mhz = $&mhz"
-  echo "worst_stage_pct = $&worst_stage_pct"
+  echo "{$ring}_worst_stage_pct = $&worst_stage_pct"
+  if worst_stage_pct gt worst_both
+    let worst_both = worst_stage_pct
+  end
 end
+
+* The row reads this one figure, the worst over both rings.
+echo "* limit: every stage delay within $&limit_pct % of its ring's mean"
+echo "worst_stage_pct = $&worst_both"
 .endc
 .end

@@ -99,16 +99,72 @@ def write(block):
 
 RING_STRIP_PITCH = 0.9
 RING_STAGE_PITCH = 2.3
-RING_TRACK_PITCH = 0.4
+RING_LINK_PITCH = 0.84      # link tracks, with VSS past the outer ones
+RING_NODE_PITCH = 0.6       # a node track, then a shield
 RING_WIRE = 0.2
+
+# The row is folded, so that every node, node 5 with the trap pair included, spans at most two places.
+RING_ORDER = (1, 5, 2, 4, 3)
+
+# Each node's strip among 0 to 4 (its load). Neighbouring strips carry nodes two stages apart, which swing
+# nearly together, and node 3 takes the end nearest the tap inverter.
+RING_NODE_STRIP = {5: 0, 2: 1, 4: 2, 1: 3, 3: 4}
+
+# Link rows of load i: its first top link, its bottom link, its second top link. Each load's rows add up
+# to the same, so that its stubs do.
+RING_LINK_ROWS = {0: (0, 3, 3), 1: (1, 1, 4), 2: (2, 4, 0), 3: (3, 2, 1), 4: (4, 0, 2)}
+
+# node tracks from the bottom
+RING_NODE_ROWS = (3, 1, 2, 4, 5)
+
+# heights above the stage row's origin, um
+RING_NODE_BASE = 4.8
+RING_ENABLE_LEVEL = 10.8
+RING_RAIL_LEVEL = 11.2
+RING_LINK_BASE = 10.8
+RING_ARRAY_Y = RING_LINK_BASE + 6 * RING_LINK_PITCH + 0.75 + 0.28
+RING_ARRAY_X = 2.85
+RING_VSS_X = 1.0            # VSS drop left of the node tracks
+RING_TRACK_START = 1.6
+RING_TRACK_END = 19.2       # clear of the rail drop at the right
+RING_PAD_Y = 1.0            # the jog above the pads
+RING_TAP_SHIFT = 2.3        # past 3 um from the last DUT to the CMOS well
+
+# Node 3 also drives the tap inverter's gate. The other nodes get this much more wire (um), so that stage
+# 3's delay is not the one apart.
+RING_TAP_WIRE = {"ring_alln": 7.7, "ring_allp": 8.7}
 
 
 def ring_strip_centre(x0, strip):
     return x0 + RING_STRIP_PITCH * (strip + 1) + 0.25
 
 
+def ring_node_y(stage_y, node):
+    return stage_y + RING_NODE_BASE + 2 * RING_NODE_PITCH * RING_NODE_ROWS.index(node)
+
+
+def ring_track(block, y, x1, x2, vias=()):
+    block.wire("Metal2", RING_WIRE, (x1, y), (x2, y))
+    for x in vias:
+        block.via(x, y, "Metal1", "Metal2")
+
+    # Vias closer than the Metal1 space are joined, so no notch is left between their pads.
+    vias = sorted(vias)
+    for left, right in zip(vias, vias[1:]):
+        if right - left < 0.6:
+            block.rect("Metal1", left, y - 0.105, right, y + 0.105)
+
+
+def ring_via_turned(block, x, y, bottom, top):
+    """A one-cut via stack turned a quarter, its pads long in y, for a vertical wire between neighbours."""
+    pcell = layout.create_cell("via_stack", "SG13_dev", {
+        "b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1})
+    block.cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(1, False, x, y)))
+
+
 def ring_resistor_array(block, x0, y0):
-    """Strips -1 and 20 are the dummies; x0, y0 is the left dummy's origin."""
+    """Strips -1 and 20 are the dummies; x0, y0 is the left dummy's origin. Every link is a Metal2 track
+    of the same length between VSS shields, reached by Metal1 stubs of the same length."""
     for strip in range(-1, 21):
         block.device("rppd", x0 + RING_STRIP_PITCH * (strip + 1), y0, w="0.5u", l="72u", b="0", ps="0.18u")
 
@@ -117,54 +173,63 @@ def ring_resistor_array(block, x0, y0):
     block.rect("pSD", x0 - 0.2, y0 - 0.61, right, y0 + 72.61)
     block.rect("EXTBlock", x0 - 0.2, y0 - 0.61, right, y0 + 72.61)
 
-    # top links, nested
-    top = y0 + 72.28
-    for first in (0, 10):
+    top, bottom = y0 + 72.28, y0 - 0.28
+    left_dummy, right_dummy = ring_strip_centre(x0, -1), ring_strip_centre(x0, 20)
+
+    def row(head, sign, number):
+        return head + sign * (0.75 + RING_LINK_PITCH * (number + 1))
+
+    # top links, load i from strip i to 9 - i and from 10 + i to 19 - i, each on a row of its own
+    for first, which in ((0, 0), (10, 2)):
         for i in range(5):
-            y = top + 0.55 + RING_TRACK_PITCH * (4 - i)
-            left, far = ring_strip_centre(x0, first + i), ring_strip_centre(x0, first + 9 - i)
-            block.wire("Metal1", RING_WIRE, (left, top), (left, y), (far, y), (far, top))
+            y = row(top, 1, RING_LINK_ROWS[i][which])
+            ends = (ring_strip_centre(x0, first + i), ring_strip_centre(x0, first + 9 - i))
+            for x in ends:
+                block.wire("Metal1", RING_WIRE, (x, top), (x, y))
+            ring_track(block, y, ring_strip_centre(x0, first), ring_strip_centre(x0, first + 9), ends)
 
-    # bottom links, nested
-    bottom = y0 - 0.28
+    # bottom links, load i from strip 9 - i to 10 + i, between strips 4 and 15 only
     for i in range(5):
-        y = bottom - 0.55 - RING_TRACK_PITCH * i
-        left, far = ring_strip_centre(x0, 9 - i), ring_strip_centre(x0, 10 + i)
-        block.wire("Metal1", RING_WIRE, (left, bottom), (left, y), (far, y), (far, bottom))
+        y = row(bottom, -1, RING_LINK_ROWS[i][1])
+        ends = (ring_strip_centre(x0, 9 - i), ring_strip_centre(x0, 10 + i))
+        for x in ends:
+            block.wire("Metal1", RING_WIRE, (x, bottom), (x, y))
+        ring_track(block, y, ring_strip_centre(x0, 5), ring_strip_centre(x0, 14), ends)
 
-    # dummy heads joined over the strip
-    for strip in (-1, 20):
-        x = ring_strip_centre(x0, strip)
+    # VSS past the outer rows, so that every link has the same neighbours
+    for y in (row(top, 1, -1), row(top, 1, 5)):
+        block.wire("Metal2", RING_WIRE, (left_dummy, y), (right_dummy, y))
+    for y in (row(bottom, -1, -1), row(bottom, -1, 5)):
+        block.wire("Metal2", RING_WIRE, (ring_strip_centre(x0, 5) - RING_STRIP_PITCH / 2, y),
+                   (ring_strip_centre(x0, 14) + 0.1, y))
+    for x in (left_dummy, right_dummy):
         block.via(x, bottom, "Metal1", "Metal2")
         block.via(x, top, "Metal1", "Metal2")
-        block.wire("Metal2", 0.3, (x, bottom), (x, top))
+        block.wire("Metal2", 0.3, (x, row(top, 1, 5)), (x, bottom))
 
 
-def ring_array_ends(block, x0, y0, stage_x, stage_y, rail_net_x, rail_net_y, enable_x, enable_y):
-    """Stage resistor ends (strips 0 to 4) down to the DUT drains, supply ends (15 to 19) to the
-    rail net and the enable net."""
+def ring_supply_ends(block, x0, y0, stage_y, rail_net_x, rail_net_y, enable_x, enable_y):
+    """Supply ends (strips 15 to 19, load i's at 19 - i): nodes 1 and 3 hang from the enable net, on
+    Metal1, the others from the rail net, on Metal2 above it."""
     bottom = y0 - 0.28
-    node_y = stage_y + 2.3
+    rail_y, enable_level = stage_y + RING_RAIL_LEVEL, stage_y + RING_ENABLE_LEVEL
+    enabled = [19 - RING_NODE_STRIP[node] for node in (1, 3)]
+    railed = [19 - RING_NODE_STRIP[node] for node in (2, 4, 5)]
 
-    # node fan-out, the rightmost turning highest
-    block.wire("Metal1", RING_WIRE, (ring_strip_centre(x0, 0), bottom), (ring_strip_centre(x0, 0), node_y))
-    for k in range(1, 5):
-        x = ring_strip_centre(x0, k)
-        level = bottom - 2.55 - RING_TRACK_PITCH * (4 - k)
-        drain = stage_x + RING_STAGE_PITCH * k + 1.82
-        block.wire("Metal1", RING_WIRE, (x, bottom), (x, level), (drain, level), (drain, node_y))
+    for strip in railed:
+        x = ring_strip_centre(x0, strip)
+        block.wire("Metal1", RING_WIRE, (x, bottom), (x, rail_y))
+        block.via(x, rail_y, "Metal1", "Metal2")
+    xs = [ring_strip_centre(x0, strip) for strip in railed] + [rail_net_x]
+    block.wire("Metal2", 0.3, (min(xs), rail_y), (max(xs), rail_y))
+    block.wire("Metal2", RING_WIRE, (rail_net_x, rail_y), (rail_net_x, rail_net_y))
 
-    # strips 15, 16 and 18 to the rail, on Metal2 over the heads
-    for strip in (15, 16, 18):
-        block.via(ring_strip_centre(x0, strip), bottom, "Metal1", "Metal2")
-    block.wire("Metal2", 0.3, (ring_strip_centre(x0, 15), bottom), (ring_strip_centre(x0, 18), bottom))
-    block.wire("Metal2", RING_WIRE, (rail_net_x, bottom), (rail_net_x, rail_net_y))
-
-    # strips 17 and 19 to the enable net, under the head of 18
-    level = bottom - 0.55
-    block.wire("Metal1", RING_WIRE, (ring_strip_centre(x0, 17), bottom), (ring_strip_centre(x0, 17), level),
-               (ring_strip_centre(x0, 19), level), (ring_strip_centre(x0, 19), bottom))
-    block.wire("Metal1", RING_WIRE, (enable_x, level), (enable_x, enable_y))
+    for strip in enabled:
+        x = ring_strip_centre(x0, strip)
+        block.wire("Metal1", RING_WIRE, (x, bottom), (x, enable_level))
+    xs = [ring_strip_centre(x0, strip) for strip in enabled] + [enable_x]
+    block.wire("Metal1", RING_WIRE, (min(xs), enable_level), (max(xs), enable_level))
+    block.wire("Metal1", RING_WIRE, (enable_x, enable_level), (enable_x, enable_y))
 
 
 def ring_tie(block, x, y, bottom="Metal1"):
@@ -175,35 +240,167 @@ def ring_tie(block, x, y, bottom="Metal1"):
     block.rect("Metal2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
 
 
-def ring_stage_row(block, kind, x0, y0):
-    """Five stages, each a series enable with its DUT beside it; node k runs from DUT k's drain to
-    DUT k+1's gate."""
-    for k in range(5):
-        x = x0 + RING_STAGE_PITCH * k
+def ring_stage_row(block, kind, x0, y0, enable_end):
+    """Seven places, each a series enable with its DUT beside it: DUTs in RING_ORDER, and at each end a
+    dummy whose terminals all meet the enable's source. Returns each DUT's drain and gate points."""
+    drains, gates = {}, {}
+    for place in range(-1, 6):
+        x = x0 + RING_STAGE_PITCH * place
         block.device(kind, x, y0, w="2u", l="0.13u", ng="1")
         block.device(kind, x + 1.1, y0 + 1.7, w="0.15u", l="0.13u", ng="1")
 
-        # enable gate down to the enable line
+        # enable gate contact, enable drain to DUT source, DUT gate contact above its source
         block.via(x + 0.405, y0 - 0.3, "GatPoly", "Metal1")
         block.rect("Metal1", x + 0.275, y0 - 0.55, x + 0.535, y0 - 0.22)
-
-        # enable drain to DUT source
         block.rect("Metal1", x + 0.58, y0 + 1.72, x + 1.33, y0 + 1.98)
-
-        # DUT gate contact above its source
         block.rect("GatPoly", x + 1.15, y0 + 2.105, x + 1.6, y0 + 2.45)
         block.via(x + 1.3, y0 + 2.3, "GatPoly", "Metal1")
-
-        # node wire
-        end = x + RING_STAGE_PITCH + 1.43 if k < 4 else x + 2.345
-        block.rect("Metal1", x + 1.74, y0 + 1.72, x + 1.9, y0 + 2.41)
-        block.rect("Metal1", x + 1.74, y0 + 2.19, end, y0 + 2.41)
 
         # enable source to the rail
         ring_tie(block, x + 0.15, y0 + 0.9)
 
-    # stage 1 gate pad for the trap_gate port
-    block.rect("Metal1", x0 + 0.95, y0 + 2.19, x0 + 1.45, y0 + 2.41)
+        if place in (-1, 5):
+            block.rect("Metal1", x + 0.07, y0 - 0.55, x + 0.74, y0 + 0.05)
+            block.rect("Metal1", x + 1.15, y0 + 1.72, x + 1.9, y0 + 2.41)
+            continue
+        block.rect("Metal1", x + 0.305, y0 - 0.9, x + 0.505, y0 - 0.22)
+        dut = RING_ORDER[place]
+        drains[dut] = (x + 1.82, y0 + 1.85)
+        gates[dut] = (x + 1.3, y0 + 2.3)
+
+    # enable line under the row
+    block.wire("Metal1", RING_WIRE, (x0 + 0.405, y0 - 0.9), (enable_end, y0 - 0.9))
+    block.rect("Metal1", enable_end - 0.08, y0 - 0.9, enable_end + 0.08, y0 + 0.1)
+    return drains, gates
+
+
+def ring_substrate_row(block, x0, y0, vss_x, vss_y):
+    """A ptap1 under the whole row, within 5 um of every DUT, tied at its left end."""
+    block.device("ptap1", x0 - RING_STAGE_PITCH, y0 - 1.7, w=f"{RING_STAGE_PITCH * 7 - 0.4:.2f}u", l="0.5u")
+    block.wire("Metal1", RING_WIRE, (vss_x, y0 - 1.45), (x0 + RING_STAGE_PITCH * 6 - 0.4, y0 - 1.45))
+    block.via(vss_x, y0 - 1.45, "Metal1", "Metal2")
+    ring_tie(block, vss_x, vss_y, "Metal2")
+
+
+def ring_pad(block, name, x, y):
+    """A Metal2 port pad on the bottom edge, with its wire up to y."""
+    block.rect("Metal2", x - 0.3, 0, x + 0.3, 0.6)
+    block.wire("Metal2", RING_WIRE, (x, 0.3), (x, y))
+    block.pin(name, "Metal2", x, 0.3)
+
+
+def ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, tap_drop, vss_x):
+    """Node k runs from its strip's head and DUT k's drain to DUT k+1's gate on a Metal2 track of its own,
+    with a VSS shield above and below. The strips come down on Metal3 between VSS wires, the DUTs go up on
+    Metal1 with a VSS wire between each DUT's gate and drain. Node 5 reaches DUT 1 through the trap pair's
+    pins, and node 3 the tap inverter. Each track is drawn long enough that every node has the same wire,
+    weighing a lone wire at half a shielded one."""
+    bottom = array_y - 0.28
+    drive_x, drive_y = drains[5]
+    gate_x, gate_y = gates[1]
+    pad_gate_x = drive_x - 0.85
+    rise = 2.6 - 1.85       # drain jog height above the drain contact
+    jog = 0.68              # drain drop right of the drain contact
+
+    # pins side by side at the bottom edge
+    block.via(drive_x, drive_y, "Metal1", "Metal2")
+    ring_pad(block, "trap_drive", drive_x, drive_y)
+    block.via(gate_x, gate_y, "Metal1", "Metal2")
+    block.rect("Metal1", gate_x - 0.145, gate_y - 0.08, gate_x + 0.145, gate_y + 0.3)
+    block.wire("Metal2", RING_WIRE, (gate_x, gate_y), (gate_x, RING_PAD_Y), (pad_gate_x, RING_PAD_Y))
+    ring_pad(block, "trap_gate", pad_gate_x, RING_PAD_Y)
+    pins = (drive_y - 0.3) + (gate_y - RING_PAD_Y) + abs(pad_gate_x - gate_x) + (RING_PAD_Y - 0.3)
+
+    # wire each node has besides its track, and the span its track must cover
+    fixed, span, drops, strips = {}, {}, {}, {}
+    for node in range(1, 6):
+        y = ring_node_y(stage_y, node)
+        strip = RING_NODE_STRIP[node]
+        strips[node] = ring_strip_centre(array_x, 0) + RING_STRIP_PITCH * (2 * strip - 1.5)
+        drain_x, drain_y = drains[node]
+        drops[node] = [(drain_x + jog, drain_y + rise)]
+        length = (bottom - y) + abs(RING_STRIP_PITCH * (strip - 1.5)) + (y - drain_y) + jog
+        if node < 5:
+            drops[node].append(gates[node + 1])
+            length += y - gates[node + 1][1]
+        else:
+            length += 0.5 * pins
+        points = [strips[node]] + [x for x, _ in drops[node]]
+        if node == 3:
+            tap_x, tap_y, tap_end = tap_drop
+            points.append(tap_x)
+            length += 0.5 * ((y - tap_y) + (tap_end - tap_x))
+        fixed[node] = length
+        span[node] = (min(points), max(points))
+    for node in fixed:
+        if node != 3:
+            fixed[node] -= RING_TAP_WIRE[block.name]
+    total = max(fixed[node] + span[node][1] - span[node][0] for node in fixed)
+    if os.environ.get("RING_DEBUG"):
+        print({node: (round(fixed[node], 2), round(span[node][1] - span[node][0], 2)) for node in fixed}, total)
+
+    # tracks, stubs from the strips, drops from the DUTs
+    starts, ends = [], []
+    for node in range(1, 6):
+        y = ring_node_y(stage_y, node)
+        left, right = span[node]
+        end = min(max(right, left + total - fixed[node]), stage_x + RING_TRACK_END)
+        left = min(left, max(end - (total - fixed[node]), stage_x + RING_TRACK_START))
+        starts.append(left)
+        ends.append(end)
+        ring_track(block, y, left, end, [x for x, _ in drops[node]])
+
+        # The stubs spread from the strips' pitch to twice it, midway between strips so that none runs
+        # over a link's stub. The rightmost turns highest, clear of the next one's turn.
+        strip = RING_NODE_STRIP[node]
+        head_x = ring_strip_centre(array_x, strip)
+        turn = bottom - (0.9 if strip == 4 else 1.4)
+        ring_via_turned(block, head_x, bottom, "Metal1", "Metal3")
+        block.rect("Metal2", head_x - 0.1, bottom - 0.36, head_x + 0.1, bottom + 0.36)
+        block.wire("Metal3", RING_WIRE, (head_x, bottom), (head_x, turn), (strips[node], turn), (strips[node], y))
+        ring_via_turned(block, strips[node], y, "Metal2", "Metal3")
+
+        drain_x, drain_y = drains[node]
+        block.wire("Metal1", RING_WIRE, (drain_x, drain_y), (drain_x, drain_y + rise), (drain_x + jog, drain_y + rise),
+                   (drain_x + jog, y))
+        if node < 5:
+            block.wire("Metal1", RING_WIRE, gates[node + 1], (gates[node + 1][0], y))
+        if node == 3:
+            tap_x, tap_y, tap_end = tap_drop
+            block.via(tap_x, y, "Metal1", "Metal2")
+            block.wire("Metal1", RING_WIRE, (tap_x, y), (tap_x, tap_y))
+            block.rect("Metal1", tap_x - 0.1, tap_y - 0.08, tap_end, tap_y + 0.08)
+
+    # shields between the tracks, from the VSS drop at the left
+    shield_end = min(max(ends) + 0.3, stage_x + RING_TRACK_END + 0.1)
+    rows = [ring_node_y(stage_y, node) for node in RING_NODE_ROWS]
+    shields = [rows[0] - RING_NODE_PITCH] + [y + RING_NODE_PITCH for y in rows]
+    left_x = stage_x + RING_VSS_X
+    for y in shields:
+        block.wire("Metal2", RING_WIRE, (left_x, y), (shield_end, y))
+    block.wire("Metal2", 0.3, (ring_strip_centre(array_x, -1), bottom), (left_x, bottom), (left_x, shields[0]),
+               (vss_x, shields[0]), (vss_x, stage_y - 1.45))
+
+    # VSS between the strips' stubs below their turns, one also tying the link rows' outer VSS
+    link_vss = [bottom - 0.75 - RING_LINK_PITCH * number for number in (0, 6)]
+    for strip in range(6):
+        x = ring_strip_centre(array_x, 0) + RING_STRIP_PITCH * (2 * strip - 2.5)
+        block.wire("Metal3", RING_WIRE, (x, bottom - 2.0), (x, rows[0] - 0.3))
+        ring_via_turned(block, x, shields[-1], "Metal2", "Metal3")
+        if strip == 4:
+            ring_via_turned(block, x, link_vss[1], "Metal2", "Metal3")
+    x = ring_strip_centre(array_x, 5) - RING_STRIP_PITCH / 2
+    block.wire("Metal1", RING_WIRE, (x, link_vss[0]), (x, link_vss[1]))
+    for y in link_vss:
+        block.via(x, y, "Metal1", "Metal2")
+
+    # VSS between each DUT's gate and drain drops
+    for node in range(1, 6):
+        x = drains[node][0] + 0.08
+        block.wire("Metal1", RING_WIRE, (x, stage_y + 3.05), (x, shields[-1]))
+        block.via(x, shields[0], "Metal1", "Metal2")
+    return {node: fixed[node] + ends[node - 1] - starts[node - 1] + (RING_TAP_WIRE[block.name] if node != 3 else 0)
+            for node in fixed}
 
 
 def ring_inverter(block, x, low, high, gate_y, low_rail_y, high_rail_y, fingers=1):
@@ -244,26 +441,6 @@ def ring_inverter(block, x, low, high, gate_y, low_rail_y, high_rail_y, fingers=
     return x + 0.66
 
 
-def ring_pad(block, name, x, y):
-    """A Metal2 port pad on the bottom edge, with its wire up to y."""
-    block.rect("Metal2", x - 0.3, 0, x + 0.3, 0.6)
-    block.wire("Metal2", RING_WIRE, (x, 0.3), (x, y))
-    block.pin(name, "Metal2", x, 0.3)
-
-
-def ring_trap_pads(block, stage_x, stage_y):
-    """trap_gate from DUT 1's gate and trap_drive from node 5, side by side at the bottom edge."""
-    gate_x, drive_x, route_y = stage_x + 5.5, stage_x + 7.7, 1.3
-    dut_gate = (stage_x + 1.3, stage_y + 2.3)
-    node = (stage_x + 11.4, stage_y + 2.3)
-    block.via(*dut_gate, "Metal1", "Metal2")
-    block.via(*node, "Metal1", "Metal2")
-    block.wire("Metal2", RING_WIRE, dut_gate, (dut_gate[0], route_y), (gate_x, route_y))
-    block.wire("Metal2", RING_WIRE, node, (node[0], route_y), (drive_x, route_y))
-    ring_pad(block, "trap_gate", gate_x, route_y)
-    ring_pad(block, "trap_drive", drive_x, route_y)
-
-
 def ring_rails(block, vss_y, vdd_y):
     box = block.cell.dbbox()
     for name, y in (("VSS", vss_y), ("VDD", vdd_y)):
@@ -271,20 +448,23 @@ def ring_rails(block, vss_y, vdd_y):
         block.pin(name, "Metal3", box.left + 0.5, y)
 
 
+RING_NODE_LENGTHS = {}
+
+
 def draw_ring_alln():
     block = Block("ring_alln")
-    stage_x, stage_y = 1.03, 2.2
-    array_x, array_y = stage_x + 1.0, stage_y + 7.0
-    tap_x, driver_x, inverter_x, buffer_x = stage_x + 12.5, stage_x + 14.1, stage_x + 15.9, stage_x + 17.3
+    stage_x, stage_y = 5.2, 2.4
+    array_x, array_y = stage_x + RING_ARRAY_X, stage_y + RING_ARRAY_Y
+    shift = RING_TAP_SHIFT
+    tap_x, driver_x, inverter_x, buffer_x = (stage_x + shift + offset for offset in (12.5, 14.1, 15.9, 17.3))
     vss_y, vdd_y = stage_y + 0.9, stage_y + 2.3
     low_tie_y, high_tie_y = stage_y + 0.9, stage_y + 2.25
     gate_y = stage_y + 1.51
     pmos_y = stage_y + 1.82
+    vss_x = stage_x - 4.6
 
     ring_resistor_array(block, array_x, array_y)
-    ring_stage_row(block, "nmos", stage_x, stage_y)
-    ring_array_ends(block, array_x, array_y, stage_x, stage_y, buffer_x + 0.15, high_tie_y, buffer_x + 0.66,
-                    pmos_y + 1.0)
+    ring_supply_ends(block, array_x, array_y, stage_y, buffer_x + 0.15, high_tie_y, buffer_x + 0.66, pmos_y + 1.0)
 
     # tap inverter, tap driver, enable buffer
     tapb = ring_inverter(block, tap_x, ("nmos", stage_y, "0.3u", "0.13u"), ("pmos", pmos_y, "0.15u", "0.4u"),
@@ -301,38 +481,22 @@ def draw_ring_alln():
     block.rect("Metal1", enb, gate_y - 0.08, buffer_x + 0.37, gate_y + 0.08)
 
     # one well for the CMOS pMOS, tied at its right end
-    block.device("ntap1", stage_x + 19.1, pmos_y, w="1u", l="1u")
-    ring_tie(block, stage_x + 19.6, vdd_y)
-    block.rect("NWell", tap_x - 0.165 - 0.31, pmos_y - 0.31, stage_x + 20.34, pmos_y + 1.51)
+    block.device("ntap1", stage_x + shift + 19.1, pmos_y, w="1u", l="1u")
+    ring_tie(block, stage_x + shift + 19.6, vdd_y)
+    block.rect("NWell", tap_x - 0.165 - 0.31, pmos_y - 0.31, stage_x + shift + 20.34, pmos_y + 1.51)
     block.rect("pSD", tap_x - 0.165 - 0.18, pmos_y - 0.3, buffer_x + 1.5, pmos_y + 1.5)
 
-    # substrate ties at both ends of the row
-    block.device("ptap1", stage_x - 1.0, stage_y + 0.4, w="0.5u", l="1u")
-    ring_tie(block, stage_x - 0.75, vss_y)
-    block.device("ptap1", stage_x + 19.0, stage_y + 0.2, w="0.5u", l="1u")
-    ring_tie(block, stage_x + 19.25, vss_y)
+    # substrate ties, under the DUT row and beside the CMOS
+    ring_substrate_row(block, stage_x, stage_y, vss_x, vss_y)
+    block.device("ptap1", stage_x + shift + 19.0, stage_y + 0.2, w="0.5u", l="1u")
+    ring_tie(block, stage_x + shift + 19.25, vss_y)
 
-    # enable line under the row
-    block.wire("Metal1", RING_WIRE, (stage_x + 0.405, stage_y - 0.45), (en_buf, stage_y - 0.45))
-    block.rect("Metal1", en_buf - 0.08, stage_y - 0.45, en_buf + 0.08, stage_y + 0.1)
-
-    # node 3 to the tap inverter
-    node3 = (stage_x + 7.0, stage_y + 2.3)
-    drop_x = stage_x + 11.9
-    block.via(*node3, "Metal1", "Metal2")
-    block.via(drop_x, gate_y, "Metal1", "Metal2")
-    block.wire("Metal2", RING_WIRE, node3, (node3[0], stage_y + 2.9), (drop_x, stage_y + 2.9), (drop_x, gate_y))
-    block.rect("Metal1", drop_x, gate_y - 0.08, tap_x + 0.37, gate_y + 0.08)
-
-    # dummies to VSS
-    left_dummy = ring_strip_centre(array_x, -1)
-    block.wire("Metal2", 0.3, (left_dummy, array_y - 0.28), (stage_x - 0.75, array_y - 0.28), (stage_x - 0.75, vss_y))
-    right_dummy = ring_strip_centre(array_x, 20)
-    block.wire("Metal2", 0.3, (right_dummy, array_y - 0.28), (right_dummy, vss_y))
-    ring_tie(block, right_dummy, vss_y, "Metal2")
+    # DUT row and nodes
+    drains, gates = ring_stage_row(block, "nmos", stage_x, stage_y, en_buf)
+    RING_NODE_LENGTHS["ring_alln"] = ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates,
+                                                (tap_x - 0.6, gate_y, tap_x + 0.37), vss_x)
 
     # ports
-    ring_trap_pads(block, stage_x, stage_y)
     block.via(tap, stage_y + 1.1, "Metal1", "Metal2")
     ring_pad(block, "tap", tap, stage_y + 1.1)
     block.via(inverter_x + 0.24, gate_y, "Metal1", "Metal2")
@@ -344,62 +508,49 @@ def draw_ring_alln():
 
 def draw_ring_allp():
     block = Block("ring_allp")
-    stage_x, stage_y = 1.54, 2.2
-    array_x, array_y = stage_x + 1.0, stage_y + 7.0
-    tap_x, driver_x, buffer_x = stage_x + 12.5, stage_x + 14.1, stage_x + 17.3
+    stage_x, stage_y = 5.2, 2.4
+    array_x, array_y = stage_x + RING_ARRAY_X, stage_y + RING_ARRAY_Y
+    shift = RING_TAP_SHIFT
+    tap_x, driver_x, buffer_x = (stage_x + shift + offset for offset in (12.5, 14.1, 17.3))
     vdd_y, vss_y = stage_y + 0.9, stage_y + 3.6
     low_tie_y, high_tie_y = stage_y + 0.9, stage_y + 3.45
     gate_y = stage_y + 2.71
     nmos_y = stage_y + 3.02
+    vss_x = stage_x - 4.6
 
     ring_resistor_array(block, array_x, array_y)
-    ring_stage_row(block, "pmos", stage_x, stage_y)
-    ring_array_ends(block, array_x, array_y, stage_x, stage_y, buffer_x + 0.15, high_tie_y, buffer_x + 0.66,
-                    nmos_y + 0.4)
+    ring_supply_ends(block, array_x, array_y, stage_y, buffer_x + 0.15, high_tie_y, buffer_x + 0.66, nmos_y + 0.4)
 
     # tap inverter, tap driver, enable buffer
     tapb = ring_inverter(block, tap_x, ("pmos", stage_y, "0.6u", "0.13u"), ("nmos", nmos_y, "0.15u", "0.4u"),
                          gate_y, low_tie_y, high_tie_y)
     tap = ring_inverter(block, driver_x, ("pmos", stage_y, "1.2u", "0.13u"), ("nmos", nmos_y, "0.6u", "0.13u"),
                         gate_y, low_tie_y, high_tie_y)
-    # two fingers, as in ring_alln, to keep the well under 3 um
+    # two fingers, as in ring_alln, to keep the CMOS well under 3 um
     en_b = ring_inverter(block, buffer_x, ("pmos", stage_y, "2.4u", "0.13u"), ("nmos", nmos_y, "1.2u", "0.13u"),
                          gate_y, low_tie_y, high_tie_y, fingers=2)
     block.rect("Metal1", tapb, gate_y - 0.08, driver_x + 0.37, gate_y + 0.08)
 
-    # one well for every pMOS, tied at both ends
-    for x in (stage_x - 1.3, stage_x + 19.1):
+    # One well for every pMOS, tied at both ends. Over the DUT row it stands 1.5 um past every DUT.
+    for x in (stage_x - 4.0, stage_x + shift + 19.1):
         block.device("ntap1", x, stage_y + 0.4, w="1u", l="1u")
         ring_tie(block, x + 0.5, vdd_y)
-    block.rect("NWell", stage_x - 1.54, stage_y - 0.31, stage_x + 20.34, stage_y + 2.31)
-    block.rect("pSD", stage_x - 0.18, stage_y - 0.5, stage_x + 11.35, stage_y + 2.5)
+    block.rect("NWell", stage_x - 4.3, stage_y - 0.31, stage_x + 14.0, stage_y + 3.55)
+    block.rect("NWell", stage_x + 14.0, stage_y - 0.31, stage_x + shift + 20.34, stage_y + 2.31)
+    block.rect("pSD", stage_x - RING_STAGE_PITCH - 0.18, stage_y - 0.5, stage_x + 13.65, stage_y + 2.5)
     block.rect("pSD", tap_x - 0.18, stage_y - 0.3, buffer_x + 1.5, stage_y + 1.5)
 
-    # substrate tie for the CMOS nMOS
-    block.device("ptap1", stage_x + 19.0, stage_y + 3.1, w="0.5u", l="1u")
-    ring_tie(block, stage_x + 19.25, vss_y)
+    # substrate ties, under the DUT row and beside the CMOS nMOS
+    ring_substrate_row(block, stage_x, stage_y, vss_x, vss_y)
+    block.device("ptap1", stage_x + shift + 19.0, stage_y + 3.1, w="0.5u", l="1u")
+    ring_tie(block, stage_x + shift + 19.25, vss_y)
 
-    # enable line under the row
-    block.wire("Metal1", RING_WIRE, (stage_x + 0.405, stage_y - 0.45), (en_b, stage_y - 0.45))
-    block.rect("Metal1", en_b - 0.08, stage_y - 0.45, en_b + 0.08, stage_y + 0.1)
-
-    # node 3 to the tap inverter
-    node3 = (stage_x + 7.0, stage_y + 2.3)
-    block.via(*node3, "Metal1", "Metal2")
-    block.via(tap_x + 0.24, gate_y, "Metal1", "Metal2")
-    block.wire("Metal2", RING_WIRE, node3, (node3[0], stage_y + 2.75), (tap_x + 0.24, stage_y + 2.75),
-               (tap_x + 0.24, gate_y))
-
-    # dummies to VSS
-    left_dummy = ring_strip_centre(array_x, -1)
-    block.wire("Metal2", 0.3, (left_dummy, array_y - 0.28), (stage_x - 0.75, array_y - 0.28), (stage_x - 0.75, vss_y))
-    ring_tie(block, stage_x - 0.75, vss_y, "Metal2")
-    right_dummy = ring_strip_centre(array_x, 20)
-    block.wire("Metal2", 0.3, (right_dummy, array_y - 0.28), (right_dummy, vss_y))
-    ring_tie(block, right_dummy, vss_y, "Metal2")
+    # DUT row and nodes
+    drains, gates = ring_stage_row(block, "pmos", stage_x, stage_y, en_b)
+    RING_NODE_LENGTHS["ring_allp"] = ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates,
+                                                (tap_x - 0.6, gate_y, tap_x + 0.37), vss_x)
 
     # ports
-    ring_trap_pads(block, stage_x, stage_y)
     block.via(tap, stage_y + 1.8, "Metal1", "Metal2")
     ring_pad(block, "tap", tap, stage_y + 1.8)
     block.via(buffer_x + 0.24, gate_y, "Metal1", "Metal2")
