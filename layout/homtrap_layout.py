@@ -99,7 +99,7 @@ def write(block):
 
 RING_STRIP_PITCH = 0.9
 RING_STAGE_PITCH = 2.3
-RING_LINK_PITCH = 0.84      # link tracks, with VSS past the outer ones
+RING_LINK_PITCH = 0.6       # link tracks, with VSS past the outer ones
 RING_NODE_PITCH = 0.6       # a node track, then a shield
 RING_WIRE = 0.2
 
@@ -118,10 +118,10 @@ RING_LINK_ROWS = {0: (0, 3, 3), 1: (1, 1, 4), 2: (2, 4, 0), 3: (3, 2, 1), 4: (4,
 RING_NODE_ROWS = (3, 1, 2, 4, 5)
 
 # heights above the stage row's origin, um
-RING_NODE_BASE = 4.8
-RING_ENABLE_LEVEL = 10.8
-RING_RAIL_LEVEL = 11.2
-RING_LINK_BASE = 10.8
+RING_NODE_BASE = 4.5        # Metal3 stubs clear of ring_allp's VSS rail
+RING_ENABLE_LEVEL = 10.5
+RING_RAIL_LEVEL = 10.9
+RING_LINK_BASE = 10.5
 RING_ARRAY_Y = RING_LINK_BASE + 6 * RING_LINK_PITCH + 0.75 + 0.28
 RING_ARRAY_X = 2.85
 RING_VSS_X = 1.0            # VSS drop left of the node tracks
@@ -131,8 +131,9 @@ RING_PAD_Y = 1.0            # the jog above the pads
 RING_TAP_SHIFT = 2.3        # past 3 um from the last DUT to the CMOS well
 
 # Node 3 also drives the tap inverter's gate. The other nodes get this much more wire (um), so that stage
-# 3's delay is not the one apart.
-RING_TAP_WIRE = {"ring_alln": 7.7, "ring_allp": 8.7}
+# 3's delay is not the one apart. Node 3's slower edge also shortens stage 4 as measured at VDD/2, most at
+# ff_hot, so ring_alln's node 4 gets a little more.
+RING_TAP_WIRE = {"ring_alln": {1: 4.7, 2: 4.7, 4: 5.7, 5: 4.7}, "ring_allp": {1: 5.7, 2: 5.7, 4: 5.7, 5: 5.7}}
 
 
 def ring_strip_centre(x0, strip):
@@ -293,8 +294,9 @@ def ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, tap_dro
     """Node k runs from its strip's head and DUT k's drain to DUT k+1's gate on a Metal2 track of its own,
     with a VSS shield above and below. The strips come down on Metal3 between VSS wires, the DUTs go up on
     Metal1 with a VSS wire between each DUT's gate and drain. Node 5 reaches DUT 1 through the trap pair's
-    pins, and node 3 the tap inverter. Each track is drawn long enough that every node has the same wire,
-    weighing a lone wire at half a shielded one."""
+    pins, and node 3 the tap inverter, both on lone wires under the tracks. Each track is drawn long enough
+    that every node has the same wire, a lone wire counting 0.65 of a shielded one, less RING_TAP_WIRE on
+    node 3."""
     bottom = array_y - 0.28
     drive_x, drive_y = drains[5]
     gate_x, gate_y = gates[1]
@@ -311,6 +313,16 @@ def ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, tap_dro
     ring_pad(block, "trap_gate", pad_gate_x, RING_PAD_Y)
     pins = (drive_y - 0.3) + (gate_y - RING_PAD_Y) + abs(pad_gate_x - gate_x) + (RING_PAD_Y - 0.3)
 
+    # node 3 from DUT 3's drain to the tap inverter, under the tracks
+    tap_x, tap_y, tap_end = tap_drop
+    source_x, source_y = drains[3]
+    block.via(source_x, source_y, "Metal1", "Metal2")
+    block.wire("Metal2", RING_WIRE, (source_x, source_y), (tap_x, source_y))
+    block.via(tap_x, source_y, "Metal1", "Metal2")
+    block.rect("Metal1", tap_x - 0.145, min(source_y, tap_y) - 0.08, tap_x + 0.145, max(source_y, tap_y) + 0.08)
+    block.rect("Metal1", tap_x - 0.145, tap_y - 0.08, tap_end, tap_y + 0.08)
+    tap_wire = (tap_x - source_x) + abs(source_y - tap_y) + (tap_end - tap_x)
+
     # wire each node has besides its track, and the span its track must cover
     fixed, span, drops, strips = {}, {}, {}, {}
     for node in range(1, 6):
@@ -324,29 +336,23 @@ def ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, tap_dro
             drops[node].append(gates[node + 1])
             length += y - gates[node + 1][1]
         else:
-            length += 0.5 * pins
+            length += 0.75 * pins
         points = [strips[node]] + [x for x, _ in drops[node]]
         if node == 3:
-            tap_x, tap_y, tap_end = tap_drop
-            points.append(tap_x)
-            length += 0.5 * ((y - tap_y) + (tap_end - tap_x))
+            length += 0.65 * tap_wire
         fixed[node] = length
         span[node] = (min(points), max(points))
-    for node in fixed:
-        if node != 3:
-            fixed[node] -= RING_TAP_WIRE[block.name]
+    for node, extra in RING_TAP_WIRE[block.name].items():
+        fixed[node] -= extra
     total = max(fixed[node] + span[node][1] - span[node][0] for node in fixed)
-    if os.environ.get("RING_DEBUG"):
-        print({node: (round(fixed[node], 2), round(span[node][1] - span[node][0], 2)) for node in fixed}, total)
 
     # tracks, stubs from the strips, drops from the DUTs
-    starts, ends = [], []
+    ends = []
     for node in range(1, 6):
         y = ring_node_y(stage_y, node)
         left, right = span[node]
-        end = min(max(right, left + total - fixed[node]), stage_x + RING_TRACK_END)
-        left = min(left, max(end - (total - fixed[node]), stage_x + RING_TRACK_START))
-        starts.append(left)
+        end = round(min(max(right, left + total - fixed[node]), stage_x + RING_TRACK_END), 2)
+        left = round(min(left, max(end - (total - fixed[node]), stage_x + RING_TRACK_START)), 2)
         ends.append(end)
         ring_track(block, y, left, end, [x for x, _ in drops[node]])
 
@@ -361,20 +367,15 @@ def ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, tap_dro
         ring_via_turned(block, strips[node], y, "Metal2", "Metal3")
 
         drain_x, drain_y = drains[node]
-        block.wire("Metal1", RING_WIRE, (drain_x, drain_y), (drain_x, drain_y + rise), (drain_x + jog, drain_y + rise),
-                   (drain_x + jog, y))
+        block.wire("Metal1", RING_WIRE, (drain_x, drain_y), (drain_x, drain_y + rise),
+                   (drain_x + jog, drain_y + rise), (drain_x + jog, y))
         if node < 5:
             block.wire("Metal1", RING_WIRE, gates[node + 1], (gates[node + 1][0], y))
-        if node == 3:
-            tap_x, tap_y, tap_end = tap_drop
-            block.via(tap_x, y, "Metal1", "Metal2")
-            block.wire("Metal1", RING_WIRE, (tap_x, y), (tap_x, tap_y))
-            block.rect("Metal1", tap_x - 0.1, tap_y - 0.08, tap_end, tap_y + 0.08)
 
-    # shields between the tracks, from the VSS drop at the left
+    # shields between the tracks and above them, from the VSS drop at the left
     shield_end = min(max(ends) + 0.3, stage_x + RING_TRACK_END + 0.1)
     rows = [ring_node_y(stage_y, node) for node in RING_NODE_ROWS]
-    shields = [rows[0] - RING_NODE_PITCH] + [y + RING_NODE_PITCH for y in rows]
+    shields = [y + RING_NODE_PITCH for y in rows]
     left_x = stage_x + RING_VSS_X
     for y in shields:
         block.wire("Metal2", RING_WIRE, (left_x, y), (shield_end, y))
@@ -385,7 +386,7 @@ def ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, tap_dro
     link_vss = [bottom - 0.75 - RING_LINK_PITCH * number for number in (0, 6)]
     for strip in range(6):
         x = ring_strip_centre(array_x, 0) + RING_STRIP_PITCH * (2 * strip - 2.5)
-        block.wire("Metal3", RING_WIRE, (x, bottom - 2.0), (x, rows[0] - 0.3))
+        block.wire("Metal3", RING_WIRE, (x, bottom - 2.0), (x, rows[0]))
         ring_via_turned(block, x, shields[-1], "Metal2", "Metal3")
         if strip == 4:
             ring_via_turned(block, x, link_vss[1], "Metal2", "Metal3")
@@ -399,8 +400,6 @@ def ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, tap_dro
         x = drains[node][0] + 0.08
         block.wire("Metal1", RING_WIRE, (x, stage_y + 3.05), (x, shields[-1]))
         block.via(x, shields[0], "Metal1", "Metal2")
-    return {node: fixed[node] + ends[node - 1] - starts[node - 1] + (RING_TAP_WIRE[block.name] if node != 3 else 0)
-            for node in fixed}
 
 
 def ring_inverter(block, x, low, high, gate_y, low_rail_y, high_rail_y, fingers=1):
@@ -448,9 +447,6 @@ def ring_rails(block, vss_y, vdd_y):
         block.pin(name, "Metal3", box.left + 0.5, y)
 
 
-RING_NODE_LENGTHS = {}
-
-
 def draw_ring_alln():
     block = Block("ring_alln")
     stage_x, stage_y = 5.2, 2.4
@@ -493,8 +489,7 @@ def draw_ring_alln():
 
     # DUT row and nodes
     drains, gates = ring_stage_row(block, "nmos", stage_x, stage_y, en_buf)
-    RING_NODE_LENGTHS["ring_alln"] = ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates,
-                                                (tap_x - 0.6, gate_y, tap_x + 0.37), vss_x)
+    ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, (tap_x - 0.6, gate_y, tap_x + 0.37), vss_x)
 
     # ports
     block.via(tap, stage_y + 1.1, "Metal1", "Metal2")
@@ -547,8 +542,7 @@ def draw_ring_allp():
 
     # DUT row and nodes
     drains, gates = ring_stage_row(block, "pmos", stage_x, stage_y, en_b)
-    RING_NODE_LENGTHS["ring_allp"] = ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates,
-                                                (tap_x - 0.6, gate_y, tap_x + 0.37), vss_x)
+    ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, (tap_x - 0.6, gate_y, tap_x + 0.37), vss_x)
 
     # ports
     block.via(tap, stage_y + 1.8, "Metal1", "Metal2")
