@@ -98,6 +98,12 @@ doc/logic.md has the window sequence and the register table.
 | routing, DRC and antenna violations of homtrap_logic | | 0 | | | 0 | stock OpenROAD flow |
 | worst setup and hold slack, slow and fast, 5% derate | | 0.154 | | ns | at least 0 | stock OpenROAD flow |
 
+The ALL rings were redrawn after that run so that their stages are equal, which costs them speed. From
+`signoff sim signoff/homtrap.toml stages --corner tt,ss_cold,ff_hot` on commit b6f85c5 (extracted rings,
+each loaded as in the core), ring_alln runs at 58.2, 87.5 and 130.9 MHz and ring_allp at 51.4, 73.6 and
+103.7 MHz at ss_cold, tt and ff_hot, a corner spread of 2.25 and 2.02. The ALL-ring rows above wait for
+the next full run.
+
 The current and leakage rows spread over the rings and the selector settings at their one corner rather
 than over corners. The ALL rings' frequency spread across the corners is 2.38 (ring_alln) and 2.11
 (ring_allp), which misses the stretch factor of 2. ring_single's spread is 1.67.
@@ -112,12 +118,12 @@ From the drawn GDS (`make layout`), the bounding box of each top cell:
 
 | block | area |
 |---|---|
-| ring_alln | 1,811 um2 |
-| ring_allp | 1,854 um2 |
+| ring_alln | 2,583 um2 |
+| ring_allp | 2,583 um2 |
 | ring_single | 606 um2 |
 | selector | 116 um2 |
 | slicer with toggle | 216 um2 |
-| homtrap_core | 7,262 um2 |
+| homtrap_core | 9,163 um2 |
 | homtrap_logic, standard cells (3,580 cells, flow core 144,426 um2) | 56,566 um2 |
 
 ![homtrap_core layout](layout_core.png)
@@ -141,13 +147,34 @@ traps are plain in the histogram, and the registers give Nmax 2673, Nmin 2656 an
 
 ![extremes bench](extremes_counts.png)
 
+## Stage delays of the ALL rings
+
+Each stage delay is the sum of the stage's rise and fall delays at VDD/2, from the stages bench on the
+extracted rings, each loaded as in the core (`signoff sim signoff/homtrap.toml stages --corner
+tt,ss_cold,ff_hot`, commit b6f85c5). The limit is every stage within 5% of its ring's mean.
+
+| stage | ring_alln tt | ss_cold | ff_hot | ring_allp tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 1 | 2,321 ps | 3,504 ps | 1,531 ps | 2,752 ps | 3,963 ps | 1,936 ps |
+| 2 | 2,268 ps | 3,453 ps | 1,503 ps | 2,706 ps | 3,923 ps | 1,902 ps |
+| 3 | 2,256 ps | 3,327 ps | 1,565 ps | 2,686 ps | 3,767 ps | 1,978 ps |
+| 4 | 2,301 ps | 3,516 ps | 1,468 ps | 2,744 ps | 3,984 ps | 1,883 ps |
+| 5 | 2,285 ps | 3,393 ps | 1,572 ps | 2,699 ps | 3,827 ps | 1,944 ps |
+| worst from the mean | 1.5% | 3.2% | 3.9% | 1.3% | 3.2% | 2.5% |
+
+The trap pins of each ring sit side by side, so the core's join of them adds 0.18 fF to ring_alln's node 5
+and 0.19 fF to ring_allp's, the joined node of the extracted core (`signoff run signoff/homtrap_core.toml`,
+commit b6f85c5) against the two pins of the extracted leaf.
+
 ## Trap sensitivity of every stage
 
 A trap in any DUT of an ALL ring moves its frequency, but the stages are not alike. Stage 4, whose gate is
 the node that drives the tap inverter, is the most sensitive, and stage 5 the least. These are schematic
-figures at tt from `make stage-traps` on commit bd8ed38, because an extracted ring cannot be cut open at an
-inner gate. Note that the schematic reads about 20% below the extracted layout at stage 1 (0.302% against
-0.381% for ring_alln) and runs slower, because it keeps one 288 um resistor per load.
+figures at tt from `make stage-traps` on commit 47b3503, the same as on bd8ed38, because an extracted ring
+cannot be cut open at an inner gate, and the layout does not enter them. The schematic reads below the
+extracted rings at stage 1, because it keeps one 288 um resistor per load: 0.302% against 0.398% for
+ring_alln and 0.261% against 0.339% for ring_allp, the latter from `signoff sim signoff/homtrap.toml rings
+--corner tt` on commit b6f85c5.
 
 | stage | ring_alln | ring_allp |
 |---|---|---|

@@ -108,6 +108,63 @@ in series, so a schematic run reads slow.
 which make expands before the recipe runs, so a fresh clone failed although every file was written.
 Each file is now tested in the shell after the script has run.
 
+**Unequal stages in the ALL rings.** The first drawn ALL rings had common-centroid resistors but nested head
+links of 19 to 30 um a load, node wires from 1.2 to 5.0 fF and up to 0.9 fF between neighbouring node
+wires. The stages bench gave a worst stage delay of 18.9% from its ring's mean for ring_alln and 18.2% for
+ring_allp at tt, and 25.6% and 21.5% at ff_hot (`signoff sim signoff/homtrap.toml stages`, extracted, commit
+73a9d9f). DUT5 also sat 0.85 um from the tap inverter's well and ring_allp's DUTs 0.31 um inside theirs. Both
+rings were redrawn: a folded DUT row (1, 5, 2, 4, 3) with a shorted dummy stage at each end, every node on a
+Metal2 track of its own between VSS shields with the same wire length, every link on a row of its own with
+VSS past the outer rows, the trap pins side by side, ptap1 under the whole row, the CMOS well 3 um from the
+last nMOS DUT and ring_allp's well 1.5 um past every pMOS DUT.
+
+**Shields made the rings slow.** The first redraw put every node at 35 to 39 um of wire between shields at
+a 0.42 um pitch, and the links between shields too. ring_alln fell from 107 to 57 MHz at tt. Most of it
+was the shields' sidewall capacitance and the long stubs from the array down through a stack of shielded
+links. The links now run unshielded at a 0.6 um pitch with VSS only past the outer rows, the node-end strips
+sit over the DUTs they join, the link stack stands beside the node strips, and node 3 reaches the tap
+inverter under the tracks. The final rings run at 87.5 MHz (ring_alln) and 73.6 MHz (ring_allp) at tt.
+
+**Neighbouring strips coupled neighbouring stages.** With the node strips in ring order, a stub coupled
+0.3 to 0.7 fF to the next stage's, whose swing is opposite, and the end strips had one such neighbour where
+the middle ones had two. Neighbouring strips now carry nodes two stages apart (5, 2, 4, 1, 3), which swing
+nearly together, and the stubs spread to twice the strip pitch with VSS between them.
+
+**The tap inverter weighs on stage 3.** Node 3 also drives the tap inverter's gate. The schematic ring already
+misses 5% for it (5.6% for ring_alln, 6.3% for ring_allp at tt, from `signoff sim signoff/homtrap.toml stages
+--corner tt --schematic` on commit 73a9d9f), and with the lighter drawn nodes stage 3 stood 14% above the
+others. The other nodes carry 4.7 um (ring_alln) and 5.7 um (ring_allp) more wire than node 3, and ring_alln's
+node 4 one more, since node 3's slower edge shortens stage 4 as measured at VDD/2, most at ff_hot.
+
+**A Metal3 stub shorted node 3 to VSS.** ring_allp's VSS rail is Metal3 at 3.6 um above the DUT row, and a
+node stack moved down to 3.9 um brought node 3's Metal3 stub into it. LVS found n3 on VSS. The node stack
+starts at 4.5 um.
+
+**The tap bench's window was too short for the slower rings.** ring_allp runs at 51 MHz at ss_cold, and
+50 ns after enable held only two tap rises, so the bench stopped. It now runs 100 ns.
+
+### Stage balance attempts
+
+Worst stage delay from its ring's mean, extracted rings loaded as in the core, from `signoff sim
+signoff/homtrap.toml stages --corner tt` (and the other corners where shown). Attempts 1 to 7 and 9 to 11
+are drawings between commits.
+
+| attempt | change | ring_alln | ring_allp | ring_alln MHz at tt |
+|---|---|---|---|---|
+| 0 | first drawing (73a9d9f) | 18.9% (tt), 17.3% (ss_cold), 25.6% (ff_hot) | 18.2%, 15.5%, 21.5% | 106.9 |
+| 1 | shielded node and link stacks, equal node wire | 7.4% | 8.1% | 57.1 |
+| 2 | wider pitch, Metal3 stubs between VSS, VSS between drops | 8.2% | 8.3% | 62.7 |
+| 3 | node strips over their DUTs, link stack beside them | 9.3% | 9.1% | 70.0 |
+| 4 | links unshielded with VSS outside, stubs spread | 12.3% | 12.7% | 84.0 |
+| 5 | stubs spread about the middle strip | 11.2% | 11.4% | 86.4 |
+| 6 | other nodes 5 um longer than node 3 | 5.9% | 6.7% | 81.4 |
+| 7 | strips two stages apart, 10 and 11 um | 5.1% | 4.3% | 79.1 |
+| 8 | 7.7 and 8.7 um (47b3503) | 3.1%, 4.5%, 5.3% | 2.7%, 4.4%, 2.7% | 81.3 |
+| 9 | 6.7 and 7.7 um, trap pins counted at 0.65 | 1.8%, 3.5%, 4.1% | 1.6%, 3.4%, 2.0% | 82.6 |
+| 10 | lower node stack, closer links, tap under the tracks | 1.8%, 3.6%, 5.3% | 1.8%, 3.8%, 2.5% | 86.9 |
+| 11 | 4.7 and 5.7 um, pins at 0.75 | 1.8%, 3.0%, 5.2% | 1.3%, 3.2%, 2.5% | 87.8 |
+| 12 | ring_alln's node 4 1 um more (b6f85c5) | 1.5%, 3.2%, 3.9% | 1.3%, 3.2%, 2.5% | 87.5 |
+
 ## Logic and co-simulation
 
 **Wrapper library named `.so`.** vlnggen names its output after the one `.v` file among its arguments,
