@@ -41,8 +41,8 @@ xben1 en1 en1_src VDD VSS sg13g2_buf_1
 xben2 en2 en2_src VDD VSS sg13g2_buf_1
 xbclear clear clear_src VDD VSS sg13g2_buf_1
 
-* 60 ns of ring after the enable
-.tran 20p 64n
+* 100 ns of ring after the enable, two count_clk periods of ring_allp at ss_cold
+.tran 20p 104n
 
 .control
 save v(vdd) v(sliced) v(count_clk)
@@ -61,7 +61,7 @@ foreach index 0 1 2
   let later = time[1,points-1]
   let sliced_high = v(sliced) gt half
   let clock_high = v(count_clk) gt half
-  let kept = (later gt 3.5e-9) * (later lt 63e-9)
+  let kept = (later gt 3.5e-9) * (later lt 103e-9)
   let every_rise = sliced_high[1,points-1] gt sliced_high[0,points-2]
   let sliced_rises = kept * every_rise
   let last_rise = vecmax(sliced_rises * later)

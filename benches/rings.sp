@@ -26,7 +26,7 @@ foreach name alln allp
   foreach step 0 0.01
     alterparam dv = $step
     reset
-    tran 5p 150n 0 50p
+    tran 5p 200n 0 50p
     let half = v(VDD)[0] / 2
     let first = -1
     let last = -1

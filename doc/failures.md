@@ -140,8 +140,10 @@ node 4 one more, since node 3's slower edge shortens stage 4 as measured at VDD/
 node stack moved down to 3.9 um brought node 3's Metal3 stub into it. LVS found n3 on VSS. The node stack
 starts at 4.5 um.
 
-**The tap bench's window was too short for the slower rings.** ring_allp runs at 51 MHz at ss_cold, and
-50 ns after enable held only two tap rises, so the bench stopped. It now runs 100 ns.
+**Bench windows too short for the slower rings.** ring_allp runs at 51 MHz at ss_cold, against 62 MHz
+before the redraw. Its ring tap bench saw two tap rises in 50 ns, the core bench fewer than seven sliced
+rises in 130 ns, the rings bench fewer than eight tap rises in 150 ns, and one mismatch sample of the edges
+bench no second count_clk rise in 64 ns, so each run stopped. They now run 100, 160, 200 and 104 ns.
 
 ### Stage balance attempts
 
