@@ -161,3 +161,45 @@ Review of the layout, model and logic plan
      - flow bench (flow/homtrap_logic.sdc, worst slack 0.154 ns at the fast corner's hold); the
        startup bench's fastest figure (2.49 ns) bounds the time from clear to the first count_clk
        edge
+
+Review of the drawn ALL rings
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LY-1
+     - ring_alln's extracted stage delays spread from -18% to +12% of their mean, against 3% on
+       the schematic. Its node wires ran from 1.2 to 5.0 fF, and neighbouring node wires coupled
+       by up to 0.9 fF.
+     - degrades
+     - Every node runs on a Metal2 track of its own between VSS shields, with the same wire
+       length, less on node 3 for the tap inverter's gate. Neighbouring strips carry nodes two
+       stages apart. The trap pins sit side by side, and the core's join adds 0.18 fF.
+     - stages bench (row stage_balance, every extracted stage within 5% of its ring's mean at
+       every corner; 3.9% at worst)
+   * - LY-2
+     - The nested head links ran 19 to 30 um a load and coupled by up to 1.5 fF.
+     - degrades
+     - Every link spans half the array on a row of its own, reached by stubs whose rows add up
+       to the same for every load, with VSS past the outer rows.
+     - the same row
+   * - LY-3
+     - DUT5 had 1.4 um to the next poly where the others had 0.67 um, and sat 0.85 um from the
+       tap inverter's well.
+     - degrades
+     - A shorted dummy stage at each end of the row, which LVS drops, and the CMOS 3 um from
+       the last nMOS DUT. A ptap1 under the whole row lies 2.9 um from every DUT.
+     - LVS of signoff/ring_alln.toml and signoff/ring_allp.toml; `make rules` (LU.b); the
+       layout script's RING_TAP_SHIFT
+   * - LY-4
+     - ring_allp's DUTs sat 0.31 um inside their well.
+     - degrades
+     - ring_allp's well stands 1.55 um past every pMOS DUT.
+     - the layout script's well rectangle over the DUT row
