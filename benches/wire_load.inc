@@ -1,9 +1,9 @@
 * wires between the blocks of homtrap_core, from the extracted core less its extracted leaves
-* written by scripts/wire_load.py from make wire-load on commit 750e488
+* written by scripts/wire_load.py from make wire-load on commit eb20731
 .subckt wire_load tap_alln tap_allp tap_single selected sliced VSS
-cw_tap_alln tap_alln VSS 2.89f
-cw_tap_allp tap_allp VSS 5.79f
-cw_tap_single tap_single VSS 7.58f
-cw_selected selected VSS 5.82f
-cw_sliced sliced VSS 0.71f
+cw_tap_alln tap_alln VSS 2.42f
+cw_tap_allp tap_allp VSS 6.02f
+cw_tap_single tap_single VSS 8.29f
+cw_selected selected VSS 6.21f
+cw_sliced sliced VSS 0.72f
 .ends
