@@ -44,12 +44,14 @@ class Device:
         self.metal.sort(key=lambda box: (box.left, box.bottom))
         self.gates = shape_boxes(cell, "GatPoly", trans)
         self.gates.sort(key=lambda box: (box.left, box.bottom))
+        self.trans = trans.to_itrans(layout.dbu)
 
 
 class Block:
     def __init__(self, name):
         self.name = name
         self.cell = layout.create_cell(name)
+        self.duts = []
 
     def rect(self, name, x1, y1, x2, y2):
         self.cell.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -84,6 +86,37 @@ class Block:
     def place(self, block, x, y, rotation=0, mirror=False):
         self.cell.insert(pya.DCellInstArray(block.cell.cell_index(), pya.DCplxTrans(1, rotation, mirror, x, y)))
         return block.cell.dbbox().transformed(pya.DCplxTrans(1, rotation, mirror, x, y))
+
+
+# DUT surroundings. The extracted netlist carries no well-proximity shift, so a DUT near a well edge
+# would differ from its neighbours unseen.
+DUT_WELL_CLEARANCE = 3.0    # nMOS DUT to the nearest NWell
+DUT_WELL_ENCLOSURE = 1.5    # pMOS DUT inside its NWell
+DUT_TIE_REACH = 5.0         # DUT to the nearest ptap1
+
+
+def check_duts(block):
+    """Stops the script when a DUT's channel breaks one of the distances above, which is where the well's
+    proximity acts."""
+    def region(name):
+        return pya.Region(block.cell.begin_shapes_rec(layer(name))).merged()
+
+    def grown(box, distance):
+        return pya.Region(box).sized(round(distance / layout.dbu))
+
+    nwell = region("NWell")
+    ties = (region("Activ") & region("pSD")) - nwell
+    for number, dut in enumerate(block.duts, 1):
+        channel = pya.Region(dut.cell.begin_shapes_rec(layer("Activ"))) & pya.Region(dut.cell.begin_shapes_rec(layer("GatPoly")))
+        box = channel.bbox().transformed(dut.trans)
+        if pya.Region(box).interacting(nwell).is_empty():
+            near_well = not grown(box, DUT_WELL_CLEARANCE).interacting(nwell).is_empty()
+        else:
+            near_well = not (grown(box, DUT_WELL_ENCLOSURE) - nwell).is_empty()
+        if near_well:
+            raise RuntimeError(f"{block.name}: DUT {number} lies near a well edge")
+        if grown(box, DUT_TIE_REACH).interacting(ties).is_empty():
+            raise RuntimeError(f"{block.name}: DUT {number} has no ptap1 within {DUT_TIE_REACH} um")
 
 
 def write(block):
@@ -248,7 +281,7 @@ def ring_stage_row(block, kind, x0, y0, enable_end):
     for place in range(-1, 6):
         x = x0 + RING_STAGE_PITCH * place
         block.device(kind, x, y0, w="2u", l="0.13u", ng="1")
-        block.device(kind, x + 1.1, y0 + 1.7, w="0.15u", l="0.13u", ng="1")
+        dut_device = block.device(kind, x + 1.1, y0 + 1.7, w="0.15u", l="0.13u", ng="1")
 
         # enable gate contact, enable drain to DUT source, DUT gate contact above its source
         block.via(x + 0.405, y0 - 0.3, "GatPoly", "Metal1")
@@ -265,6 +298,7 @@ def ring_stage_row(block, kind, x0, y0, enable_end):
             block.rect("Metal1", x + 1.15, y0 + 1.72, x + 1.9, y0 + 2.41)
             continue
         block.rect("Metal1", x + 0.305, y0 - 0.9, x + 0.505, y0 - 0.22)
+        block.duts.append(dut_device)
         dut = RING_ORDER[place]
         drains[dut] = (x + 1.82, y0 + 1.85)
         gates[dut] = (x + 1.3, y0 + 2.3)
@@ -862,6 +896,7 @@ def single_stages_n(block, array):
     xgp = block.device("pmos", driver, stage_p - 0.35, w="0.35u", l="2.2u", ng=1)
     block.device("ptap1", tie, stage_n, w="0.5u", l="1u")
     dut = block.device("nmos", dut_x, stage_n + 1.7, w="0.15u", l="0.13u", ng=1)
+    block.duts.append(dut)
     xtn = block.device("nmos", tap_x, stage_n, w="2u", l="0.4u", ng=1)
     xtp = block.device("pmos", tap_x, stage_p - 0.5, w="0.5u", l="0.4u", ng=1)
     xan = block.device("nmos", second_n, stage_n, w="0.4u", l="0.9u", ng=1)
@@ -1051,6 +1086,7 @@ def single_stages_p(block, array):
     # stage pMOS, DUT and the well tie
     xgp = block.device("pmos", 0.45, stage_p, w="1.5u", l="0.13u", ng=1)
     dut = block.device("pmos", 2.45, dut_y, w="0.15u", l="0.13u", ng=1)
+    block.duts.append(dut)
     xtp = block.device("pmos", 3.55, stage_p, w="2u", l="0.4u", ng=1)
     block.device("ntap1", 5.4, stage_p + 0.2, w="1u", l="1u")
     # The DUT sits 1.6 um inside this well on every side.
@@ -1360,6 +1396,7 @@ def draw_homtrap_core(alln, allp, single, selector, slicer):
 def main():
     leaves = [draw_ring_alln(), draw_ring_allp(), draw_ring_single(), draw_selector(), draw_slicer()]
     for block in leaves + [draw_homtrap_core(*leaves), draw_ring_single("p")]:
+        check_duts(block)
         write(block)
 
 
