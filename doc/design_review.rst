@@ -1,9 +1,10 @@
 Plan review
 ===========
 
-The plan was reviewed twice before and during the first cut, and its layout, model and logic
-sections once more before the core was drawn. Each row is a case that was worked
-through the plan and failed, with what was done about it and what now covers it.
+The plan was reviewed twice before and during the first cut, its layout, model and logic
+sections once more before the core was drawn, the drawn core and its benches once it stood, and
+the ring array's plan before any of it was designed. Each row is a case that was worked through
+the plan or the design and failed, with what was done about it and what now covers it.
 
 First review
 ------------
@@ -162,8 +163,8 @@ Review of the layout, model and logic plan
        startup bench's fastest figure (2.49 ns) bounds the time from clear to the first count_clk
        edge
 
-Review of the drawn ALL rings
------------------------------
+Review of the drawn core
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -197,9 +198,117 @@ Review of the drawn ALL rings
      - A shorted dummy stage at each end of the row, which LVS drops, and the CMOS 3 um from
        the last nMOS DUT. A ptap1 under the whole row lies 2.9 um from every DUT.
      - LVS of signoff/ring_alln.toml and signoff/ring_allp.toml; `make rules` (LU.b); the
-       layout script's RING_TAP_SHIFT
+       layout script's check_duts, which stops `make layout` when a DUT's channel lies within
+       3 um of a well or farther than 5 um from a ptap1 (now at least 3.1 um from a well, in
+       ring_single, and at most 3.0 um from a ptap1)
    * - LY-4
      - ring_allp's DUTs sat 0.31 um inside their well.
      - degrades
      - ring_allp's well stands 1.55 um past every pMOS DUT.
-     - the layout script's well rectangle over the DUT row
+     - the layout script's check_duts, which also holds ring_single_p's DUT 1.5 um inside its
+       well (nearest now 1.65 um)
+   * - LY-5
+     - The core had two Metal3 rails along its bottom rather than rails around it, and the
+       taps and selected were labels inside the core. Every block already had a strap pair of
+       its own, but the rings' DUT sources and the toggle met on the two shared rails.
+     - degrades integration and supply noise
+     - VSS and VDD rails run round the core on Metal3 (top and bottom) and Metal4 (sides).
+       Each ring, the selector and the slicer reach them by straps of their own, so the
+       slicer's VSS meets the rings' only at the rail. Every port of the core is a label on
+       its outline.
+     - DRC, LVS and core_startup in signoff/homtrap_core.toml, and its fault
+       unjoined_trap_pair
+
+Review of the core's benches and model
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR-1
+     - The rows named extracted read "met on the schematic", because the benches' kit
+       buffers, flip-flop and inverter were simulated from their SPICE netlists.
+     - degrades the record
+     - sg13g2_buf_1, sg13g2_dfrbp_1 and sg13g2_inv_1 are cells of signoff/homtrap.toml with
+       parasitics = "c", so their layout is extracted too. The model bench, which runs its
+       own decks, lists the buffer and flip-flop as cells of its bench and takes them from the
+       configuration's netlist rather than from the kit's SPICE file.
+     - the row labels in the signoff table of every CI run
+   * - BR-2
+     - A trap set to held in the model still flipped once when its pending dwell ended.
+     - degrades the model
+     - Each trap's setting carries a count that set_trap raises. The telegraph process waits
+       for the dwell or a new setting, whichever comes first, and flips only if the setting
+       did not change.
+     - tests/logic/model_test.sv in make test-logic (3 of its 6 cases failed before the fix)
+   * - BR-3
+     - No planted circuit fault moved a figure of the model in CI.
+     - breaks a part of the check
+     - The fault count_driver_on_clock feeds the slicer's output driver from the clock phase
+       rather than the toggle flip-flop, in the schematic and the layout, so count_clk runs at
+       the ring's rate and the model, which halves it, is off by 50%. A short second-inverter
+       pull-down in ring_single was tried first and left the model rows met (shift error 1.2%),
+       and swapped slave phases in the slicer stopped count_clk, which is a crash and no
+       catch.
+     - the faults group of signoff/homtrap.toml (row model_agreement, about 9 CPU minutes)
+   * - BR-4
+     - The model bench tied ring_allp's selector input low, though its idle tap sits high,
+       and the extremes bench started every ring 5.6 ns after enable.
+     - low
+     - The idle selector inputs sit where the idle rings' taps rest in the model, trap and
+       trap_p benches. The extremes bench starts each ring after its own delay from the model
+       bench.
+     - model and extremes benches
+
+Review of the ring array plan
+-----------------------------
+
+The array is not built yet, so every row below is still to be covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - AR-1
+     - A row in the address's top two bits gives 16 addresses a row, so columns 16 to 23 of
+       the single-ring rows cannot be reached.
+     - breaks the array
+     - A 6-bit ring number decoded by a table into registered one-hot row and column lines.
+     - to be covered by the array (an address bench that enables each ring in turn)
+   * - AR-2
+     - A dead ring reads Delta F = 0 and falls in the 10% bin, an overflowed ring tops the
+       worst list, and extremes kept across rings mix two rings.
+     - breaks the scan's figures
+     - Extremes cleared at each ring's first window, and a ring is valid only with a window
+       that did not overflow and Nmax above 256.
+     - to be covered by the array (scan bench cases)
+   * - AR-3
+     - A tile_gate input alone is lighter than the core's tap load, which speeds ring_single
+       and shortens the DUT-off delay that keeps its sensitivity positive.
+     - breaks model agreement, risks trap sensitivity
+     - tile_gate puts the core's load on its tap, and the trap rows of both single rings take
+       tile_gate and the row wire as load.
+     - to be covered by the array (trap rows with the tile load at every corner);
+       ring_single_p's own row already uses the core's selector path and wire load
+   * - AR-4
+     - A pass-through tree on VDD idles at 413 to 536 nA against 500 nA.
+     - breaks the idle leakage row
+     - Tile gates and trees on VDDA behind a header, array_mux gating the rows with power.
+     - to be covered by the array (idle leakage on the flat extracted array)
+   * - AR-5
+     - The flat array costs about 19 times the core a simulated nanosecond, too much for CI.
+     - breaks CI
+     - Benches compose the leaves they exercise with a load from the extracted array; the flat
+       netlist only for DRC, LVS and leakage.
+     - to be covered by the array (CPU minutes of each CI run)
