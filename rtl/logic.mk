@@ -7,7 +7,7 @@ LOGIC_COSIM_TOP := rtl/homtrap_logic_cosim.v
 LOGIC_COSIM_DIR := build/cosim
 LOGIC_COSIM_SO  := $(LOGIC_COSIM_DIR)/homtrap_logic_cosim.so
 LOGIC_TEST_DIR  := build/logic
-LOGIC_IVERILOG  := iverilog -g2012 -Wall
+LOGIC_IVERILOG  := iverilog -g2012 -Wall -I tests/logic
 LOGIC_TIMEOUT   := timeout 600
 
 # ring_single stand-in at 100 MHz gated for 25 clk cycles
@@ -32,15 +32,15 @@ lint-logic:
 	verilator --lint-only -Wall --top-module homtrap_logic_cosim $(LOGIC_RTL) $(LOGIC_COSIM_TOP)
 
 # self-checking tests
-$(LOGIC_TEST_DIR)/window_test.vvp: tests/logic/window_test.sv $(LOGIC_RTL)
+$(LOGIC_TEST_DIR)/window_test.vvp: tests/logic/window_test.sv tests/logic/report.svh $(LOGIC_RTL)
 	mkdir -p $(LOGIC_TEST_DIR)
 	$(LOGIC_IVERILOG) -o $@ -s window_test $(LOGIC_RTL) tests/logic/window_test.sv
 
-$(LOGIC_TEST_DIR)/extremes_test.vvp: tests/logic/extremes_test.sv $(LOGIC_RTL)
+$(LOGIC_TEST_DIR)/extremes_test.vvp: tests/logic/extremes_test.sv tests/logic/report.svh $(LOGIC_RTL)
 	mkdir -p $(LOGIC_TEST_DIR)
 	$(LOGIC_IVERILOG) -o $@ -s extremes_test $(LOGIC_RTL) tests/logic/extremes_test.sv
 
-$(LOGIC_TEST_DIR)/model_test.vvp: tests/logic/model_test.sv rtl/homtrap_model.sv
+$(LOGIC_TEST_DIR)/model_test.vvp: tests/logic/model_test.sv tests/logic/report.svh rtl/homtrap_model.sv
 	mkdir -p $(LOGIC_TEST_DIR)
 	$(LOGIC_IVERILOG) -o $@ -s model_test rtl/homtrap_model.sv tests/logic/model_test.sv
 

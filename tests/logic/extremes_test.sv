@@ -50,19 +50,7 @@ module extremes_test;
         end
     end
 
-    // results
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
+    `include "report.svh"
 
     function automatic string fields_text(input logic [191:0] bits);
         string text = "";

@@ -17,19 +17,7 @@ module model_test;
     localparam longint unsigned SEED_FIRST_TRAP  = 64'd20180521;
     localparam longint unsigned SEED_SECOND_TRAP = 64'd20140331;
 
-    // results
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
+    `include "report.svh"
 
     // count_clk rising edges over a span
     task automatic edges_over(input real span_ns, output longint unsigned edges);

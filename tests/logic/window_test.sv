@@ -72,19 +72,7 @@ module window_test;
         end
     end
 
-    // results
-    int passed = 0;
-    int failed = 0;
-
-    task automatic report(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
+    `include "report.svh"
 
     task automatic clear_monitors(input logic [2:0] ring);
         en_cycles     = 0;
