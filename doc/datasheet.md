@@ -194,6 +194,11 @@ ring_alln and 0.261% against 0.339% for ring_allp, the latter from `signoff sim 
 | 4 | 0.362% | 0.320% |
 | 5 | 0.287% | 0.241% |
 
+Our target is every stage within 10% of the ring's mean. Stage 4 stands 16% (ring_alln) and 19% (ring_allp)
+above it, because node 3 also carries the tap inverter's gate, so its edge that turns DUT 4 on is slower.
+An equal gate load on every node would level them. That is a schematic change not yet made, and the figure
+stands in signoff/pending.
+
 ## Trap noise of ring_single's CMOS devices
 
 Each device of ring_single was stepped by 10 mV in turn (`make cmos-traps`, schematic, tt, recorded on
