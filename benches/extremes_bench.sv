@@ -10,14 +10,14 @@ module extremes_bench;
     localparam int RINGS        = 3;
     localparam int READOUT_BITS = 192;
 
-    // ring parameters, from the model bench on the extracted leaves at tt (CI run on 5e99363)
-    localparam real ALLN_MHZ        = 106.7;
-    localparam real ALLP_MHZ        = 91.1;
-    localparam real SINGLE_MHZ      = 241.6;
-    localparam real ALLN_START_NS   = 5.75;
-    localparam real ALLP_START_NS   = 11.83;
-    localparam real SINGLE_START_NS = 3.64;
-    localparam real ALLN_PCT_MV     = 0.0382;
+    // ring parameters, from the model bench on the extracted leaves at tt (CI run on 8159a50)
+    localparam real ALLN_MHZ        = 87.35;
+    localparam real ALLP_MHZ        = 73.59;
+    localparam real SINGLE_MHZ      = 239.8;
+    localparam real ALLN_START_NS   = 6.56;
+    localparam real ALLP_START_NS   = 14.04;
+    localparam real SINGLE_START_NS = 3.67;
+    localparam real ALLN_PCT_MV     = 0.0398;
 
     // telegraph sources of the main run
     localparam longint unsigned SEED_SHALLOW_TRAP = 64'd20180521;
