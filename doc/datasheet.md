@@ -20,9 +20,10 @@ on sg13_lv devices, with no trim.
 
 Every figure below names its source: extracted (the drawn leaves, extracted capacitance, with the wire load
 that the extracted core puts between them), schematic, model (the real-number model of the analog core) or
-logic. Unless a row says otherwise, the figures come from .ci/run in a fresh clone of commit 25eb00f with an
-empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the six analog configurations
-side by side), in 23.5 minutes of wall time and 149 CPU minutes on 8 cores. The corners are tt (1.2 V, 27 C),
+logic. Unless a row says otherwise, the figures come from .ci/run in a fresh clone of commit 8159a50 with an
+empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the seven analog configurations
+side by side), in 18.4 minutes of wall time and 117 CPU minutes on 8 cores. The benches' kit cells are
+extracted from the kit's layout as well. The corners are tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C, best-case). Minimum
 and maximum are taken over the three corners, and typical is tt.
 
@@ -74,27 +75,28 @@ doc/logic.md has the window sequence and the register table.
 
 | figure | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
-| ring_alln frequency at the tap | 69.6 | 106.9 | 166.0 | MHz | | extracted |
-| ring_allp frequency at the tap | 62.4 | 91.1 | 131.7 | MHz | | extracted |
-| ring_single frequency at the tap | 178.2 | 241.5 | 297.3 | MHz | | extracted |
-| counts in a 50 us window, ring_alln | 1,740 | 2,673 | 4,150 | count | | extracted, f times 25 us |
-| counts in a 50 us window, ring_single | 4,455 | 6,038 | 7,432 | count | | extracted, f times 25 us |
-| ring_single slow-down for 10 mV on the DUT gate | 0.362 | 0.396 | 0.514 | % | at least 0.1 | extracted |
-| the same, 10 mismatch samples at tt | 0.367 | | 0.411 | % | at least 0.1 | extracted |
-| ring_single_p frequency at the tap, a block of the ring array, not of homtrap_core | 125.6 | 164.9 | 199.4 | MHz | | extracted, below |
-| ring_single_p slow-down for 10 mV on the DUT gate, the same | 0.439 | 0.450 | 0.600 | % | at least 0.1 | extracted, below |
+| ring_alln frequency at the tap | 58.2 | 87.5 | 130.9 | MHz | | extracted |
+| ring_allp frequency at the tap | 51.4 | 73.6 | 103.7 | MHz | | extracted |
+| ring_single frequency at the tap | 177.0 | 239.8 | 294.8 | MHz | | extracted |
+| counts in a 50 us window, ring_alln | 1,454 | 2,187 | 3,273 | count | | extracted, f times 25 us |
+| counts in a 50 us window, ring_single | 4,426 | 5,994 | 7,369 | count | | extracted, f times 25 us |
+| ring_single slow-down for 10 mV on the DUT gate | 0.358 | 0.393 | 0.512 | % | at least 0.1 | extracted |
+| the same, 10 mismatch samples at tt | 0.362 | | 0.408 | % | at least 0.1 | extracted |
+| ring_single_p frequency at the tap, a block of the ring array, not of homtrap_core | 124.7 | 163.7 | 197.8 | MHz | | extracted, below |
+| ring_single_p slow-down for 10 mV on the DUT gate, the same | 0.436 | 0.446 | 0.597 | % | at least 0.1 | extracted, below |
 | the same, 20 mismatch samples at tt | 0.424 | | 0.485 | % | at least 0.1 | extracted, below |
-| ring_alln slow-down for 10 mV at stage 1 | 0.369 | 0.381 | 0.420 | % | | extracted |
-| ring_allp slow-down for 10 mV at stage 1 | 0.312 | 0.319 | 0.323 | % | | extracted |
-| enable to first slicer edge, worst ring | 4.36 | 5.63 | 7.66 | ns | at most 50 | extracted |
-| narrowest slicer pulse, 1.08 and 1.32 V at -40 and 105 C | 1,297 | 1,518 | 1,810 | ps | at least 200 | extracted |
-| the same, 10 mismatch samples at tt | 1,608 | | | ps | at least 200 | extracted |
+| ring_alln slow-down for 10 mV at stage 1 | 0.398 | 0.398 | 0.409 | % | | extracted |
+| ring_allp slow-down for 10 mV at stage 1 | 0.317 | 0.339 | 0.350 | % | | extracted |
+| enable to first slicer edge, worst ring | 5.10 | 6.66 | 9.09 | ns | at most 50 | extracted |
+| narrowest slicer pulse, 1.08 and 1.32 V at -40 and 105 C | 1,301 | 1,520 | 1,814 | ps | at least 200 | extracted |
+| the same, 10 mismatch samples at tt | 1,577 | | | ps | at least 200 | extracted |
 | count against the tap's edges, 0.5 us window, every ring | 0 | | 0.5 | count | at most 1 | extracted, counter in d_cosim |
-| supply current, one ring running, tt | 33.4 | | 53.9 | uA | at most 250 | extracted |
+| supply current, one ring running, tt | 31.9 | | 53.3 | uA | at most 250 | extracted |
 | disabled leakage, ff_hot, sel 000 and each ring selected | 159 | | 162 | nA | at most 500 | extracted |
-| jitter-limited resolution, 50 us window, worst ring | 0.0042 | 0.0049 | 0.0054 | % | at most 0.05 (stretch) | estimate from .noise |
-| model against transistors at 20 mV, worst ring | 0.031 | 0.067 | 0.084 | % | at most 3 | model against extracted |
-| model shift 0 to 20 mV against the transistors', worst ring | 0.92 | 0.92 | 4.01 | % | at most 10 | model against extracted |
+| jitter-limited resolution, 50 us window, worst ring | 0.0043 | 0.0049 | 0.0055 | % | at most 0.05 (stretch) | estimate from .noise |
+| model against transistors at 20 mV, worst ring | 0.031 | 0.064 | 0.098 | % | at most 3 | model against extracted |
+| model shift 0 to 20 mV against the transistors', worst ring | 1.01 | 7.66 | 7.66 | % | at most 10 | model against extracted |
+| every ALL-ring stage delay from its ring's mean, worst stage | 1.54 | 1.54 | 3.89 | % | at most 5 | extracted |
 | Delta F over Fmax from the registers against the model's edges | | 0 | | count | at most 1 | model |
 | self-check failures around the model | | 0 | | | 0 | model |
 | unknown logic outputs after reset, Icarus | | 0 | | | 0 | logic |
@@ -103,23 +105,18 @@ doc/logic.md has the window sequence and the register table.
 
 The ring_single_p rows are not from CI's run of the core. ring_single_p is a block of the ring array, and its
 figures come from its own configuration with the core's selector, slicer and wire load on its tap:
-`signoff run signoff/ring_single_p.toml -j 2` on commit e73e70d for the corners, and `signoff sim
-signoff/ring_single_p.toml trap_p --corner tt --samples 20 --seed 1 -j 2` on commit b2a08ff for the samples.
+the CI run above for the corners, and `signoff sim signoff/ring_single_p.toml trap_p --corner tt --samples
+20 --seed 1 -j 2` on commit b2a08ff, outside CI, for the samples.
 The ring_single document, under ring_single_p, has its design and the schematic figures.
 
-The ALL rings were redrawn after that run so that their stages are equal, which costs them speed. From
-`signoff sim signoff/homtrap.toml stages --corner tt,ss_cold,ff_hot` on commit b6f85c5 (extracted rings,
-each loaded as in the core), ring_alln runs at 58.2, 87.5 and 130.9 MHz and ring_allp at 51.4, 73.6 and
-103.7 MHz at ss_cold, tt and ff_hot, a corner spread of 2.25 and 2.02. The ALL-ring rows above wait for
-the next full run.
-
 The current and leakage rows spread over the rings and the selector settings at their one corner rather
-than over corners. The ALL rings' frequency spread across the corners is 2.38 (ring_alln) and 2.11
-(ring_allp), which misses the stretch factor of 2. ring_single's spread is 1.67.
+than over corners. The ALL rings' frequency spread across the corners is 2.25 (ring_alln) and 2.02
+(ring_allp), which misses the stretch factor of 2. ring_single's spread is 1.66. Drawing the ALL rings' stages
+equal slowed them by 18% and 19%, from 106.9 and 91.1 MHz at tt.
 
-One count of a 50 us window is 0.037% of ring_alln's frequency at tt and 0.017% of ring_single's, so a
+One count of a 50 us window is 0.046% of ring_alln's frequency at tt and 0.017% of ring_single's, so a
 single 10 mV trap on ring_single moves its count by about 24 counts and one on ring_alln's stage 1 by
-about 10.
+about 9.
 
 ## Area
 
@@ -133,7 +130,7 @@ From the drawn GDS (`make layout`), the bounding box of each top cell:
 | ring_single_p, a block of the ring array, not of homtrap_core | 608 um2 |
 | selector | 116 um2 |
 | slicer with toggle | 216 um2 |
-| homtrap_core | 9,163 um2 |
+| homtrap_core | 9,478 um2 |
 | homtrap_logic, standard cells (3,580 cells, flow core 144,426 um2) | 56,566 um2 |
 
 ![homtrap_core layout](layout_core.png)
@@ -141,7 +138,8 @@ From the drawn GDS (`make layout`), the bounding box of each top cell:
 ## Curves
 
 Ring frequency over supply at 27 C and over temperature at 1.2 V, tt process, extracted leaves, from
-`make datasheet-plots` (the rings bench with `--at vdd` and `--at temp`, commit 08741b3):
+`make datasheet-plots` (the rings bench with `--at vdd` and `--at temp`, commit 3179934, whose circuits
+are those of the CI run):
 
 ![ring frequency](ring_frequency.png)
 
@@ -151,17 +149,17 @@ stage 1 from the model bench's 10 mV runs (scripts/plot_datasheet.py on the run 
 ![trap sensitivity](trap_sensitivity.png)
 
 The extremes bench's main run, 10,000 windows of 50 us of the model of ring_alln with two traps on its
-stage 1 pair (10 mV and 6 mV), from `make datasheet-plots` on commit 08741b3. The four levels of the two
-traps are plain in the histogram, and the registers give Nmax 2673, Nmin 2656 and Delta F over Fmax
-0.636%, exactly what the model's own edges give:
+stage 1 pair (10 mV and 6 mV), from `make extremes` with the window record on commit e567052 (the extremes
+step of `make datasheet-plots`). The four levels of the two traps are plain in the histogram, and the
+registers give Nmax 2184, Nmin 2170 and Delta F over Fmax 0.641%, exactly what the model's own edges give:
 
 ![extremes bench](extremes_counts.png)
 
 ## Stage delays of the ALL rings
 
 Each stage delay is the sum of the stage's rise and fall delays at VDD/2, from the stages bench on the
-extracted rings, each loaded as in the core (`signoff sim signoff/homtrap.toml stages --corner
-tt,ss_cold,ff_hot`, commit b6f85c5). The limit is every stage within 5% of its ring's mean.
+extracted rings, each loaded as in the core, in the CI run above (row stage_balance). The limit is every
+stage within 5% of its ring's mean.
 
 | stage | ring_alln tt | ss_cold | ff_hot | ring_allp tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -183,8 +181,7 @@ the node that drives the tap inverter, is the most sensitive, and stage 5 the le
 figures at tt from `make stage-traps` on commit 47b3503, the same as on bd8ed38, because an extracted ring
 cannot be cut open at an inner gate, and the layout does not enter them. The schematic reads below the
 extracted rings at stage 1, because it keeps one 288 um resistor per load: 0.302% against 0.398% for
-ring_alln and 0.261% against 0.339% for ring_allp, the latter from `signoff sim signoff/homtrap.toml rings
---corner tt` on commit b6f85c5.
+ring_alln and 0.261% against 0.339% for ring_allp, the latter from the rings bench of the CI run above.
 
 | stage | ring_alln | ring_allp |
 |---|---|---|

@@ -42,23 +42,23 @@ prints the ratio as `rppd_noise_ratio` and exits with an error when it is below 
 
 ## Results
 
-From `signoff sim` of the jitter bench at tt, ss_cold and ff_hot with -j 2, on commit bd8ed38, from a copy
-of signoff/homtrap.toml with the jitter entry added. The node noise comes from the schematic test stages
-and the slopes and frequencies from the extracted rings. Each corner took 35 to 37 s of CPU.
+From the jitter bench of the CI run on commit 8159a50 (signoff/homtrap.toml, tt, ss_cold and ff_hot). The
+node noise comes from the schematic test stages and the slopes and frequencies from the extracted rings.
 
 | ring | corner | frequency | period jitter | window jitter | resolution |
 |---|---|---|---|---|---|
-| ring_alln | tt | 106.9 MHz | 16.6 ps | 1.22 ns | 0.0024% |
-| ring_alln | ss_cold | 69.6 MHz | 23.8 ps | 1.41 ns | 0.0028% |
-| ring_alln | ff_hot | 165.9 MHz | 11.5 ps | 1.04 ns | 0.0021% |
-| ring_allp | tt | 91.2 MHz | 36.0 ps | 2.43 ns | 0.0049% |
-| ring_allp | ss_cold | 62.4 MHz | 48.4 ps | 2.70 ns | 0.0054% |
-| ring_allp | ff_hot | 131.7 MHz | 25.8 ps | 2.09 ns | 0.0042% |
-| ring_single | tt | 241.5 MHz | 9.0 ps | 0.99 ns | 0.0020% |
-| ring_single | ss_cold | 178.2 MHz | 11.6 ps | 1.09 ns | 0.0022% |
-| ring_single | ff_hot | 297.2 MHz | 7.7 ps | 0.93 ns | 0.0019% |
+| ring_alln | tt | 87.5 MHz | 18.5 ps | 1.23 ns | 0.0025% |
+| ring_alln | ss_cold | 58.2 MHz | 26.4 ps | 1.43 ns | 0.0029% |
+| ring_alln | ff_hot | 130.9 MHz | 13.1 ps | 1.06 ns | 0.0021% |
+| ring_allp | tt | 73.6 MHz | 40.8 ps | 2.47 ns | 0.0049% |
+| ring_allp | ss_cold | 51.4 MHz | 54.5 ps | 2.76 ns | 0.0055% |
+| ring_allp | ff_hot | 103.7 MHz | 30.0 ps | 2.16 ns | 0.0043% |
+| ring_single | tt | 239.8 MHz | 9.1 ps | 0.99 ns | 0.0020% |
+| ring_single | ss_cold | 177.1 MHz | 11.6 ps | 1.09 ns | 0.0022% |
+| ring_single | ff_hot | 294.7 MHz | 7.7 ps | 0.93 ns | 0.0019% |
 
-The worst figure, 0.0054% for ring_allp at ss_cold, is a tenth of the stretch row's 0.05%. ring_allp is the
+The worst figure, 0.0055% for ring_allp at ss_cold, is a tenth of the stretch row's 0.05%. ring_allp is the
 noisiest because its pMOS stage has twice the node noise of the nMOS stage and its slow edges are the falling
-ones, at 0.1 to 0.4 V/ns across the corners. Jitter is well below the count's own step. A 50 us window of
-ring_alln at tt holds about 2,670 counts after the toggle, so one count is 0.037%.
+ones, at 0.1 to 0.4 V/ns across the corners before the stages were drawn equal (commit bd8ed38). Jitter is
+well below the count's own step. A 50 us window of ring_alln at tt holds about 2,190 counts after the toggle,
+so one count is 0.046%.

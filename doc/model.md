@@ -43,14 +43,18 @@ also compares the shift from 0 to 20 mV and prints shift_error_pct (our own row,
 toggled count_clk twice a period reads 100% off, and one with the trap term reversed reads 200% off on the
 shift (tests/test_model_bench.py).
 
-At tt, on commit ac9d741 (`signoff sim signoff/homtrap.toml model --corner tt`, extracted leaves), the
-model bench took 4 CPU minutes (1.6 minutes of wall time with the three chains side by side, as the bench then ran them; it now runs one chain at a time):
+At tt, in the CI run on commit 8159a50 (extracted leaves, the kit cells of the bench extracted too), the
+model bench gave:
 
 | ring | f0 | start delay | s | edges, model and transistors | freq error | shift error |
 |---|---|---|---|---|---|---|
-| ring_alln | 106.7 MHz | 5.75 ns | 0.0382 % per mV | 12, 12 | 0.03% | 0.65% |
-| ring_allp | 91.1 MHz | 11.83 ns | 0.0319 % per mV | 10, 10 | 0.04% | 0.92% |
-| ring_single | 241.6 MHz | 3.64 ns | 0.0398 % per mV | 12, 12 | 0.07% | 0.08% |
+| ring_alln | 87.35 MHz | 6.56 ns | 0.0398 % per mV | 9, 9 | 0.03% | 7.66% |
+| ring_allp | 73.59 MHz | 14.04 ns | 0.0339 % per mV | 8, 8 | 0.04% | 1.07% |
+| ring_single | 239.8 MHz | 3.67 ns | 0.0392 % per mV | 12, 12 | 0.06% | 0.47% |
+
+ring_alln's shift error was 0.65% before its stages were drawn equal, on commit ac9d741. Its 20 mV run now
+moves 0.862% against the 0.796% that twice the 10 mV step predicts. We have not traced the difference yet.
+At ss_cold and ff_hot the worst shift error is 2.14% and 1.01%.
 
 The edge counts are short (the runs stop 110, 120 and 50 ns after enable) to keep the bench near 4 CPU
 minutes a corner. The frequencies are taken from edge times, not from the counts alone, so the short runs
