@@ -26,9 +26,12 @@ test-scripts:
 	python3 -m pytest -q tests
 
 # the drawn core, every block from source
+# The kit's PCell library writes preprocessed modules into the temp folder and deletes them after
+# loading, so each build gets a folder of its own, or builds side by side (the faults) collide.
 layout:
 	rm -f $(GDS)
-	$(KLAYOUT) -r layout/homtrap_layout.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r layout/homtrap_layout.py; \
+		status=$$?; rm -rf $$scratch; exit $$status
 	for gds in $(GDS); do test -s $$gds || { echo "error: $$gds was not written"; exit 1; }; done
 
 # own measurement of LU.b and the wide-metal spacing on every drawn block

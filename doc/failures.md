@@ -175,6 +175,12 @@ are drawings between commits.
 | 11 | 4.7 and 5.7 um, pins at 0.75 | 1.8%, 3.0%, 5.2% | 1.3%, 3.2%, 2.5% | 87.8 |
 | 12 | ring_alln's node 4 1 um more (b6f85c5) | 1.5%, 3.2%, 3.9% | 1.3%, 3.2%, 2.5% | 87.5 |
 
+**Layout builds side by side collided.** In one CI run, a planted fault's `make layout` stopped with
+FileNotFoundError on /tmp/rfcmim_code_pre.py. The kit's PCell library writes each preprocessed module into
+the temp folder and deletes it after loading, and three fault copies were building at once. Each `make
+layout` now runs KLayout with a temp folder of its own. Four builds side by side, twice, then passed, but
+twelve without the change passed as well, so the race is rare outside a loaded machine.
+
 ## Logic and co-simulation
 
 **Wrapper library named `.so`.** vlnggen names its output after the one `.v` file among its arguments,
