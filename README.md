@@ -27,9 +27,10 @@ that the extracted core gives between them. The benches' kit buffers, flip-flop 
 from the kit's layout too. Every figure here was printed by .ci/run in a fresh clone of commit 8159a50 with
 an empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the seven analog
 configurations side by side), in 18.4 minutes of wall time and 117 CPU minutes on 8 cores. That run stopped
-in its faults group on one planted fault whose patch no longer applied. With the patch taken again, the
-whole of .ci/run passed on FINAL_COMMIT, in FINAL_WALL minutes and FINAL_CPU CPU minutes, with the same
-figures. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and
+in its faults group on one planted fault whose patch no longer applied, and the next, on commit e854fa7, on
+a fault's layout build that collided with another in the kit's temp folder (doc/failures.md). Both printed
+the same figures. With both mended, the whole of .ci/run passed on commit 5ae42c3, in 17.3 minutes of
+wall time and 106 CPU minutes, again with the same figures. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and
 ff_hot (1.32 V, 105 C, best-case).
 
 | figure | limit | source | tt | ss_cold | ff_hot |
@@ -96,7 +97,7 @@ three corners (same run, extracted). ring_single_p is a block of the ring array,
 | homtrap_core | 9,478 um2 | enable to first slicer edge, every ring (at most 50 ns) | 9.11 ns |
 
 Five planted faults are caught: a gate driver of ring_single with its pull-up the size of its pull-down
-(trap sensitivity 0.054% at ff_hot), a missing series enable in ring_alln's stage 5 (disabled leakage),
+(trap sensitivity 0.054% at ff_hot), a missing series enable in ring_alln's stage 5 (9.8 uA disabled),
 ring_single's trap pair left unjoined in the core (the core's LVS), a readout that sends each list of
 extremes out from its fifth place (the extremes bench's self-checks), and the slicer's output driver fed
 from the clock phase instead of the toggle flip-flop, which doubles count_clk and puts the model 49.6% to

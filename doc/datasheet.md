@@ -22,8 +22,9 @@ Every figure below names its source: extracted (the drawn leaves, extracted capa
 that the extracted core puts between them), schematic, model (the real-number model of the analog core) or
 logic. Unless a row says otherwise, the figures come from .ci/run in a fresh clone of commit 8159a50 with an
 empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the seven analog configurations
-side by side), in 18.4 minutes of wall time and 117 CPU minutes on 8 cores. The benches' kit cells are
-extracted from the kit's layout as well. The corners are tt (1.2 V, 27 C),
+side by side), in 18.4 minutes of wall time and 117 CPU minutes on 8 cores. .ci/run on commit 5ae42c3, which passed whole
+(17.3 minutes, 106 CPU minutes), printed the same figures. The benches' kit cells are extracted from the
+kit's layout as well. The corners are tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C, best-case). Minimum
 and maximum are taken over the three corners, and typical is tt.
 
