@@ -24,14 +24,14 @@ the areas, the curves and the limitations.
 
 The core is drawn (below), and every locked transistor row runs on the extracted leaves with the wire load
 that the extracted core gives between them. The benches' kit buffers, flip-flop and inverter are extracted
-from the kit's layout too. Every figure here was printed by .ci/run in a fresh clone of commit 8159a50 with
-an empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the seven analog
-configurations side by side), in 18.4 minutes of wall time and 117 CPU minutes on 8 cores. That run stopped
-in its faults group on one planted fault whose patch no longer applied, and the next, on commit e854fa7, on
-a fault's layout build that collided with another in the kit's temp folder (doc/failures.md). Both printed
-the same figures. With both mended, the whole of .ci/run passed on commit 5ae42c3, in 17.3 minutes of
-wall time and 106 CPU minutes, again with the same figures. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and
-ff_hot (1.32 V, 105 C, best-case).
+from the kit's layout too. Every figure here was printed by .ci/run in a fresh clone of commit 8159a50 with an
+empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the seven analog
+configurations side by side), in 18.4 minutes of wall time and 117 CPU minutes on 8 cores. That run stopped in
+its faults group on one planted fault whose patch no longer applied, and the next, on commit e854fa7, on a
+fault's layout build that collided with another in the kit's temp folder (doc/failures.md). Both printed the
+same figures. With both mended, the whole of .ci/run passed on commit 5ae42c3, in 17.3 minutes of wall time
+and 106 CPU minutes, again with the same figures. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
+worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C, best-case).
 
 | figure | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -107,8 +107,8 @@ violation, and the layout script stops when a DUT's channel lies within 3 um of 
 for a pMOS DUT) or farther than 5 um from a ptap1.
 
 The crossings of process, passives, supply and temperature are recorded in doc/crossings.md, on the
-schematic and on the extracted leaves. They were run before the ALL rings were redrawn for equal stages,
-except ring_single_p's.
+schematic and on the extracted leaves, last with `make crossings` on commit 4f63eea after the ALL rings were
+redrawn. Every block works there and meets every limit.
 
 The plot below shows each ring's resistor-loaded node and its tap at tt. The resistive node rises slowly
 through the 150 kOhm load and stops short of the rail when the edge comes back round, and the tap inverter,

@@ -49,12 +49,30 @@ mended (below); its pulse widths did not change.
 Every block works at every crossing and every figure meets its limit, so no crossing became a row of its
 own. The lowest trap sensitivity is at slow_cold_high (0.309%), slow devices on the high supply. The highest leakage is at fast_slow_passives, within a nanoampere of ff_hot's.
 
+## Extracted leaves, redrawn ALL rings
+
+Run with `make crossings` on commit 4f63eea, after the ALL rings were drawn with equal stages and the core
+got its supply ring, every leaf simulated from its extracted layout with the wire load of that core and the
+benches' kit cells extracted too. The whole target took about 10 minutes of wall time with -j 4.
+
+| crossing | start-up, worst ring | trap sensitivity | narrowest slicer pulse | disabled leakage |
+|---|---|---|---|---|
+| slow_cold_high | 7.38 ns | 0.311% | 1814 ps (worst 1814 ps) | 0.24 nA |
+| fast_hot_low | 5.82 ns | 0.476% | 1629 ps (worst 1301 ps) | 135 nA |
+| slow_fast_passives | 7.79 ns | 0.571% | 1540 ps (worst 1538 ps) | 0.08 nA |
+| fast_slow_passives | 5.94 ns | 0.344% | 1744 ps (worst 1472 ps) | 162 nA |
+| limit | at most 50 ns | at least 0.1% | at least 200 ps | at most 500 nA |
+
+The slower ALL rings start about 1 ns later than before, and every other figure moved by a few percent at
+most. Every block still works at every crossing and meets every limit.
+
 ## ring_single_p
 
 ring_single_p is a block of the ring array, not of homtrap_core, so it has a table of its own. Its trap_p
 bench ran with `signoff sim signoff/crossings/crossings.toml trap_p --corner
 slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives --samples 0 -j 2` on commit cb7c9c6,
-which is the trap_p step of `make crossings` run alone. The ring, the selector and the slicer are
+which is the trap_p step of `make crossings` run alone. `make crossings` on commit 4f63eea gave 166.8, 150.6, 125.9 and
+180.6 MHz and 0.349%, 0.550%, 0.658% and 0.401% in the order of the table. The ring, the selector and the slicer are
 extracted, with the wire load of the drawn core.
 
 | crossing | frequency | trap sensitivity |
