@@ -20,7 +20,7 @@ IDLE_TAP = {"alln": "VSS", "allp": "VDD", "single": "VSS"}
 # and benches/model_check.sv raises the model's enable at the same time.
 ENABLE_S = 4.05e-9
 
-# Run length from the enable: seven periods or more at the slowest corner.
+# Run length from the enable: six periods or more at the slowest corner (ring_allp at ss_cold).
 RUN_NS = {"alln": 110, "allp": 120, "single": 50}
 
 # The chain of the core for one ring: the other selector inputs sit where the disabled rings'
