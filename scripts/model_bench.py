@@ -93,11 +93,19 @@ def edges_after_enable(path):
     return edges, time[-1], rises
 
 
-def frequency(edges):
-    """Edges per second over the window, from its first edge to its last."""
-    if len(edges) < 3:
-        raise BenchError(f"only {len(edges)} count_clk edges in the window")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+def common_frequencies(edge_lists, even=False):
+    """Frequency of each list over the same number of periods, timed from its second edge, and that
+    number. The first period after the enable is longer than the rest, and runs of different
+    frequency hold different numbers of edges, so timing each over all of its own edges makes the
+    start weigh differently in each. count_clk edges alternate rise and fall, which the toggle drives
+    tens of ps apart, so for those (even) the count is made even and every window starts and ends on
+    the same direction."""
+    periods = min(len(edges) for edges in edge_lists) - 2
+    if even:
+        periods -= periods % 2
+    if periods < 2:
+        raise BenchError(f"only {periods} periods common to the runs after the first")
+    return [periods / (edges[1 + periods] - edges[1]) for edges in edge_lists], periods
 
 
 def run_chain(name, folder, environment):
@@ -142,33 +150,29 @@ def compile_model(folder):
 
 
 def ring_parameters(runs):
-    """Frequency and signed trap sensitivity at the ring's tap, from the 0 and 10 mV runs, and the
-    start delay from the enable to the first count_clk edge."""
+    """Frequency and signed trap sensitivity at the ring's tap, from the 0 and 10 mV runs over the same
+    number of tap periods, and the start delay from the enable to the first count_clk edge."""
     free_edges, _, free_rises = runs[0]
     if not free_edges:
         raise BenchError("no count_clk edge after the enable")
-    free_hz = frequency(free_rises)
-    step_hz = frequency(runs[10][2])
+    (free_hz, step_hz), _ = common_frequencies([free_rises, runs[10][2]])
     return {"mhz": free_hz / 1e6, "start_ns": (free_edges[0] - ENABLE_S) * 1e9,
             "percent_per_mv": 100 * (free_hz - step_hz) / free_hz / 10}
 
 
 def compare(name, runs, model_edges):
-    """Model against transistors at 20 mV, each from its edges counted over the same window,
-    and the shift from 0 to 20 mV in each."""
-    free_edges, stop, _ = runs[0]
-    free_hz = frequency(free_edges)
-    check_edges = [t for t in runs[20][0] if t <= stop]
-    check_hz = frequency(check_edges)
-    model_free_hz = frequency([t for t in model_edges[0] if t <= stop])
-    model_check = [t for t in model_edges[20] if t <= stop]
-    model_check_hz = frequency(model_check)
+    """Model against transistors at 20 mV, and the shift from 0 to 20 mV in each, with all four runs
+    timed over the same number of count_clk periods inside the transistor window."""
+    stop = runs[0][1]
+    edge_lists = [[t for t in edges if t <= stop]
+                  for edges in (runs[0][0], runs[20][0], model_edges[0], model_edges[20])]
+    (free_hz, check_hz, model_free_hz, model_check_hz), periods = common_frequencies(edge_lists, even=True)
 
     transistor_shift = (free_hz - check_hz) / free_hz
     model_shift = (model_free_hz - model_check_hz) / model_free_hz
     if transistor_shift == 0:
         raise BenchError(f"ring_{name}: 20 mV does not move the transistors' frequency")
-    return {"transistor_edges": len(check_edges), "model_edges": len(model_check),
+    return {"periods": periods,
             "transistor_shift_pct": 100 * transistor_shift, "model_shift_pct": 100 * model_shift,
             "freq_error_pct": 100 * abs(model_check_hz - check_hz) / check_hz,
             "shift_error_pct": 100 * abs(model_shift - transistor_shift) / abs(transistor_shift)}
@@ -210,8 +214,7 @@ def main(argv=None):
                               parameters["percent_per_mv"], mv, stop * 1e9)
                 for mv in (0, 20)}
             figures = compare(name, runs, model_edges)
-            for key in ("transistor_edges", "model_edges",
-                        "transistor_shift_pct", "model_shift_pct"):
+            for key in ("periods", "transistor_shift_pct", "model_shift_pct"):
                 print(f"{name}_{key} = {figures[key]:.6g}")
             print(f"freq_error_pct = {figures['freq_error_pct']:.4f}")
             print(f"shift_error_pct = {figures['shift_error_pct']:.4f}")

@@ -22,13 +22,49 @@ def chain_runs(free_ns=10.0, step_ns=10.1, check_ns=10.2, count=12):
             for mv, period in ((0, free_ns), (10, step_ns), (20, check_ns))}
 
 
-def test_frequency_counts_edges_over_the_window():
-    assert model_bench.frequency(regular(0.0, 10.0, 5)) == pytest.approx(100e6)
+def test_common_frequencies_time_every_run_from_its_second_edge():
+    (first, second), periods = model_bench.common_frequencies(
+        [regular(0.0, 10.0, 6), regular(0.0, 12.5, 8)])
+    assert periods == 4
+    assert first == pytest.approx(100e6)
+    assert second == pytest.approx(80e6)
 
 
-def test_frequency_needs_three_edges():
+def test_common_frequencies_even_count_for_toggle_edges():
+    _, periods = model_bench.common_frequencies([regular(0.0, 10.0, 9)], even=True)
+    assert periods == 6
+
+
+def test_common_frequencies_need_two_periods_after_the_first():
     with pytest.raises(model_bench.BenchError):
-        model_bench.frequency(regular(0.0, 10.0, 2))
+        model_bench.common_frequencies([regular(0.0, 10.0, 8), regular(0.0, 10.0, 3)])
+
+
+def toggle_edges(period_ns, count, first_extra_ns=0.5, rise_late_ns=0.042):
+    """count_clk edges with a longer first period after the enable and rises later than falls."""
+    return [ENABLE + (5.0 + k * period_ns + (first_extra_ns if k else 0.0)
+                      + (rise_late_ns if k % 2 == 0 else 0.0)) * 1e-9 for k in range(count)]
+
+
+def test_unequal_edge_counts_do_not_bias_the_shift():
+    # 0 mV holds ten edges in the window and 20 mV only nine, as ring_alln at tt does
+    free_ns, check_ns = 11.43, 11.43 / (1 - 0.008)
+    stop = ENABLE + 110e-9
+    runs = {0: (toggle_edges(free_ns, 10), stop, []), 20: (toggle_edges(check_ns, 9), stop, [])}
+    model = {0: regular(5.0, free_ns, 10), 20: regular(5.0, check_ns, 9)}
+    figures = model_bench.compare("alln", runs, model)
+    assert figures["transistor_shift_pct"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["shift_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["periods"] == 6
+
+
+def test_unequal_rise_counts_do_not_bias_the_sensitivity():
+    stop = ENABLE + 110e-9
+    runs = {0: (toggle_edges(10.0, 11), stop, toggle_edges(10.0, 11, rise_late_ns=0)),
+            10: ([], stop, toggle_edges(10.0 / (1 - 0.004), 10, rise_late_ns=0))}
+    parameters = model_bench.ring_parameters(runs)
+    assert parameters["percent_per_mv"] == pytest.approx(0.04, rel=1e-6)
+    assert parameters["mhz"] == pytest.approx(100.0)
 
 
 def test_parameters_slower_step_is_a_positive_sensitivity():
@@ -56,7 +92,7 @@ def test_matching_model_has_no_error():
     figures = model_bench.compare("alln", runs, {0: runs[0][0], 20: runs[20][0]})
     assert figures["freq_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["shift_error_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["model_edges"] == figures["transistor_edges"] == 12
+    assert figures["periods"] == 10
 
 
 def test_model_with_twice_the_edges_fails_the_limit():
@@ -64,7 +100,6 @@ def test_model_with_twice_the_edges_fails_the_limit():
     doubled = regular(5.0, 5.1, 24)
     figures = model_bench.compare("alln", runs, {0: regular(5.0, 5.0, 24), 20: doubled})
     assert figures["freq_error_pct"] == pytest.approx(100.0, rel=1e-6)
-    assert figures["model_edges"] == 24
 
 
 def test_reversed_trap_term_fails_the_shift_row():
@@ -76,9 +111,10 @@ def test_reversed_trap_term_fails_the_shift_row():
 
 def test_edges_past_the_transistor_run_are_not_counted():
     runs = chain_runs()
+    runs = {mv: (edges, ENABLE + 60e-9, rises) for mv, (edges, _, rises) in runs.items()}
     longer = regular(5.0, 10.2, 40)
     figures = model_bench.compare("alln", runs, {0: regular(5.0, 10.0, 40), 20: longer})
-    assert figures["model_edges"] == len([t for t in longer if t <= runs[0][1]])
+    assert figures["periods"] == 4
 
 
 def test_no_shift_in_the_transistors_fails():
