@@ -77,9 +77,9 @@ wire-load: layout
 
 # the shortest bench of each block at the crossings of the ranges, a recorded run outside CI
 CROSSINGS := signoff/crossings/crossings.toml
-CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives
+CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_hot,slow_fast_passives,fast_slow_passives
 crossings: layout
-	for bench in startup trap trap_p edges leakage; do \
+	for bench in startup trap trap_p enable_p edges leakage; do \
 		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 || exit 1; \
 	done
 

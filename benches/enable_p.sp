@@ -18,10 +18,11 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 vmid mid 0 {vdd/2}
 
-* enabled from 2 to 102 ns
+* Enabled from 2 to 122 ns, ten tap falls and some at 98 MHz, the slowest seen (ss, 105 C,
+* 1.08 V), then 180 ns to settle before the ring is read at rest.
 vclear clear_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xclearbuf clear clear_in VDD VSS sg13g2_buf_1
-ven en_in 0 pwl(0 0 2n 0 2.1n {vdd} 102n {vdd} 102.1n 0)
+ven en_in 0 pwl(0 0 2n 0 2.1n {vdd} 122n {vdd} 122.1n 0)
 xenbuf en en_in VDD VSS sg13g2_buf_1
 
 .tran 20p 400n 0 100p
@@ -55,17 +56,21 @@ meas tran rest_current avg i(vring) from=300n to=400n
 meas tran drive_rest find v(drive) at=400n
 meas tran tap_rest find v(tap) at=400n
 
+* A disable that lands after the tap's last edge stops the ring at once.
 let first_edge_ns = (first_fall - enabled) * 1e9
 let running_mhz = 9 / (tenth_fall - first_fall) / 1e6
 let stop_ns = (last_edge - disabled) * 1e9
+if stop_ns < 0
+  let stop_ns = 0
+end
 let rest_na = -rest_current * 1e9
-let drive_rest_v = drive_rest
-let tap_rest_v = tap_rest
+let drive_rest_ratio = drive_rest / (2 * v(mid)[0])
+let tap_rest_ratio = tap_rest / (2 * v(mid)[0])
 echo "first_edge_ns = $&first_edge_ns"
 echo "running_mhz = $&running_mhz"
 echo "stop_ns = $&stop_ns"
 echo "rest_na = $&rest_na"
-echo "drive_rest_v = $&drive_rest_v"
-echo "tap_rest_v = $&tap_rest_v"
+echo "drive_rest_ratio = $&drive_rest_ratio"
+echo "tap_rest_ratio = $&tap_rest_ratio"
 .endc
 .end
