@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/homtrap.toml
 
-.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff extremes datasheet-plots pending crossings cmos-traps stage-traps plots lock clean
+.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff extremes datasheet-plots pending crossings wire-cap cmos-traps stage-traps plots lock clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -82,6 +82,10 @@ crossings: layout
 	for bench in startup trap trap_p enable_p edges leakage; do \
 		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 || exit 1; \
 	done
+
+# ring frequencies at tt with every extracted capacitor 10% down and up, a recorded run outside CI
+wire-cap: layout
+	$(SIGNOFF) sim $(CROSSINGS) wire_cap --corner tt -j 1
 
 # each device's trap sensitivity at tt in the single-DUT rings, a recorded run outside CI
 # (about 6 CPU minutes a ring)
