@@ -142,9 +142,29 @@ every configuration in signoff/):
 
     make test
 
-The layout is drawn by one KLayout script into build/gds/, one GDS a block and one for the core:
+The layout is drawn by KLayout into build/gds/, one GDS a block and one for the core:
 
     make layout
+
+KLayout runs layout/homtrap_layout.py, which finds the files of the block families in its own folder, so a
+copy of the tree builds wherever it lies:
+
+| file | contents |
+|---|---|
+| shared.py | layers, PCell placement, the Block class, the DUT well and tie check, the row placer, port labels, GDS writing |
+| rings.py | ring_alln, ring_allp, ring_single and ring_single_p |
+| gates.py | selector and slicer |
+| core.py | homtrap_core |
+
+These files were split out of the one script of commit e680059 on commit 9b5cab0, with the code moved
+unchanged, and they draw the same GDS. We ran `make layout` on both commits in copies of the tree and took
+KLayout's XOR (klayout.db, flattened, each layer on its own) of every GDS against its twin. It left 0
+differing shapes on every layer of all seven, out of 1,502 shapes on ring_alln, 1,516 on ring_allp, 494 on
+ring_single, 515 on ring_single_p, 794 on the selector, 1,404 on the slicer and 6,021 on homtrap_core, and
+the labels were the same. Byte for byte, the GDS files differ only in the time stamps of their library and
+cell records.
+The four planted faults that change the layout were retaken against these files on commit 6447856, and
+each patched copy draws the same GDS as the same fault on commit e680059 (the same XOR, 0 differing shapes).
 
 The logic around the real-number model (10,000 windows of 50 us in Verilator), and the logic through the
 stock OpenROAD flow into build/flow:
@@ -172,7 +192,7 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the p
 | folder | contents |
 |---|---|
 | analog | one hand-written SPICE subcircuit a block, and homtrap_core, which joins them |
-| layout | the KLayout script that draws every block and the core from the kit's PCells |
+| layout | the KLayout scripts that draw every block and the core from the kit's PCells, one file for what the blocks share and one for each block family |
 | benches | ngspice decks for the benches that signoff runs, and the SystemVerilog testbenches around the model |
 | rtl | SystemVerilog for the counter, window, extremes and readout logic, its d_cosim wrapper, and the real-number model of the analog core |
 | flow | the configuration, constraints and script of the stock OpenROAD flow on homtrap_logic |
