@@ -73,7 +73,11 @@ def main():
     environment.setdefault("PDK_ROOT", "/opt/pdk")
     environment["PDK"] = "ihp-sg13g2"
     folder = Path(environment["SIGNOFF_DIR"])
-    shutil.copy(Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    # one thread a run, as signoff sets in its own decks
+    spiceinit = Path(environment["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("\nset num_threads=1\n")
 
     try:
         netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
