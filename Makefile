@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/homtrap.toml
 
-.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff extremes datasheet-plots pending crossings wire-cap cmos-traps stage-traps plots lock clean
+.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff extremes datasheet-plots pending crossings wire-cap cmos-traps stage-spread plots lock clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -98,12 +98,12 @@ cmos-traps:
 		python3 scripts/cmos_traps.py table $(CMOS_TRAPS)/$$ring --ring $$ring --runs $(CMOS_TRAPS)/$$ring/run/spec/cmos_traps/tt || exit 1; \
 	done
 
-# each ALL-ring stage's trap sensitivity at tt on the schematic, a recorded run outside CI (5 CPU minutes)
-STAGE_TRAPS := build/stage_traps
-stage-traps:
-	python3 scripts/stage_traps.py write $(STAGE_TRAPS)
-	$(SIGNOFF) sim $(STAGE_TRAPS)/stage_traps.toml stage_traps_alln stage_traps_allp --corner tt -j 2
-	python3 scripts/stage_traps.py table $(STAGE_TRAPS) --runs "build/signoff/stage_traps.sim.stage_traps_alln+stage_traps_allp/spec"
+# each ALL-ring stage's trap weight over 10 mismatch samples at tt, extracted, a recorded run
+# outside CI (about 10 CPU minutes)
+STAGE_SPREAD := build/stage_spread
+stage-spread: layout
+	$(SIGNOFF) sim $(CONFIG) stage_traps --corner tt --samples 10 -j 2 --out $(STAGE_SPREAD)
+	python3 scripts/stage_traps.py spread $(STAGE_SPREAD)/spec/stage_traps
 
 # the committed plot of the rings at tt, made from the rings bench
 plots:
