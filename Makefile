@@ -99,7 +99,7 @@ cmos-traps:
 	done
 
 # each ALL-ring stage's trap weight over 10 mismatch samples at tt, extracted, a recorded run
-# outside CI (about 10 CPU minutes)
+# outside CI (about 12 CPU minutes)
 STAGE_SPREAD := build/stage_spread
 stage-spread: layout
 	$(SIGNOFF) sim $(CONFIG) stage_traps --corner tt --samples 10 -j 2 --out $(STAGE_SPREAD)

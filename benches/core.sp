@@ -3,7 +3,7 @@ core: the drawn homtrap_core, each ring from enable to the slicer, no wire load 
 .include $ROOT/analog/homtrap_core.spice
 .include $ROOT/benches/one_ring.inc
 
-.tran 20p 160n ; seven rises of ring_allp at ss_cold
+.tran 20p 160n ; seven rises of ring_allp at ss_cold, its slowest over corners and crossings, end near 148 ns
 
 .control
 save v(VDD) v(en0) v(en1) v(en2) v(sliced)

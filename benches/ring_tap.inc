@@ -14,7 +14,8 @@ xbsel1 sel1 sel1_src VDD VSS sg13g2_buf_1
 xbsel2 sel2 sel2_src VDD VSS sg13g2_buf_1
 xben en en_src VDD VSS sg13g2_buf_1
 
-* 100 ns of running, which holds three tap periods of ring_allp at ss_cold
+* 100 ns of running, which holds three tap periods of ring_allp at ss_cold, its slowest over
+* corners and crossings
 .tran 20p 102n ; within 1 ps of a 5 ps step on every figure
 
 .control

@@ -17,7 +17,8 @@ set wr_singlescale
 set wr_vecnames
 
 * ALL rings: six periods from the second tap rise, free-running and then with a 10 mV
-* trap step on the same sample, and a run long enough for them at the slowest corner
+* trap step on the same sample. ring_allp is slowest at ss_cold (51 MHz) over the corners and
+* crossings, where rise 8 comes near 160 ns, so 200 ns leaves two periods.
 let periods = 6
 let index = 0
 foreach name alln allp
@@ -52,10 +53,11 @@ foreach name alln allp
 end
 
 * ring_single free-running over ten periods; its trap sensitivity is the trap bench's
+* ring_single is slowest at slow_hot (157 MHz), where rise 12 comes near 78 ns
 alterparam ring = 2
 alterparam dv = 0
 reset
-tran 5p 80n 0 50p
+tran 5p 95n 0 50p
 let half = v(VDD)[0] / 2
 let first = -1
 let last = -1

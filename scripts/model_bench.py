@@ -21,6 +21,7 @@ IDLE_TAP = {"alln": "VSS", "allp": "VDD", "single": "VSS"}
 ENABLE_S = 4.05e-9
 
 # Run length from the enable: six periods or more at the slowest corner (ring_allp at ss_cold).
+# The bench runs at the signed-off corners only, not in the crossings.
 RUN_NS = {"alln": 110, "allp": 120, "single": 50}
 
 # The chain of the core for one ring: the other selector inputs sit where the disabled rings'

@@ -240,3 +240,42 @@ has a 0.32 um square of Metal1.
 the netlist parameter vdd does not exist, so every measure failed and the bench reported a ring that did not
 start. It now reads a mid-supply source, as the trap bench does. It also asked for the twentieth tap fall in
 100 ns, which the ring reaches only above 200 MHz, and now uses the tenth.
+
+## Corner spread of the ALL rings
+
+**Spread across corners above the factor of 2.** The extracted ALL rings run from 58.2 to 130.9 MHz
+(ring_alln, 2.25) and from 51.4 to 103.7 MHz (ring_allp, 2.02) between ss_cold and ff_hot, against the
+stretch row's factor of 2. The schematic stays within it, at 1.96 and 1.82. To see what sets the spread we
+moved one condition at a time away from tt on the stages bench's circuit (both rings free-running with the
+core's selector load), in a scratch deck that is not kept, run with `signoff sim` on commit 63cc0d4.
+
+| condition, from tt | ring_alln, schematic | extracted | ring_allp, schematic | extracted |
+|---|---|---|---|---|
+| supply 1.08 to 1.32 V | 1.19 | 1.25 | 1.17 | 1.22 |
+| -40 to 105 C | 1.07 | 1.10 | 1.01 | 1.03 |
+| ss to ff devices | 1.31 | 1.41 | 1.31 | 1.40 |
+| wcs to bcs passives | 1.18 | 1.17 | 1.17 | 1.16 |
+| ss_cold to ff_hot | 1.96 | 2.25 | 1.82 | 2.02 |
+
+The four factors multiply to within 1% of the corner spread. Each stage's delay is mostly the resistive rise
+of its node up to the next DUT's threshold, and the 288 um rppd line carries most of that node's capacitance
+itself (halving its length made the ring 3.3 times faster, not 2). That rise, about RC ln(VDD/(VDD - Vth)),
+changes by a factor near 3 between ss_cold and ff_hot by the kit's threshold voltages (an estimate, not
+simulated alone). The drawn ring adds wire capacitance on every node that the schematic lacks, which
+lengthens the same rise, so the supply, temperature and device factors grow by 2% to 8% after extraction.
+
+We tried three schematic changes to both rings, each at the three corners with `signoff sim --schematic` on
+commit 63cc0d4.
+
+| attempt | ring_alln | ring_allp | ring_alln at tt and ff_hot | result |
+|---|---|---|---|---|
+| pull-ups of half the length (144 um) | 1.79 | 1.62 | 330.7 and 435.7 MHz | beyond the 350 MHz that the selector and slicer rows are built for |
+| pull-ups of twice the length (576 um) | 2.11 | 2.00 | 29.5 and 42.6 MHz | worse |
+| a quarter of each pull-up in rsil (2,679 um), whose +3,100 ppm/K offsets the cold corner | stalled | 1.85 | fewer than 8 rises in 800 ns, and 10.8 MHz | worse; the rsil line's capacitance stalls ring_alln, where it sits at the node end |
+
+The spread falls only as the pull-up's share of the period falls and the DUT's pull-down takes a larger
+share, that is, as the ring speeds up. Even the
+half-length pull-up, which runs the ring past the slicer's rating, reaches 1.79 on the schematic, and the
+drawn ring has read about 15% above its schematic. A topology whose period does not follow the threshold
+would not measure a trap either, because a trap is a threshold step. The spread stays unmet, in
+signoff/pending with the extracted figures of CI's run.
