@@ -265,9 +265,10 @@ save v(xalln.n1) v(xalln.n2) v(xalln.n3) v(xalln.n4) v(drive_alln)
 + v(xsingle.x) v(tap_single) v(xsingle.n3) v(xsingle.n4) v(drive_single)
 
 * ALL rings, five alike stages, the third with the tap
+* ring_allp's third rise comes at 57 ns at ss_cold, its slowest over corners and crossings
 alterparam run = 0
 reset
-tran 5p 60n 0 50p
+tran 5p 75n 0 50p
 foreach kind n p
   let variance_all{$kind} = 0
   let stage = 0
@@ -303,9 +304,10 @@ end
 set allplot = $curplot
 
 * ring_single, the resistor-loaded stage and four CMOS stages
+* the third rise at 20 ns at ss_cold and near 23 ns at slow_hot, its slowest
 alterparam run = 1
 reset
-tran 5p 24n 0 50p
+tran 5p 30n 0 50p
 let variance_single = 0
 let stage = 0
 set nodes = ( xsingle.x tap_single xsingle.n3 xsingle.n4 drive_single )

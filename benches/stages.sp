@@ -28,9 +28,10 @@ xben_alln en_alln en_src VDD VSS sg13g2_buf_1
 xben_allp en_allp en_src VDD VSS sg13g2_buf_1
 
 * Tight truncation control with a 50 ps cap, as in the rings bench, keeps the edge
-* times to well under a picosecond.
+* times to well under a picosecond. ring_allp at ss_cold, its slowest over the corners and
+* crossings, reaches the last edge measured near 102 ns, so 125 ns leaves a period.
 .option trtol=1
-.tran 5p 110n 0 50p
+.tran 5p 125n 0 50p
 
 .control
 save v(VDD) v(xalln.n1) v(xalln.n2) v(xalln.n3) v(xalln.n4) v(trap_alln)

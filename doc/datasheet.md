@@ -175,27 +175,50 @@ The trap pins of each ring sit side by side, so the core's join of them adds 0.1
 and 0.19 fF to ring_allp's, the joined node of the extracted core (`signoff run signoff/homtrap_core.toml`,
 commit b6f85c5) against the two pins of the extracted leaf.
 
-## Trap sensitivity of every stage
+## Trap weight of every stage
 
-A trap in any DUT of an ALL ring moves its frequency, but the stages are not alike. Stage 4, whose gate is
-the node that drives the tap inverter, is the most sensitive, and stage 5 the least. These are schematic
-figures at tt from `make stage-traps` on commit 47b3503, the same as on bd8ed38, because an extracted ring
-cannot be cut open at an inner gate, and the layout does not enter them. The schematic reads below the
-extracted rings at stage 1, because it keeps one 288 um resistor per load: 0.302% against 0.398% for
-ring_alln and 0.261% against 0.339% for ring_allp, the latter from the rings bench of the CI run above.
+A trap in any DUT of an ALL ring moves its frequency, and the ring's figure is only fair if every DUT weighs
+alike. The stage_traps bench measures each stage's weight on the extracted rings: a 10 mV source in series
+with one DUT gate at a time (below the net for an nMOS, above it for a pMOS), six periods a step, both rings in
+one deck with the core's selector and wire load. The figures below are its slow-down in frequency, from
+`signoff sim signoff/homtrap.toml stage_traps --corner tt,ss_cold,ff_hot` on commit 30a2e48 (about 3 CPU
+minutes for the three corners). Our row, stage_trap_balance, asks every stage to stay within 10% of its
+ring's mean.
 
-| stage | ring_alln | ring_allp |
-|---|---|---|
-| 1 | 0.302% | 0.261% |
-| 2 | 0.305% | 0.261% |
-| 3 | 0.302% | 0.265% |
-| 4 | 0.362% | 0.320% |
-| 5 | 0.287% | 0.241% |
+| stage | ring_alln tt | ss_cold | ff_hot | ring_allp tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 1 | 0.398% | 0.401% | 0.410% | 0.339% | 0.350% | 0.318% |
+| 2 | 0.409% | 0.411% | 0.420% | 0.346% | 0.358% | 0.326% |
+| 3 | 0.380% | 0.380% | 0.390% | 0.321% | 0.324% | 0.303% |
+| 4 | 0.408% | 0.400% | 0.432% | 0.327% | 0.327% | 0.316% |
+| 5 | 0.382% | 0.384% | 0.390% | 0.322% | 0.332% | 0.299% |
+| worst from the mean | -4.0% | +4.0% | +5.9% | +4.5% | +5.9% | +4.3% |
 
-Our target is every stage within 10% of the ring's mean. Stage 4 stands 16% (ring_alln) and 19% (ring_allp)
-above it, because node 3 also carries the tap inverter's gate, so its edge that turns DUT 4 on is slower.
-An equal gate load on every node would level them. That is a schematic change not yet made, and the figure
-stands in signoff/pending.
+On the schematic, stage 4 stood 16% (ring_alln) and 19% (ring_allp) above the mean, because node 3 also
+carries the tap inverter's gate. The drawn rings carry extra wire on nodes 1, 2, 4 and 5 to match the stage
+delays, and that wire stands in for the tap gate's load, so the extracted weights are level. We add no dummy
+gates while the wire stands, as they would load those nodes twice.
+
+Mismatch of the minimum DUTs spreads the weights much further, and that spread is what the monitor
+measures, so it is recorded here and not gated. `make stage-spread` runs the bench on 10 mismatch samples at
+tt (commit 30a2e48, about 12 CPU minutes, extracted):
+
+| ring | stage | mean of 10 samples | sigma | lowest | highest |
+|---|---|---|---|---|---|
+| ring_alln | 1 | 0.408% | 0.021% | 0.380% | 0.458% |
+| ring_alln | 2 | 0.415% | 0.021% | 0.378% | 0.443% |
+| ring_alln | 3 | 0.381% | 0.034% | 0.334% | 0.439% |
+| ring_alln | 4 | 0.400% | 0.017% | 0.360% | 0.419% |
+| ring_alln | 5 | 0.374% | 0.029% | 0.332% | 0.428% |
+| ring_allp | 1 | 0.346% | 0.017% | 0.316% | 0.365% |
+| ring_allp | 2 | 0.334% | 0.015% | 0.308% | 0.356% |
+| ring_allp | 3 | 0.325% | 0.011% | 0.302% | 0.339% |
+| ring_allp | 4 | 0.330% | 0.016% | 0.308% | 0.361% |
+| ring_allp | 5 | 0.321% | 0.025% | 0.276% | 0.352% |
+
+Within one sample, a stage's weight falls between 16.4% below and 14.6% above that sample's mean for
+ring_alln, and between 17.2% below and 9.2% above for ring_allp. Each sample's worst stage is 11.5%
+(ring_alln) and 8.1% (ring_allp) from its mean, on average over the samples.
 
 ## Trap noise of ring_single's CMOS devices
 
