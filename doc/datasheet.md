@@ -119,6 +119,19 @@ One count of a 50 us window is 0.046% of ring_alln's frequency at tt and 0.017% 
 single 10 mV trap on ring_single moves its count by about 24 counts and one on ring_alln's stage 1 by
 about 9.
 
+Extracted wire capacitance is nominal at every corner. The kit's capacitor corners (wcs and bcs) scale only
+its MIM capacitor model, so the capacitors that extraction finds between the wires stay as drawn at ss_cold
+and ff_hot. `make wire-cap` scales all 815 extracted capacitors of the leaves and kit cells by 0.9 and by 1.1
+at tt (commit 98dda87, 6.7 CPU minutes, extracted):
+
+| ring | capacitors times 0.9 | as extracted | times 1.1 |
+|---|---|---|---|
+| ring_alln | 92.0 MHz (+5.1%) | 87.5 MHz | 83.4 MHz (-4.6%) |
+| ring_allp | 77.4 MHz (+5.2%) | 73.6 MHz | 70.2 MHz (-4.7%) |
+| ring_single | 249.1 MHz (+3.9%) | 239.8 MHz | 231.2 MHz (-3.6%) |
+
+A wire capacitance 10% off would move every frequency above by about half that, on top of the corners.
+
 ## Area
 
 From the drawn GDS (`make layout`), the bounding box of each top cell:
