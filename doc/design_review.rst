@@ -2,8 +2,8 @@ Plan review
 ===========
 
 The plan was reviewed twice before and during the first cut, its layout, model and logic
-sections once more before the core was drawn, the drawn core and its benches once it stood, and
-the ring array's plan before any of it was designed. Each row is a case that was worked through
+sections once more before the core was drawn, the drawn core and its benches once it stood,
+the ring array's plan before any of it was designed, and the repairs with ring_single_p once they landed. Each row is a case that was worked through
 the plan or the design and failed, with what was done about it and what now covers it.
 
 First review
@@ -265,6 +265,77 @@ Review of the core's benches and model
        trap_p benches. The extremes bench starts each ring after its own delay from the model
        bench.
      - model and extremes benches
+
+Review of the repairs and ring_single_p
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The model bench timed its 0 mV and 20 mV runs over all the count_clk edges each held,
+       10 at 0 mV and 9 at 20 mV on ring_alln at tt, so the longer first period weighed
+       differently and the transistors' shift read 0.862% for a true 0.801% (model_shift 7.66%).
+     - degrades the record
+     - Every run of a ring is timed over the same even number of count_clk periods from the
+       second edge, the 0 and 10 mV runs that give the model its sensitivity as well.
+     - tests/test_model_bench.py (7 of its 16 cases, the unequal edge counts among them, fail
+       on the bench before the fix) and the model bench in CI
+   * - RV-2
+     - ring_single_p's disable was judged by nothing. With en kept off the enable NAND the ring
+       never stops and draws 20 uA at rest, and the start-up row still reads met.
+     - breaks the array's idle leakage
+     - Rows in signoff/ring_single_p.toml on the stop time (at most 10.2 ns, one period at
+       slow_hot), the current at rest (at most 500 nA) and the gate and tap levels at rest;
+       enable_p joins make crossings; the planted fault nand_without_enable.
+     - the enable_p rows and the fault, caught by rest_current_p (33.8 uA at rest)
+   * - RV-3
+     - The pending stage_trap_balance row gave the schematic's weights (stage 4 at +16% and
+       +19%), while the drawn rings are within +6.0% and -4.6% of their mean.
+     - degrades the record
+     - The stage_traps bench steps each DUT gate of the extracted ALL rings by 10 mV in turn at
+       the three corners, as the row stage_trap_balance (10% from the ring's mean). No dummy
+       gates, since the drawn wire already stands in for the tap gate.
+     - the stage_traps bench in CI, about 3 CPU minutes
+   * - RV-4
+     - stage_balance judged delay at VDD/2 at nominal, as if mismatch would leave it within 5%.
+     - degrades the record
+     - The row says that it judges the drawn balance at nominal. The weights' spread over 10
+       mismatch samples is recorded by make stage-spread and given in the datasheet, not gated.
+     - make stage-spread, recorded in the datasheet
+   * - RV-5
+     - ring_single_p runs at 98 MHz at ss, 105 C and 1.08 V, slower than at ss_cold, so
+       trap_p's 400 ns ended before 42 rises. No corner or crossing held ss hot.
+     - breaks a bench inside the range
+     - The crossing slow_hot in make crossings, which also runs the rings bench now. Every
+       ring bench's run length comes from the slowest frequency over corners and crossings,
+       with the margin in a comment (trap_p 470 ns, trap 300 ns).
+     - make crossings, recorded in doc/crossings.md
+   * - RV-6
+     - ring_single_p.toml's trap row claimed an extracted selector and slicer.
+     - degrades the record
+     - Every own row's text names the blocks that run extracted in its configuration and those
+       that run from their netlists.
+     - the row texts in every CI table
+   * - RV-7
+     - Extracted wire capacitance is nominal at every corner, and the datasheet did not say so.
+     - degrades the datasheet
+     - The datasheet states it, with make wire-cap, which scales every extracted capacitor by
+       0.9 and 1.1 at tt (ring_alln 92.0 and 83.4 MHz against 87.5).
+     - make wire-cap, recorded in the datasheet
+   * - RV-8
+     - The ALL rings' corner spread (2.25 and 2.02) misses the stretch factor of 2, and
+       signoff/pending did not list it.
+     - degrades the record
+     - An analysis of what sets the spread and three recorded schematic attempts, none within 2
+       at a usable frequency; both spreads stand in signoff/pending with their figures.
+     - signoff/pending, printed by CI; doc/failures.md
 
 Review of the ring array plan
 -----------------------------
