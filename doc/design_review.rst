@@ -1,10 +1,11 @@
 Plan review
 ===========
 
-The plan was reviewed twice before and during the first cut, its layout, model and logic
-sections once more before the core was drawn, the drawn core and its benches once it stood,
-the ring array's plan before any of it was designed, and the repairs with ring_single_p once they landed. Each row is a case that was worked through
-the plan or the design and failed, with what was done about it and what now covers it.
+The plan was reviewed twice before and during the first cut, its layout, model and logic sections once
+more before the core was drawn, the drawn core and its benches once it stood, the ring array's plan
+before any of it was designed, and the repairs with ring_single_p once they landed. Each row is a case
+that was worked through the plan or the design and failed, with what was done about it and what now
+covers it.
 
 First review
 ------------
