@@ -35,8 +35,8 @@ xenbuf en en_in VDD VSS sg13g2_buf_1
 
 * Tight truncation control in place of a 5 ps step cap halves the CPU time. Against a
 * 2 ps fixed cap the sensitivity moved by 0.003% at most, inside the 0.01% needed.
-* ring_single is slowest at slow_hot in the crossings (157 MHz), where rise 42 comes near
-* 271 ns, so 300 ns leaves four periods.
+* ring_single is slowest at slow_hot in the crossings (157 MHz), where rise 42 comes at
+* 269 ns, so 300 ns leaves nearly five periods.
 .option trtol=1
 .tran 5p 300n 0 50p
 

@@ -36,7 +36,7 @@ xenbuf en en_in VDD VSS sg13g2_buf_1
 * Tight truncation control in place of a 5 ps step cap halves the CPU time. Against a
 * 2 ps fixed cap the sensitivity moved by 0.003% at most, inside the 0.01% needed.
 * ring_single_p is slowest hot, not cold: 98 MHz at slow_hot in the crossings against 126 MHz
-* at ss_cold. Rise 42 comes near 428 ns there, so 470 ns leaves four periods.
+* at ss_cold. Rise 42 comes at 433 ns there, so 470 ns leaves nearly four periods.
 .option trtol=1
 .tran 5p 470n 0 50p
 
