@@ -92,16 +92,21 @@ three corners (same run, extracted). ring_single_p is a block of the ring array,
 | ring_single | 606 um2 | trap sensitivity, selector and slicer as the load (at least 0.1%) | 0.375% |
 | ring_single_p | 608 um2 | trap sensitivity, selector and slicer as the load (at least 0.1%) | 0.436% |
 | | | enable to first tap edge from rest (at most 50 ns) | 3.78 ns |
+| | | disable to last tap edge (at most 10.2 ns, one period at slow_hot) | 2.16 ns |
+| | | supply current at rest (at most 500 nA) | 44.8 nA |
+| | | DUT gate and tap at rest, fraction of VDD (at least 0.95) | 0.9999 |
 | selector | 116 um2 | narrowest output pulse at 350 MHz, slicer as the load (at least 200 ps) | 1409 ps |
 | slicer | 216 um2 | narrowest pulse at sliced at 350 MHz (at least 200 ps) | 1399 ps |
 | homtrap_core | 9,478 um2 | enable to first slicer edge, every ring (at most 50 ns) | 9.11 ns |
 
-Five planted faults are caught: a gate driver of ring_single with its pull-up the size of its pull-down
+Six planted faults are caught: a gate driver of ring_single with its pull-up the size of its pull-down
 (trap sensitivity 0.054% at ff_hot), a missing series enable in ring_alln's stage 5 (9.8 uA disabled),
 ring_single's trap pair left unjoined in the core (the core's LVS), a readout that sends each list of
 extremes out from its fifth place (the extremes bench's self-checks), and the slicer's output driver fed
 from the clock phase instead of the toggle flip-flop, which doubles count_clk and puts the model 49.6% to
-51.0% off the transistors. The last one reruns the model bench at three corners, about 9 CPU minutes.
+51.0% off the transistors, and ring_single_p's enable NAND with its enable pair gated from VDD instead of en,
+so the ring never stops (33.8 uA at rest against 500 nA). The model fault reruns the model bench at three
+corners, about 9 CPU minutes.
 `scripts/metal_rules.py` measures LU.b and the wide-metal spacing rules on every GDS and finds no
 violation, and the layout script stops when a DUT's channel lies within 3 um of a well (1.5 um inside one
 for a pMOS DUT) or farther than 5 um from a ptap1.
@@ -172,10 +177,11 @@ stock OpenROAD flow into build/flow:
     make extremes
     make flow
 
-Work that stays outside CI, each a recorded run: `make crossings` runs the shortest bench of every block at
-the four crossings of process, passives, supply and temperature (doc/crossings.md), `make wire-load` takes
-the wires between the blocks from the extracted core into benches/wire_load.inc, `make cmos-traps` and
-`make stage-traps` step one gate at a time in ring_single and in the ALL rings, and `make plots`,
+Work that stays outside CI, each a recorded run: `make crossings` runs the shortest bench of every block and the rings
+bench at the five crossings of process, passives, supply and temperature (doc/crossings.md), `make wire-load` takes
+the wires between the blocks from the extracted core into benches/wire_load.inc, `make cmos-traps` steps one gate at a time in ring_single,
+`make stage-spread` runs the ALL rings' stage weights over 10 mismatch samples, `make wire-cap` scales every
+extracted capacitor by 0.9 and 1.1, and `make plots`,
 `make datasheet-plots` and `make layout-plot` draw the PNGs in doc/.
 
 ## Tools
