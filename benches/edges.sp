@@ -41,6 +41,9 @@ xben1 en1 en1_src VDD VSS sg13g2_buf_1
 xben2 en2 en2_src VDD VSS sg13g2_buf_1
 xbclear clear clear_src VDD VSS sg13g2_buf_1
 
+* sparse solver
+.options klu
+
 * 100 ns of ring after the enable, two count_clk periods of ring_allp at ss_cold
 .tran 20p 104n
 
