@@ -63,9 +63,15 @@ aobserve [valid c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15]
 * sparse solver
 .options klu
 
-.tran 50p 2200n
+* ngspice cuts trtol to 1 in any deck with XSPICE devices. xtrtol puts back the default 7,
+* and a 100 ps step replaces 50 ps. Against a 10 ps step with trtol 1 the tap frequencies
+* moved by 0.10% at most (0.03% before), and every count stayed the same.
+.tran 100p 2200n
 
 .control
+* truncation as in the analog benches
+set xtrtol=7
+
 save v(VDD) v(tap_alln) v(tap_allp) v(tap_single) v(en0) v(en1) v(en2) v(valid_a)
 + v(c0_a) v(c1_a) v(c2_a) v(c3_a) v(c4_a) v(c5_a) v(c6_a) v(c7_a)
 + v(c8_a) v(c9_a) v(c10_a) v(c11_a) v(c12_a) v(c13_a) v(c14_a) v(c15_a)

@@ -45,7 +45,9 @@ xbclear clear clear_src VDD VSS sg13g2_buf_1
 .options klu
 
 * 100 ns of ring after the enable, two count_clk periods of ring_allp at ss_cold
-.tran 20p 104n
+* A 50 ps step in place of 20 ps takes a third off the CPU time. Against a 2 ps step the
+* pulse widths moved by 12 ps at most (5 ps before), under 1% of the narrowest pulse.
+.tran 50p 104n
 
 .control
 save v(vdd) v(sliced) v(count_clk)
