@@ -23,13 +23,12 @@ vclk clk_src 0 pulse(0 {vdd} 9.9n 0.2n 0.2n 9.8n 20n)
 xbclk clk_a clk_src VDD VSS sg13g2_buf_1
 
 * reset, then start pulses and ring selections, each changed between clk edges
-* Each start comes two cycles after the previous strobe, which leaves no idle time between windows.
 vrst rst_a 0 pwl(0 0 49.9n 0 50.1n {vdd})
-vstart start_a 0 pwl(0 0 60.9n 0 61.1n {vdd} 100.9n {vdd} 101.1n 0
-+ 740.9n 0 741.1n {vdd} 780.9n {vdd} 781.1n 0
-+ 1420.9n 0 1421.1n {vdd} 1460.9n {vdd} 1461.1n 0)
-vselect0 select0_a 0 pwl(0 0 720.9n 0 721.1n {vdd} 1400.9n {vdd} 1401.1n 0)
-vselect1 select1_a 0 pwl(0 0 1400.9n 0 1401.1n {vdd})
+vstart start_a 0 pwl(0 0 100.9n 0 101.1n {vdd} 140.9n {vdd} 141.1n 0
++ 800.9n 0 801.1n {vdd} 840.9n {vdd} 841.1n 0
++ 1500.9n 0 1501.1n {vdd} 1540.9n {vdd} 1541.1n 0)
+vselect0 select0_a 0 pwl(0 0 780.9n 0 781.1n {vdd} 1480.9n {vdd} 1481.1n 0)
+vselect1 select1_a 0 pwl(0 0 1480.9n 0 1481.1n {vdd})
 
 * logic inputs: ring_select from the sources, window_cycles 25, windows 1, load and shift low
 ainputs [clk_a rst_a start_a count_clk select1_a select0_a VSS VDD]
@@ -67,7 +66,7 @@ aobserve [valid c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15]
 * ngspice cuts trtol to 1 in any deck with XSPICE devices. xtrtol puts back the default 7,
 * and a 100 ps step replaces 50 ps. Against a 10 ps step with trtol 1 the tap frequencies
 * moved by 0.10% at most (0.03% before), and every count stayed the same.
-.tran 100p 2080n
+.tran 100p 2200n
 
 .control
 * truncation as in the analog benches
