@@ -64,8 +64,8 @@ aobserve [valid c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15]
 .options klu
 
 * ngspice cuts trtol to 1 in any deck with XSPICE devices. xtrtol puts back the default 7,
-* and a 100 ps step replaces 50 ps. Against a 10 ps step with trtol 1 the tap frequencies
-* moved by 0.10% at most (0.03% before), and every count stayed the same.
+* and a 100 ps step replaces 50 ps. Against a 5 ps step at trtol 1 the tap frequencies are
+* within 0.11% (0.03% before), and every count is the same.
 .tran 100p 2200n
 
 .control
