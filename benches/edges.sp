@@ -45,10 +45,10 @@ xbclear clear clear_src VDD VSS sg13g2_buf_1
 .options klu
 
 * 100 ns of ring after the enable, two count_clk periods of ring_allp at ss_cold
-* A 50 ps step and trtol 10 in place of a 20 ps step halve the CPU time with KLU. Against a
-* 2 ps step the pulse widths moved by 12 ps at most (5 ps before), under 1% of the narrowest
-* pulse, and the count_clk duty by 0.0008 (0.0003 before).
-.option trtol=10
+* A 50 ps step and trtol 14 in place of a 20 ps step halve the CPU time with KLU. Against a
+* 2 ps step at four points the pulse widths moved by 16 ps at most (5 ps before), about 1% of
+* the narrowest pulse, and the count_clk duty by 0.0009 (0.0003 before).
+.option trtol=14
 .tran 50p 104n
 
 .control
