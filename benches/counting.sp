@@ -60,7 +60,7 @@ aobserve [valid c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15]
 +        [valid_a c0_a c1_a c2_a c3_a c4_a c5_a c6_a c7_a c8_a c9_a c10_a c11_a c12_a c13_a c14_a c15_a]
 +        to_analog
 
-* sparse solver
+* KLU solver
 .options klu
 
 * ngspice cuts trtol to 1 in any deck with XSPICE devices. xtrtol puts back the default 7,

@@ -41,7 +41,7 @@ xben1 en1 en1_src VDD VSS sg13g2_buf_1
 xben2 en2 en2_src VDD VSS sg13g2_buf_1
 xbclear clear clear_src VDD VSS sg13g2_buf_1
 
-* sparse solver
+* KLU solver
 .options klu
 
 * 100 ns of ring after the enable, two count_clk periods of ring_allp at ss_cold
