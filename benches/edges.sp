@@ -46,8 +46,8 @@ xbclear clear clear_src VDD VSS sg13g2_buf_1
 
 * 100 ns of ring after the enable, two count_clk periods of ring_allp at ss_cold
 * A 50 ps step and trtol 14 in place of a 20 ps step halve the CPU time with KLU. Against a
-* 2 ps step at four points the pulse widths moved by 16 ps at most (5 ps before), about 1% of
-* the narrowest pulse, and the count_clk duty by 0.0009 (0.0003 before).
+* 2 ps step at six points the widths moved by 16 ps at most (5 ps before), the count_clk duty
+* by 0.0013 (0.0003) and the cleared level by 0.17 mV (0.05 mV).
 .option trtol=14
 .tran 50p 104n
 
