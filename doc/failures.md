@@ -78,6 +78,34 @@ now count edges up to the next rise of sliced, or the end of the run, and read 0
 **Core bench too short for the slowest ring.** Drawn ring_allp at ss_cold reached its seventh rise at
 sliced after 110 ns, so the bench's measure failed. The run is 130 ns.
 
+**The counting bench ran at trtol 1.** ngspice cuts trtol to 1 in any deck that holds an XSPICE device,
+and says so only in the log ("Reducing trtol to 1 for xspice 'A' devices"). A `.option trtol` line does
+not undo it. The counting bench therefore crept through every ring edge in steps of a few picoseconds and
+rejected one step in four, while its 50 ps TSTEP held the idle stretches between windows to 50 ps. The
+deck now sets the control variable `xtrtol` to 7 and takes a 100 ps step, which cuts the Newton
+iterations from 324k to 178k, and KLU makes each iteration cheaper. Against a 5 ps step at trtol 1 the
+tap frequencies are within 0.11%, where the old settings were within 0.03%, and every count is the same.
+Starting each window two cycles after the last strobe saved only 2% of the iterations, so the idle time
+stays.
+
+| `signoff sim signoff/homtrap.toml counting --corner tt -j 1`, extracted leaves | before, 63cc0d4 | after, 3693399 |
+|---|---|---|
+| CPU seconds | 380 | 181 |
+| ring_single tap frequency, the largest change | 239.786 MHz | 240.040 MHz |
+
+**The edges bench held every ring to a 20 ps step.** With `.tran 20p 104n` each ring took about 5,200
+steps through 104 ns, although most of its waveform is slow. The deck now takes a 50 ps step with trtol
+14, which cuts the Newton iterations at -40 C and 1.08 V from 50k to 26k, and KLU makes each iteration
+cheaper. Against a 2 ps step at six of the typical points the pulse widths are within 16 ps, where the 20
+ps step was within 5 ps, and the narrowest pulse stays above 1,500 ps against its 200 ps limit. Tighter
+truncation does not win the accuracy back at a larger step. At 100 ps with trtol 1 the widths still moved
+by 16 ps, and the iterations fell by only 8%.
+
+| `signoff sim signoff/homtrap.toml edges --corner tt -j 1`, extracted leaves | before, 63cc0d4 | after, 3693399 |
+|---|---|---|
+| CPU seconds | 901 | 426 |
+| ring_single narrowest pulse at 105 C and 1.32 V, the largest change | 1,721.6 ps | 1,706.8 ps |
+
 ## Layout
 
 **Abutted resistor strips left slots.** At a 0.9 um pitch the strips' salicide blocks abut, but the pSD
