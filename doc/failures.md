@@ -106,6 +106,9 @@ by 16 ps, and the iterations fell by only 8%.
 | CPU seconds | 901 | 426 |
 | ring_single narrowest pulse at 105 C and 1.32 V, the largest change | 1,721.6 ps | 1,706.8 ps |
 
+Both tables come from `/usr/bin/time -v` on the same machine, each time with the two benches running side
+by side. Neither bench was compared against a reference at its slow or fast corners.
+
 ## Layout
 
 **Abutted resistor strips left slots.** At a 0.9 um pitch the strips' salicide blocks abut, but the pSD
