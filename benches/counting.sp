@@ -69,7 +69,7 @@ aobserve [valid c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15]
 .tran 100p 2200n
 
 .control
-* truncation as in the analog benches
+* truncation back to ngspice's default
 set xtrtol=7
 
 save v(VDD) v(tap_alln) v(tap_allp) v(tap_single) v(en0) v(en1) v(en2) v(valid_a)

@@ -107,7 +107,7 @@ by 16 ps, and the iterations fell by only 8%.
 | ring_single narrowest pulse at 105 C and 1.32 V, the largest change | 1,721.6 ps | 1,706.8 ps |
 
 Both tables come from `/usr/bin/time -v` on the same machine, each time with the two benches running side
-by side. Repeated on commit 75f43dc, with the same decks, the two runs took 153 s and 387 s, so the
+by side. Commit 63cc0d4 has the same two decks and the same cells as e680059. Repeated on commit 75f43dc, with the same decks, the two runs took 153 s and 387 s, so the
 machine's speed alone moves these timings by about a sixth. Neither bench was compared against a
 reference at its slow or fast corners.
 
