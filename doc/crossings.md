@@ -2,9 +2,10 @@
 
 The three signed-off corners pair slow devices with slow passives, a low supply and cold, and the reverse.
 The specification's ranges also allow the crossings below, so each block's shortest bench was run once at
-each of them, outside CI: the startup bench for the rings, the trap bench for ring_single, the trap_p bench
-for ring_single_p, the edges bench for the selector and slicer, and the leakage bench for the disabled core.
-`make crossings` runs them with the corners of signoff/crossings/crossings.toml and no mismatch samples.
+each of them, outside CI: the startup bench for the rings, the trap bench for ring_single, the trap_p and
+enable_p benches for ring_single_p, the edges bench for the selector and slicer, and the leakage bench for
+the disabled core. The rings bench gives the frequency ranges. `make crossings` runs them with the corners of
+signoff/crossings/crossings.toml and no mismatch samples. The first tables below predate slow_hot.
 
 | crossing | process | resistors and capacitors | supply | temperature |
 |---|---|---|---|---|
@@ -65,6 +66,56 @@ benches' kit cells extracted too. The whole target took about 10 minutes of wall
 
 The slower ALL rings start about 1 ns later than before, and every other figure moved by a few percent at
 most. Every block still works at every crossing and meets every limit.
+
+## Extracted leaves, with slow_hot
+
+Run with the steps of `make crossings` on commit 28e0cae, each with its own run folder (the edges step on
+commit f4709a6, once its faster settings had landed), after slow_hot (ss,
+wcs passives, 1.08 V, 105 C) joined the crossings and the rings bench joined the target. ring_single_p is
+slowest there, not at ss_cold, and ring_single too. Every leaf is simulated from its extracted layout with
+the wire load of the drawn core and the benches' kit cells extracted. The benches other than edges took 27
+CPU minutes and 11.6 minutes of wall time with -j 3, and the edges bench 8.8 CPU minutes and 2.4 minutes with -j 4.
+
+| crossing | process | resistors and capacitors | supply | temperature |
+|---|---|---|---|---|
+| slow_hot | ss | wcs | 1.08 V | 105 C |
+
+| crossing | start-up, worst ring | trap sensitivity | narrowest slicer pulse | disabled leakage |
+|---|---|---|---|---|
+| slow_cold_high | 7.38 ns | 0.311% | 1809 ps (worst 1809 ps) | 0.24 nA |
+| fast_hot_low | 5.82 ns | 0.476% | 1616 ps (worst 1290 ps) | 135 nA |
+| slow_hot | 8.62 ns | 0.544% | 1980 ps (worst 1809 ps) | 3.3 nA |
+| slow_fast_passives | 7.79 ns | 0.571% | 1530 ps (worst 1530 ps) | 0.08 nA |
+| fast_slow_passives | 5.94 ns | 0.344% | 1743 ps (worst 1475 ps) | 162 nA |
+| limit | at most 50 ns | at least 0.1% | at least 200 ps | at most 500 nA |
+
+Ring frequencies at the tap and the ALL rings' trap sensitivity at stage 1, from the rings bench of the same
+run (extracted):
+
+| crossing | ring_alln | ring_allp | ring_single |
+|---|---|---|---|
+| slow_cold_high | 74.3 MHz, 0.364% | 64.0 MHz, 0.319% | 254.0 MHz |
+| fast_hot_low | 107.3 MHz, 0.436% | 88.0 MHz, 0.346% | 230.2 MHz |
+| slow_hot | 64.4 MHz, 0.392% | 53.9 MHz, 0.324% | 156.8 MHz |
+| slow_fast_passives | 68.8 MHz, 0.384% | 60.8 MHz, 0.329% | 185.5 MHz |
+| fast_slow_passives | 114.2 MHz, 0.437% | 91.2 MHz, 0.346% | 283.0 MHz |
+
+The ALL rings stay inside their range over the three corners (58.2 to 130.9 MHz and 51.4 to 103.7 MHz).
+ring_single runs at 156.8 MHz at slow_hot, below the 177.0 MHz of ss_cold, so its datasheet range now
+starts there. Its trap bench reached rise 42 at 269 ns at slow_hot, inside the 300 ns run.
+
+| crossing | ring_single_p | trap sensitivity | enable to first tap edge | disable to last tap edge | current at rest |
+|---|---|---|---|---|---|
+| slow_cold_high | 166.8 MHz | 0.349% | 2.61 ns | 0 ns | 0.35 nA |
+| fast_hot_low | 150.6 MHz | 0.550% | 3.35 ns | 0 ns | 38.8 nA |
+| slow_hot | 98.3 MHz | 0.681% | 5.56 ns | 1.93 ns | 1.4 nA |
+| slow_fast_passives | 125.9 MHz | 0.658% | 3.95 ns | 0 ns | 0.32 nA |
+| fast_slow_passives | 180.6 MHz | 0.401% | 2.54 ns | 2.06 ns | 44.8 nA |
+| limit | | at least 0.1% | at most 50 ns | at most 10.2 ns | at most 500 nA |
+
+ring_single_p runs at 98.3 MHz at slow_hot, where its trap_p bench reached rise 42 at 433 ns, inside the
+470 ns run. A disable that lands while the tap is already at rest reads 0 ns. The DUT gate and the tap rest within
+0.01% of VDD at every crossing. Every block works at every crossing and meets every limit.
 
 ## ring_single_p
 
