@@ -70,11 +70,11 @@ most. Every block still works at every crossing and meets every limit.
 ## Extracted leaves, with slow_hot
 
 Run with the steps of `make crossings` on commit 28e0cae, each with its own run folder (the edges step on
-commit f4709a6, once its faster settings had landed), after slow_hot (ss,
-wcs passives, 1.08 V, 105 C) joined the crossings and the rings bench joined the target. ring_single_p is
-slowest there, not at ss_cold, and ring_single too. Every leaf is simulated from its extracted layout with
-the wire load of the drawn core and the benches' kit cells extracted. The benches other than edges took 27
-CPU minutes and 11.6 minutes of wall time with -j 3, and the edges bench 8.8 CPU minutes and 2.4 minutes with -j 4.
+commit f4709a6, once its faster settings had landed), after slow_hot (ss, wcs passives, 1.08 V, 105 C)
+joined the crossings and the rings bench joined the target. ring_single_p is slowest there, not at ss_cold,
+and ring_single too. Every leaf is simulated from its extracted layout with the wire load of the drawn core
+and the benches' kit cells extracted. The benches other than edges took 27 CPU minutes and 11.6 minutes of
+wall time with -j 3, and the edges bench 8.8 CPU minutes and 2.4 minutes with -j 4.
 
 | crossing | process | resistors and capacitors | supply | temperature |
 |---|---|---|---|---|
