@@ -105,7 +105,7 @@ ring_single's trap pair left unjoined in the core (the core's LVS), a readout th
 extremes out from its fifth place (the extremes bench's self-checks), and the slicer's output driver fed
 from the clock phase instead of the toggle flip-flop, which doubles count_clk and puts the model 49.6% to
 51.0% off the transistors, and ring_single_p's enable NAND with its enable pair gated from VDD instead of en,
-so the ring never stops (33.8 uA at rest against 500 nA). The model fault reruns the model bench at three
+so the ring never stops (33.8 uA at rest at ff_hot against 500 nA). The model fault reruns the model bench at three
 corners, about 9 CPU minutes.
 `scripts/metal_rules.py` measures LU.b and the wide-metal spacing rules on every GDS and finds no
 violation, and the layout script stops when a DUT's channel lies within 3 um of a well (1.5 um inside one

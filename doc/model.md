@@ -30,35 +30,40 @@ A mean of 0 holds a trap in its given state, which the model bench uses for its 
 
 The model bench (scripts/model_bench.py, a command bench) takes the parameters at each corner from the
 extracted leaves. It runs the chain of the core once for each ring: the ring with a source between its
-trap ports, the selector with the other inputs held low (as the disabled rings' taps are), the slicer, the
-wire load of the drawn core and the first counter stage, each at 0, 10 and 20 mV. The 0 mV run gives f0 at the tap and the start delay
-from enable to the first count_clk edge, and the 10 mV run gives s. The model is then run in Icarus
-(benches/model_check.sv) with the same controls and with both traps on the ring captured, 10 mV each.
+trap ports, the selector with the other inputs where the disabled rings' taps rest (ring_allp's high, the
+others low), the slicer, the wire load of the drawn core and the first counter stage, each at 0, 10 and 20
+mV. The 0 mV run gives f0 at the tap and the start delay from enable to the first count_clk edge, and the
+10 mV run gives s. The model is then run in Icarus (benches/model_check.sv) with the same controls and
+with both traps on the ring captured, 10 mV each.
 
-The 20 mV case did not set any parameter. In both the model and the transistors, the bench counts the
-count_clk edges from enable to the end of the transistor run and takes the frequency from the first to
-the last of them. It prints the difference as freq_error_pct for every ring (limit 3%). Because f0 and s
-come from the same netlist, a model with no trap term would still agree within about 0.8%, so the bench
-also compares the shift from 0 to 20 mV and prints shift_error_pct (our own row, 10%). A model that
-toggled count_clk twice a period reads 100% off, and one with the trap term reversed reads 200% off on the
-shift (tests/test_model_bench.py).
+The 20 mV case did not set any parameter. In both the model and the transistors, the bench takes the
+count_clk edges from enable to the end of the transistor run, and times every run of a ring over the same
+even number of count_clk periods from its second edge. The first period after enable is longer than the
+rest, and the toggle's rise and fall differ by tens of picoseconds, so a run timed over all of its own edges
+weighs them differently from a run with one edge fewer. The 0 and 10 mV runs that give s are timed over the
+same tap periods for the same reason. The bench prints the difference in frequency as freq_error_pct for
+every ring (limit 3%). Because f0 and s come from the same netlist, a model with no trap term would still
+agree within about 0.8%, so the bench also compares the shift from 0 to 20 mV and prints shift_error_pct
+(our own row, 10%). A model that toggled count_clk twice a period reads 100% off, one with the trap term
+reversed reads 200% off on the shift, and runs with unequal edge counts no longer bias either figure
+(tests/test_model_bench.py).
 
-At tt, in the CI run on commit 8159a50 (extracted leaves, the kit cells of the bench extracted too), the
+At tt, in the CI run on commit f4709a6 (extracted leaves, the kit cells of the bench extracted too), the
 model bench gave:
 
-| ring | f0 | start delay | s | edges, model and transistors | freq error | shift error |
-|---|---|---|---|---|---|---|
-| ring_alln | 87.35 MHz | 6.56 ns | 0.0398 % per mV | 9, 9 | 0.03% | 7.66% |
-| ring_allp | 73.59 MHz | 14.04 ns | 0.0339 % per mV | 8, 8 | 0.04% | 1.07% |
-| ring_single | 239.8 MHz | 3.67 ns | 0.0392 % per mV | 12, 12 | 0.06% | 0.47% |
+| ring | f0 | start delay | s | count_clk periods timed | shift, transistors and model | freq error | shift error |
+|---|---|---|---|---|---|---|---|
+| ring_alln | 87.49 MHz | 6.56 ns | 0.0398 % per mV | 6 | 0.801%, 0.796% | 0.005% | 0.69% |
+| ring_allp | 73.60 MHz | 14.04 ns | 0.0339 % per mV | 6 | 0.684%, 0.677% | 0.006% | 1.03% |
+| ring_single | 239.8 MHz | 3.67 ns | 0.0391 % per mV | 10 | 0.787%, 0.783% | 0.005% | 0.53% |
 
-ring_alln's shift error was 0.65% before its stages were drawn equal, on commit ac9d741. Its 20 mV run now
-moves 0.862% against the 0.796% that twice the 10 mV step predicts. We have not traced the difference yet.
-At ss_cold and ff_hot the worst shift error is 2.14% and 1.01%.
+The worst shift error is 1.68% at ss_cold (ring_allp, over 4 periods) and 0.98% at ff_hot, and the worst
+frequency error over the three corners is 0.017%. Before the runs were timed alike, ring_alln's 20 mV run read
+0.862% against 0.796% at tt and the row read 7.66%, all of it from the one edge that the slower run missed.
 
-The edge counts are short (the runs stop 110, 120 and 50 ns after enable) to keep the bench near 4 CPU
-minutes a corner. The frequencies are taken from edge times, not from the counts alone, so the short runs
-still resolve a fraction of a percent.
+The runs stop 110, 120 and 50 ns after enable, to keep the bench near 4 CPU minutes a corner. The
+frequencies are taken from edge times, not from the counts alone, so the short runs still resolve a fraction
+of a percent.
 
 ## Extremes bench
 
