@@ -24,14 +24,13 @@ the areas, the curves and the limitations.
 
 The core is drawn (below), and every locked transistor row runs on the extracted leaves with the wire load
 that the extracted core gives between them. The benches' kit buffers, flip-flop and inverter are extracted
-from the kit's layout too. Every figure here was printed by .ci/run in a fresh clone of commit 8159a50 with an
+from the kit's layout too. Every figure here was printed by .ci/run in a fresh clone of commit f4709a6 with an
 empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the seven analog
-configurations side by side), in 18.4 minutes of wall time and 117 CPU minutes on 8 cores. That run stopped in
-its faults group on one planted fault whose patch no longer applied, and the next, on commit e854fa7, on a
-fault's layout build that collided with another in the kit's temp folder (doc/failures.md). Both printed the
-same figures. With both mended, the whole of .ci/run passed on commit 5ae42c3, in 17.3 minutes of wall time
-and 106 CPU minutes, again with the same figures. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C,
-worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C, best-case).
+configurations side by side), in 13.0 minutes of wall time and 79 CPU minutes on 8 cores, where the run on
+commit 5ae42c3 took 17.3 minutes and 106 CPU minutes. Every configuration ended SIGNOFF PASS. The counting and
+edges benches now take under half their former CPU time (doc/failures.md, Benches). The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C,
+best-case).
 
 | figure | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -39,13 +38,14 @@ worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C, best-case).
 | enable to first slicer edge, worst ring | at most 50 ns | extracted leaves | 6.66 ns | 9.09 ns | 5.10 ns |
 | trap sensitivity of ring_single for 10 mV | at least 0.1% | extracted leaves | 0.393% | 0.512% | 0.358% |
 | the same, worst of 10 mismatch samples | at least 0.1% | extracted leaves | 0.362% | | |
-| narrowest slicer pulse, worst of 1.08 and 1.32 V at -40 and 105 C | at least 200 ps | extracted leaves | 1520 ps | 1814 ps | 1301 ps |
-| the same, worst of 10 mismatch samples | at least 200 ps | extracted leaves | 1577 ps | | |
+| narrowest slicer pulse, worst of 1.08 and 1.32 V at -40 and 105 C | at least 200 ps | extracted leaves | 1514 ps | 1809 ps | 1290 ps |
+| the same, worst of 10 mismatch samples | at least 200 ps | extracted leaves | 1574 ps | | |
 | active current, worst ring running | at most 250 uA | extracted leaves | 53.3 uA | | |
 | disabled leakage, worst of sel 000 and each ring | at most 500 nA | extracted leaves | | | 162 nA |
-| model frequency against the transistors at 20 mV, worst ring | at most 3% | model against extracted leaves | 0.064% | 0.098% | 0.031% |
-| model shift from 0 to 20 mV against the transistors', worst ring (own row) | at most 10% | model against extracted leaves | 7.66% | 2.14% | 1.01% |
-| every stage delay of the ALL rings from its ring's mean, worst stage (own row) | at most 5% | extracted leaves | 1.54% | 3.25% | 3.89% |
+| model frequency against the transistors at 20 mV, worst ring | at most 3% | model against extracted leaves | 0.006% | 0.017% | 0.007% |
+| model shift from 0 to 20 mV against the transistors', worst ring (own row) | at most 10% | model against extracted leaves | 1.03% | 1.68% | 0.98% |
+| every stage delay of the ALL rings from its ring's mean at nominal, worst stage (own row) | at most 5% | extracted leaves | 1.54% | 3.25% | 3.89% |
+| every stage's trap weight from its ring's mean, worst stage (own row) | at most 10% | extracted leaves | 4.52% | 5.87% | 5.88% |
 | Delta F over Fmax from the registers, 10,000 windows of 50 us | within 1 count | model and logic | 0 counts | | |
 | self-check failures around the model | 0 | model and logic | 0 | | |
 | unknown logic outputs after reset (Icarus) | 0 | logic | 0 | | |
@@ -56,8 +56,9 @@ worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C, best-case).
 Every row that the specification names extracted reads "met" in signoff's table. The specification asks
 only for the schematic on the counting, start-up and current rows, and signoff labels them so, but they run
 on the extracted leaves as well, because the models configuration simulates a drawn block from its layout in every
-bench. The model shift row has the least margin at tt, where ring_alln's 20 mV run moves 0.862% against the
-model's 0.796%.
+bench. The model bench now times the 0, 10 and 20 mV runs of a ring over the same count_clk periods, and its
+shift error is at most 1.68% (ring_allp at ss_cold). It read 7.66% at tt before, because ring_alln's 20 mV
+run held one edge fewer than its 0 mV run (doc/model.md).
 
 Ring frequencies at the tap and the ALL rings' trap sensitivity (10 mV on the pair at stage 1, signed,
 positive for a slow-down), from the rings bench of the same run, gating nothing:
@@ -68,7 +69,11 @@ positive for a slow-down), from the rings bench of the same run, gating nothing:
 | ring_allp | 73.6 MHz, 0.339% | 51.4 MHz, 0.350% | 103.7 MHz, 0.317% | 2.02 |
 | ring_single | 239.8 MHz | 177.0 MHz | 294.8 MHz | 1.66 |
 
-The ALL rings' spread misses the stretch factor of 2. Their stages are drawn equal, with node wires of the
+The ALL rings' spread misses the stretch factor of 2, and both spreads stand in signoff/pending. The
+resistive rise of each node to the next DUT's threshold sets it, and three schematic attempts did not bring
+it within 2 at a usable frequency (doc/failures.md, Corner spread of the ALL rings). Over the crossings of
+doc/crossings.md the ALL rings stay inside these ranges, while ring_single runs down to 156.8 MHz and
+ring_single_p to 98.3 MHz at slow_hot (ss, 1.08 V, 105 C). Their stages are drawn equal, with node wires of the
 same length between VSS shields, and that wire slowed them by 18% (ring_alln) and 19% (ring_allp) against the first drawing
 (doc/failures.md). A 50 us window holds f times 25 us counts after the toggle, so about 2,190 counts (0.046%
 a count) on ring_alln and 5,990 on ring_single at tt.
@@ -112,8 +117,8 @@ violation, and the layout script stops when a DUT's channel lies within 3 um of 
 for a pMOS DUT) or farther than 5 um from a ptap1.
 
 The crossings of process, passives, supply and temperature are recorded in doc/crossings.md, on the
-schematic and on the extracted leaves, last with `make crossings` on commit 4f63eea after the ALL rings were
-redrawn. Every block works there and meets every limit.
+schematic and on the extracted leaves, last with the steps of `make crossings` on commit 28e0cae (edges on
+f4709a6) with slow_hot added. Every block works there and meets every limit.
 
 The plot below shows each ring's resistor-loaded node and its tap at tt. The resistive node rises slowly
 through the 150 kOhm load and stops short of the rail when the edge comes back round, and the tap inverter,
@@ -131,14 +136,14 @@ block's own Metal4 straps down to the bottom rails. Every port of the core is a 
 
 ![homtrap_core layout](doc/layout_core.png)
 
-What is not yet met is listed in signoff/pending, which CI prints. It holds one target of our own: the ALL
-rings' stage 4 takes 16% to 19% more than the stages' mean trap sensitivity on the schematic, against 10%
-(doc/datasheet.md, under the trap sensitivity of every stage).
+What is not yet met is listed in signoff/pending, which CI prints. It holds the ALL rings' corner spreads,
+2.25 (ring_alln) and 2.02 (ring_allp) against the stretch factor of 2, from the CI run above. The stage trap
+weights, pending before on schematic figures, are now measured on the extracted rings and meet their row.
 
 ## Running it
 
 The whole circuit at typical, one 0.5 us window on each ring, printing each ring's count, tap frequency and
-count error:
+count error (about 3 CPU minutes, against 6.4 before the counting bench's truncation was mended):
 
     make typical
 
