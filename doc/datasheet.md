@@ -20,13 +20,14 @@ on sg13_lv devices, with no trim.
 
 Every figure below names its source: extracted (the drawn leaves, extracted capacitance, with the wire load
 that the extracted core puts between them), schematic, model (the real-number model of the analog core) or
-logic. Unless a row says otherwise, the figures come from .ci/run in a fresh clone of commit 8159a50 with an
-empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the seven analog configurations
-side by side), in 18.4 minutes of wall time and 117 CPU minutes on 8 cores. .ci/run on commit 5ae42c3, which passed whole
-(17.3 minutes, 106 CPU minutes), printed the same figures. The benches' kit cells are extracted from the
-kit's layout as well. The corners are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C, best-case). Minimum
-and maximum are taken over the three corners, and typical is tt.
+logic. Unless a row says otherwise, the figures come from .ci/run in a fresh clone of commit f4709a6 with an
+empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the seven analog
+configurations side by side), in 13.0 minutes of wall time and 79 CPU minutes on 8 cores, where every
+configuration ended SIGNOFF PASS. The benches' kit cells are extracted from the kit's layout as well. The
+corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot
+(1.32 V, 105 C, best-case). Minimum and maximum are taken over the three corners, and typical is tt, except
+where a row names the crossings of doc/crossings.md (supply, temperature, process and passives crossed, with
+slow_hot at ss, 1.08 V and 105 C), which come from the steps of `make crossings` on commit 28e0cae.
 
 ## Pins
 
@@ -76,28 +77,37 @@ doc/logic.md has the window sequence and the register table.
 
 | figure | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
-| ring_alln frequency at the tap | 58.2 | 87.5 | 130.9 | MHz | | extracted |
-| ring_allp frequency at the tap | 51.4 | 73.6 | 103.7 | MHz | | extracted |
+| ring_alln frequency at the tap | 58.2 | 87.5 | 130.9 | MHz | | extracted, the same over corners and crossings |
+| ring_allp frequency at the tap | 51.4 | 73.6 | 103.7 | MHz | | extracted, the same over corners and crossings |
 | ring_single frequency at the tap | 177.0 | 239.8 | 294.8 | MHz | | extracted |
+| the same, over corners and crossings | 156.8 | | 294.8 | MHz | | extracted, slowest at slow_hot |
 | counts in a 50 us window, ring_alln | 1,454 | 2,187 | 3,273 | count | | extracted, f times 25 us |
-| counts in a 50 us window, ring_single | 4,426 | 5,994 | 7,369 | count | | extracted, f times 25 us |
+| counts in a 50 us window, ring_single, corners and crossings | 3,920 | 5,994 | 7,369 | count | | extracted, f times 25 us |
 | ring_single slow-down for 10 mV on the DUT gate | 0.358 | 0.393 | 0.512 | % | at least 0.1 | extracted |
+| the same, over corners and crossings | 0.311 | | 0.571 | % | at least 0.1 | extracted |
 | the same, 10 mismatch samples at tt | 0.362 | | 0.408 | % | at least 0.1 | extracted |
 | ring_single_p frequency at the tap, a block of the ring array, not of homtrap_core | 124.7 | 163.7 | 197.8 | MHz | | extracted, below |
+| the same, over corners and crossings | 98.3 | | 197.8 | MHz | | extracted, slowest at slow_hot |
 | ring_single_p slow-down for 10 mV on the DUT gate, the same | 0.436 | 0.446 | 0.597 | % | at least 0.1 | extracted, below |
+| the same, over corners and crossings | 0.349 | | 0.681 | % | at least 0.1 | extracted |
+| ring_single_p disable to its last tap edge | 0.15 | 2.16 | 2.16 | ns | at most 10.2 | extracted, below |
+| ring_single_p supply current at rest | 0.32 | 0.81 | 44.8 | nA | at most 500 | extracted, below |
 | the same, 20 mismatch samples at tt | 0.424 | | 0.485 | % | at least 0.1 | extracted, below |
 | ring_alln slow-down for 10 mV at stage 1 | 0.398 | 0.398 | 0.409 | % | | extracted |
+| the same, over corners and crossings | 0.364 | | 0.437 | % | | extracted |
 | ring_allp slow-down for 10 mV at stage 1 | 0.317 | 0.339 | 0.350 | % | | extracted |
+| the same, over corners and crossings | 0.317 | | 0.350 | % | | extracted |
 | enable to first slicer edge, worst ring | 5.10 | 6.66 | 9.09 | ns | at most 50 | extracted |
-| narrowest slicer pulse, 1.08 and 1.32 V at -40 and 105 C | 1,301 | 1,520 | 1,814 | ps | at least 200 | extracted |
-| the same, 10 mismatch samples at tt | 1,577 | | | ps | at least 200 | extracted |
+| narrowest slicer pulse, 1.08 and 1.32 V at -40 and 105 C | 1,290 | 1,514 | 1,809 | ps | at least 200 | extracted |
+| the same, 10 mismatch samples at tt | 1,574 | | | ps | at least 200 | extracted |
 | count against the tap's edges, 0.5 us window, every ring | 0 | | 0.5 | count | at most 1 | extracted, counter in d_cosim |
 | supply current, one ring running, tt | 31.9 | | 53.3 | uA | at most 250 | extracted |
 | disabled leakage, ff_hot, sel 000 and each ring selected | 159 | | 162 | nA | at most 500 | extracted |
 | jitter-limited resolution, 50 us window, worst ring | 0.0043 | 0.0049 | 0.0055 | % | at most 0.05 (stretch) | estimate from .noise |
-| model against transistors at 20 mV, worst ring | 0.031 | 0.064 | 0.098 | % | at most 3 | model against extracted |
-| model shift 0 to 20 mV against the transistors', worst ring | 1.01 | 7.66 | 7.66 | % | at most 10 | model against extracted |
-| every ALL-ring stage delay from its ring's mean, worst stage | 1.54 | 1.54 | 3.89 | % | at most 5 | extracted |
+| model against transistors at 20 mV, worst ring | 0.006 | 0.006 | 0.017 | % | at most 3 | model against extracted |
+| model shift 0 to 20 mV against the transistors', worst ring | 0.98 | 1.03 | 1.68 | % | at most 10 | model against extracted |
+| every ALL-ring stage delay from its ring's mean at nominal, worst stage | 1.54 | 1.54 | 3.89 | % | at most 5 | extracted |
+| every ALL-ring stage's trap weight from its ring's mean, worst stage | 4.52 | 4.52 | 5.88 | % | at most 10 | extracted |
 | Delta F over Fmax from the registers against the model's edges | | 0 | | count | at most 1 | model |
 | self-check failures around the model | | 0 | | | 0 | model |
 | unknown logic outputs after reset, Icarus | | 0 | | | 0 | logic |
@@ -105,8 +115,8 @@ doc/logic.md has the window sequence and the register table.
 | worst setup and hold slack, slow and fast, 5% derate | | 0.154 | | ns | at least 0 | stock OpenROAD flow |
 
 The ring_single_p rows are not from CI's run of the core. ring_single_p is a block of the ring array, and its
-figures come from its own configuration with the core's selector, slicer and wire load on its tap:
-the CI run above for the corners, and `signoff sim signoff/ring_single_p.toml trap_p --corner tt --samples
+figures come from its own configuration with the core's selector, slicer and wire load on its tap (the
+selector, slicer and kit buffers from their netlists): the CI run above for the corners, and `signoff sim signoff/ring_single_p.toml trap_p --corner tt --samples
 20 --seed 1 -j 2` on commit b2a08ff, outside CI, for the samples.
 The ring_single document, under ring_single_p, has its design and the schematic figures.
 
@@ -158,7 +168,7 @@ are those of the CI run):
 ![ring frequency](ring_frequency.png)
 
 Trap sensitivity at each corner, extracted leaves: ring_single from the trap bench, and the ALL rings'
-stage 1 from the model bench's 10 mV runs (scripts/plot_datasheet.py on the run folders of the CI run above):
+stage 1 from the model bench's 10 mV runs (scripts/plot_datasheet.py on the run folders of the CI run on commit 8159a50, before the model bench timed its runs over equal periods):
 
 ![trap sensitivity](trap_sensitivity.png)
 
@@ -256,7 +266,8 @@ squares, the CMOS devices add 0.58 times the DUT's own trap noise.
 - The ALL rings' frequency spread across the corners exceeds 2 (stretch row, recorded, gating nothing).
 - The jitter figure is an estimate from `.noise` at static switching points, and flicker noise above
   20 kHz is taken as white (doc/jitter.md).
-- The stage and CMOS-device tables are schematic figures at tt only.
+- The CMOS-device table is a schematic figure at tt only.
+- Extracted wire capacitance is nominal at every corner (above, under the characteristics).
 - start must be synchronous to clk. The count crosses into clk without a synchroniser, four settle cycles
   after the ring stops, which the flow's constraints declare as a false path.
 - Only one ring may be enabled and selected at a time. The model takes the lowest ring that is both.
@@ -267,6 +278,6 @@ squares, the CMOS devices add 0.58 times the DUT's own trap noise.
 
 ## Pending
 
-signoff/pending, which CI prints, is empty: every row, block and fault of the specification is built, and
-every binding row is met. The stretch rows print their figures, and the ALL rings' corner spread above 2
-is the one stretch figure that is not met.
+Every row, block and fault of the specification is built, and every binding row is met. signoff/pending,
+which CI prints, holds the one stretch figure that is not met: the ALL rings' corner spread, 2.25 and 2.02
+against a factor of 2. doc/failures.md has the analysis and the three attempts.
