@@ -217,8 +217,8 @@ ring's mean.
 | 5 | 0.382% | 0.384% | 0.390% | 0.322% | 0.332% | 0.299% |
 | worst from the mean | -4.0% | +4.0% | +5.9% | +4.5% | +5.9% | +4.3% |
 
-On the schematic, stage 4 stood 16% (ring_alln) and 19% (ring_allp) above the mean, because node 3 also
-carries the tap inverter's gate. The drawn rings carry extra wire on nodes 1, 2, 4 and 5 to match the stage
+On the schematic, stage 4 stood 16% (ring_alln) and 19% (ring_allp) above the mean (an earlier schematic
+bench of the same kind, commit 47b3503), because node 3 also carries the tap inverter's gate. The drawn rings carry extra wire on nodes 1, 2, 4 and 5 to match the stage
 delays, and that wire stands in for the tap gate's load, so the extracted weights are level. We add no dummy
 gates while the wire stands, as they would load those nodes twice.
 
