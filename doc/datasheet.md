@@ -218,9 +218,10 @@ ring's mean.
 | worst from the mean | -4.0% | +4.0% | +5.9% | +4.5% | +5.9% | +4.3% |
 
 On the schematic, stage 4 stood 16% (ring_alln) and 19% (ring_allp) above the mean (an earlier schematic
-bench of the same kind, commit 47b3503), because node 3 also carries the tap inverter's gate. The drawn rings carry extra wire on nodes 1, 2, 4 and 5 to match the stage
-delays, and that wire stands in for the tap gate's load, so the extracted weights are level. We add no dummy
-gates while the wire stands, as they would load those nodes twice.
+bench of the same kind, commit 47b3503), because node 3 also carries the tap inverter's gate. The drawn
+rings carry extra wire on nodes 1, 2, 4 and 5 to match the stage delays, and that wire stands in for the
+tap gate's load, so the extracted weights are level. We add no dummy gates while the wire stands, as they
+would load those nodes twice.
 
 Mismatch of the minimum DUTs spreads the weights much further, and that spread is what the monitor
 measures, so it is recorded here and not gated. `make stage-spread` runs the bench on 10 mismatch samples at
