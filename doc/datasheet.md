@@ -131,8 +131,8 @@ about 9.
 
 Extracted wire capacitance is nominal at every corner. The kit's capacitor corners (wcs and bcs) scale only
 its MIM capacitor model, so the capacitors that extraction finds between the wires stay as drawn at ss_cold
-and ff_hot. `make wire-cap` scales all 815 extracted capacitors of the leaves and kit cells by 0.9 and by 1.1
-at tt (commit 98dda87, 6.7 CPU minutes, extracted):
+and ff_hot. `make wire-cap` scales all 815 extracted capacitors of the leaves and kit cells, and the five of
+the wire load between the blocks, by 0.9 and by 1.1 at tt (commit 98dda87, 6.7 CPU minutes, extracted):
 
 | ring | capacitors times 0.9 | as extracted | times 1.1 |
 |---|---|---|---|

@@ -78,6 +78,12 @@ now count edges up to the next rise of sliced, or the end of the run, and read 0
 **Core bench too short for the slowest ring.** Drawn ring_allp at ss_cold reached its seventh rise at
 sliced after 110 ns, so the bench's measure failed. The run is 130 ns.
 
+**Trap benches too short at slow_hot.** ring_single_p runs at 98 MHz at ss, 105 C and 1.08 V, slower than
+the 126 MHz of ss_cold that set trap_p's 400 ns, so its 42nd rise (433 ns) fell outside the run, and no corner
+or crossing held ss hot. ring_single's trap bench had 11 ns to spare there. slow_hot is now a crossing of
+`make crossings`, and every ring bench's run comes from the slowest frequency over corners and crossings,
+with the margin beside it: trap_p 470 ns, trap 300 ns, and longer ring_single, stages and jitter runs.
+
 **The counting bench ran at trtol 1.** ngspice cuts trtol to 1 in any deck that holds an XSPICE device,
 and says so only in the log ("Reducing trtol to 1 for xspice 'A' devices"). A `.option trtol` line does
 not undo it. The counting bench therefore crept through every ring edge in steps of a few picoseconds and
