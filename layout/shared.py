@@ -139,15 +139,16 @@ EDGE = 0.4
 TAP_EVERY = 3
 
 
-def draw_rows(block, columns, tracks, bridges=()):
+def draw_rows(block, columns, tracks, bridges=(), supply="VDD"):
     """An nMOS row under a pMOS row, each terminal taken to its net's Metal1 track in the channel
     between them. A column is ("lane", bottom port, top port) or (nMOS, pMOS), each device
     (instance, w, left, gate, right) or None. A bridge is a pair of tracks of one net, joined by the
     gate poly of the column whose nMOS and pMOS gates sit on them.
 
     Where an nMOS and the pMOS above it put different nets at the same place, the nMOS net's track
-    must be the lower one, or their stubs overlap. An nMOS terminal on VDD must face a pMOS terminal
-    on VDD, and a pMOS terminal on VSS an nMOS terminal on VSS."""
+    must be the lower one, or their stubs overlap. An nMOS terminal on the supply must face a pMOS
+    terminal on the supply, and a pMOS terminal on VSS an nMOS terminal on VSS. The upper rail is
+    named supply (VDD, or VDDA for the blocks behind the header)."""
     devices = [column for column in columns if column[0] != "lane"]
     n_height = max(max(n[1], 0.3) for n, p in devices if n)
     p_height = max(max(p[1], 0.3) for n, p in devices if p)
@@ -190,7 +191,7 @@ def draw_rows(block, columns, tracks, bridges=()):
     block.rect("Metal3", 0, vss_bus - 0.5, width, vss_bus + 0.5)
     block.rect("Metal3", 0, vdd_bus - 0.5, width, vdd_bus + 0.5)
     block.pin("VSS", "Metal3", width / 2, vss_bus)
-    block.pin("VDD", "Metal3", width / 2, vdd_bus)
+    block.pin(supply, "Metal3", width / 2, vdd_bus)
     block.rect("NWell", 0, p_top - p_height - 0.4, width, top)
     block.rect("pSD", 0.1, p_top - p_height - 0.3, width - 0.1, p_top + 0.3)
 
@@ -223,7 +224,7 @@ def draw_rows(block, columns, tracks, bridges=()):
             _, w, *p_nets = p
             pmos = block.device("pmos", x, p_top - max(w, 0.3), w=f"{w}u", l="0.13u", ng=1)
             for side, (strip, net) in enumerate(zip(pmos.metal, p_nets[0::2])):
-                if net == "VDD":
+                if net == supply:
                     block.rect("Metal1", strip.left, strip.bottom, strip.right, vdd_bus)
                 elif net != "VSS":
                     below = n[2 + 2 * side] if n else None
@@ -240,7 +241,7 @@ def draw_rows(block, columns, tracks, bridges=()):
                 above = p[2 + 2 * side] if p else None
                 if net == "VSS":
                     block.rect("Metal1", strip.left, vss_bus, strip.right, strip.top)
-                if net in ("VSS", "VDD") and above == net:
+                if net in ("VSS", supply) and above == net:
                     # rail shared with the pMOS strip above, joined in Metal2
                     p_strip = pmos.metal[side]
                     x_join = strip.center().x
