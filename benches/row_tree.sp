@@ -1,0 +1,101 @@
+row_tree: the farthest tile of each row at 350 MHz through the row wire and the tree, then the row at rest
+
+* trees under test, each on a supply of its own so that its current is read alone
+.include $ROOT/analog/row_tree_8.spice
+.include $ROOT/analog/row_tree_24.spice
+xtree8 far8 high high high high high high high out8 VDDA8 VSS row_tree_8
+xtree24 far24 high high high high high high high high high high high high high high high high high high high
++ high high high high out24 VDDA24 VSS row_tree_24
+vtree8 VDDA8 0 {vdd}
+vtree24 VDDA24 0 {vdd}
+
+* farthest tile, a stand-in for tile_gate
+* Until tile_gate is on main, its gated NAND3 stands in, sized as drafted (1 um tap pMOS, three
+* 1 um nMOS in series, tap next to gated) on a supply of its own, with 15 fF on the tap for the
+* core's selector path (8.29 fF of wire, the transmission gate, 6.21 fF and the slicer input).
+.subckt tile_stand_in tap row column gated VTILE VSS
+xtap_p gated tap VTILE VTILE sg13_lv_pmos w=1u l=0.13u
+xrow_p gated row VTILE VTILE sg13_lv_pmos w=0.3u l=0.13u
+xcolumn_p gated column VTILE VTILE sg13_lv_pmos w=0.3u l=0.13u
+xtap_n gated tap stack_a VSS sg13_lv_nmos w=1u l=0.13u
+xrow_n stack_a row stack_b VSS sg13_lv_nmos w=1u l=0.13u
+xcolumn_n stack_b column VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+xtile8 tap row column gated8 VTILE VSS tile_stand_in
+xtile24 tap row column gated24 VTILE VSS tile_stand_in
+ctap tap VSS 15f
+vtile VTILE 0 {vdd}
+
+* row wire, 220 um of 0.2 um Metal2 between neighbours, 35 fF and 100 Ohm as a pi
+cw8a gated8 VSS 17.5f
+rw8 gated8 far8 100
+cw8b far8 VSS 17.5f
+cw24a gated24 VSS 17.5f
+rw24 gated24 far24 100
+cw24b far24 VSS 17.5f
+
+* out, 20 um of wire to array_mux, whose input a kit NOR2 on VDD stands for until it is drawn
+cout8 out8 VSS 3.2f
+cout24 out24 VSS 3.2f
+xmux8 mux8 out8 VSS VDD VSS sg13g2_nor2_1
+xmux24 mux24 out24 VSS VDD VSS sg13g2_nor2_1
+
+* supplies; the other inputs idle high, as unselected tiles hold them
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vhigh high 0 {vdd}
+
+* Row and column rise at 1 ns, before the tap. The tap stands for the fastest ring (ring_single
+* at ff_hot runs near 300 MHz, extracted): 350 MHz, 1.38 ns high, 50 ps edges, six periods
+* through a kit buffer, then low, so that every input of both trees is high from 20 ns.
+vrow row_src 0 pwl(0 0 1n 0 1.05n {vdd})
+vtap tap_src 0 pulse(0 {vdd} 3n 50p 50p 1.38n 2.86n 6)
+xrowbuf row row_src VDD VSS sg13g2_buf_1
+xtapbuf tap tap_src VTAP VSS sg13g2_buf_1
+vtapsupply VTAP 0 {vdd}
+vcolumn column 0 {vdd}
+
+* 10 ps steps over the edges; the last 5 ns are the trees at rest
+.tran 10p 30n
+
+.control
+save v(vdd) v(tap) v(out8) v(out24) i(vtree8) i(vtree24)
+run
+
+set wr_singlescale
+set wr_vecnames
+wrdata out_8.dat v(vdd) v(out8)
+wrdata out_24.dat v(vdd) v(out24)
+
+* rise and fall delays from the tap to out on the fourth and fifth periods
+* A failed measure keeps its old value, so each starts from one it cannot take.
+let half = v(vdd)[0] / 2
+foreach tree 8 24
+  let rise4 = -1
+  let rise5 = -1
+  let fall4 = -1
+  let fall5 = -1
+  let rest = 1
+  meas tran rise4 trig v(tap) val=$&half rise=4 targ v(out$tree) val=$&half rise=4
+  meas tran rise5 trig v(tap) val=$&half rise=5 targ v(out$tree) val=$&half rise=5
+  meas tran fall4 trig v(tap) val=$&half fall=4 targ v(out$tree) val=$&half fall=4
+  meas tran fall5 trig v(tap) val=$&half fall=5 targ v(out$tree) val=$&half fall=5
+  meas tran rest avg i(vtree$tree) from=25n to=30n
+  if rise4 le 0 | rise5 le 0 | fall4 le 0 | fall5 le 0 | rest gt 0
+    echo "error: row_tree_$tree did not pass the tap"
+    quit 1
+  end
+  let skew4 = abs(rise4 - fall4)
+  let skew5 = abs(rise5 - fall5)
+  let skew_ps = 1e12 * max(skew4, skew5)
+  let rise_ps = 1e12 * max(rise4, rise5)
+  let fall_ps = 1e12 * max(fall4, fall5)
+  let idle_na = -rest * 1e9
+  echo "* row_tree_$tree"
+  echo "rise_delay_ps = $&rise_ps"
+  echo "fall_delay_ps = $&fall_ps"
+  echo "skew_ps = $&skew_ps"
+  echo "idle_na = $&idle_na"
+end
+.endc
+.end
