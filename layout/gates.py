@@ -71,3 +71,80 @@ def draw_slicer():
     }
     draw_rows(block, columns, tracks, bridges=[("clock_b", "clock_b_high")])
     return block
+
+
+# row trees
+
+def nand_columns(prefix, inputs, output, wn, wp, first=0):
+    """A lane and a column for each input of a NAND, its nMOS stack running from VSS on the left
+    to the output on the right, each pMOS from VDDA to the output."""
+    stack = ["VSS"] + [f"{output}_{suffix}" for suffix in "xyz"[:len(inputs) - 1]] + [output]
+    columns = []
+    for i, name in enumerate(inputs):
+        number = first + i
+        columns.append(("lane", None, name))
+        columns.append(((f"x{prefix}{number}n", wn, stack[i], name, stack[i + 1]),
+                        (f"x{prefix}{number}p", wp, "VDDA", name, output)))
+    return columns
+
+
+def nor_columns(prefix, first, inputs, output, wn, wp):
+    # The series pMOS pair is turned so that no nMOS and pMOS terminal of different nets face each other.
+    left, right = inputs
+    internal = output + "_x"
+    return [
+        ((f"x{prefix}{first}n", wn, "VSS", left, output), (f"x{prefix}{first}p", wp, internal, left, "VDDA")),
+        ((f"x{prefix}{first + 1}n", wn, "VSS", right, output), (f"x{prefix}{first + 1}p", wp, internal, right, output)),
+    ]
+
+
+def draw_row_tree_8():
+    block = Block("row_tree_8")
+    ins = [f"in{i}" for i in range(8)]
+    output = [
+        (("xc0n", 0.55, "out_x", "b0", "VSS"), ("xc0p", 0.5, "VDDA", "b0", "out")),
+        (("xc1n", 0.55, "out_x", "b1", "out"), ("xc1p", 0.5, "VDDA", "b1", "out")),
+    ]
+    columns = (nand_columns("a", ins[0:2], "a0", 0.2, 0.4) + nor_columns("b", 0, ("a0", "a1"), "b0", 0.15, 0.7)
+               + nand_columns("a", ins[2:4], "a1", 0.2, 0.4, 2) + output
+               + nand_columns("a", ins[4:6], "a2", 0.2, 0.4, 4) + nor_columns("b", 2, ("a2", "a3"), "b1", 0.15, 0.7)
+               + nand_columns("a", ins[6:8], "a3", 0.2, 0.4, 6) + [("lane", "out", None)])
+
+    # The output NAND sits in the middle, so out runs over the right half on track 2 and the
+    # first-level outputs it passes move up to track 4.
+    tracks = {name: 0 for name in ins}
+    tracks.update({f"a{i}_x": 1 for i in range(4)})
+    tracks.update({"b0_x": 1, "b1_x": 1, "out_x": 1})
+    tracks.update({"a0": 2, "a1": 2, "out": 2, "b0": 3, "b1": 3, "a2": 4, "a3": 4})
+    draw_rows(block, columns, tracks, supply="VDDA")
+    return block
+
+
+def draw_row_tree_24():
+    block = Block("row_tree_24")
+    ins = [f"in{i}" for i in range(24)]
+    output = [
+        (("xc0n", 0.85, "out_x", "b0", "VSS"), ("xc0p", 0.5, "VDDA", "b0", "out")),
+        (("xc1n", 0.85, "out_x", "b1", "out_y"), ("xc1p", 0.5, "VDDA", "b1", "out")),
+        (("xc2n", 0.85, "out", "b2", "out_y"), ("xc2p", 0.5, "out", "b2", "VDDA")),
+    ]
+
+    def group(k):
+        return nand_columns("a", ins[4 * k:4 * k + 4], f"a{k}", 0.2, 0.2, 4 * k)
+
+    columns = (group(0) + nor_columns("b", 0, ("a0", "a1"), "b0", 0.15, 0.8) + group(1)
+               + group(2) + nor_columns("b", 2, ("a2", "a3"), "b1", 0.15, 0.8) + group(3)
+               + output
+               + group(4) + nor_columns("b", 4, ("a4", "a5"), "b2", 0.15, 0.8) + group(5)
+               + [("lane", "out", None)])
+
+    # The output NAND sits between the fourth and fifth groups, so out runs over the last two
+    # on track 2 and their outputs move up to track 4.
+    tracks = {name: 0 for name in ins}
+    for k in range(6):
+        tracks.update({f"a{k}_{suffix}": 1 for suffix in "xyz"})
+    tracks.update({"b0_x": 1, "b1_x": 1, "b2_x": 1, "out_x": 1, "out_y": 1})
+    tracks.update({"a0": 2, "a1": 2, "a2": 2, "a3": 2, "out": 2})
+    tracks.update({"b0": 3, "b2": 3, "b1": 4, "a4": 4, "a5": 4})
+    draw_rows(block, columns, tracks, supply="VDDA")
+    return block
