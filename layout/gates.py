@@ -124,18 +124,18 @@ def draw_row_tree_24():
     block = Block("row_tree_24")
     ins = [f"in{i}" for i in range(24)]
     output = [
-        (("xc0n", 0.85, "out_x", "b0", "VSS"), ("xc0p", 0.5, "VDDA", "b0", "out")),
-        (("xc1n", 0.85, "out_x", "b1", "out_y"), ("xc1p", 0.5, "VDDA", "b1", "out")),
-        (("xc2n", 0.85, "out", "b2", "out_y"), ("xc2p", 0.5, "out", "b2", "VDDA")),
+        (("xc0n", 0.7, "out_x", "b0", "VSS"), ("xc0p", 0.5, "VDDA", "b0", "out")),
+        (("xc1n", 0.7, "out_x", "b1", "out_y"), ("xc1p", 0.5, "VDDA", "b1", "out")),
+        (("xc2n", 0.7, "out", "b2", "out_y"), ("xc2p", 0.5, "out", "b2", "VDDA")),
     ]
 
     def group(k):
-        return nand_columns("a", ins[4 * k:4 * k + 4], f"a{k}", 0.2, 0.2, 4 * k)
+        return nand_columns("a", ins[4 * k:4 * k + 4], f"a{k}", 0.25, 0.2, 4 * k)
 
-    columns = (group(0) + nor_columns("b", 0, ("a0", "a1"), "b0", 0.15, 0.8) + group(1)
-               + group(2) + nor_columns("b", 2, ("a2", "a3"), "b1", 0.15, 0.8) + group(3)
+    columns = (group(0) + nor_columns("b", 0, ("a0", "a1"), "b0", 0.15, 0.9) + group(1)
+               + group(2) + nor_columns("b", 2, ("a2", "a3"), "b1", 0.15, 0.9) + group(3)
                + output
-               + group(4) + nor_columns("b", 4, ("a4", "a5"), "b2", 0.15, 0.8) + group(5)
+               + group(4) + nor_columns("b", 4, ("a4", "a5"), "b2", 0.15, 0.9) + group(5)
                + [("lane", "out", None)])
 
     # The output NAND sits between the fourth and fifth groups, so out runs over the last two
