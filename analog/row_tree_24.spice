@@ -3,11 +3,11 @@
 
 * first level, NAND4
 * The first input of each group of four sits next to VSS, the slowest place in the stack.
-xa0p a0 in0 VDDA VDDA sg13_lv_pmos w=0.2u l=0.13u ; off at rest, small for leakage
+xa0p a0 in0 VDDA VDDA sg13_lv_pmos w=0.2u l=0.13u ; off at rest, 24 of them, so narrow
 xa1p a0 in1 VDDA VDDA sg13_lv_pmos w=0.2u l=0.13u
 xa2p a0 in2 VDDA VDDA sg13_lv_pmos w=0.2u l=0.13u
 xa3p a0 in3 VDDA VDDA sg13_lv_pmos w=0.2u l=0.13u
-xa0n a0_x in0 VSS VSS sg13_lv_nmos w=0.25u l=0.13u ; stack of four against one pMOS
+xa0n a0_x in0 VSS VSS sg13_lv_nmos w=0.25u l=0.13u ; stack of four, narrow for the slow input edge
 xa1n a0_y in1 a0_x VSS sg13_lv_nmos w=0.25u l=0.13u
 xa2n a0_z in2 a0_y VSS sg13_lv_nmos w=0.25u l=0.13u
 xa3n a0 in3 a0_z VSS sg13_lv_nmos w=0.25u l=0.13u
@@ -53,7 +53,7 @@ xa22n a5_z in22 a5_y VSS sg13_lv_nmos w=0.25u l=0.13u
 xa23n a5 in23 a5_z VSS sg13_lv_nmos w=0.25u l=0.13u
 
 * second level, NOR2
-xb0p b0_x a0 VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u ; stack of two against one nMOS
+xb0p b0_x a0 VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u ; stack of two, into up to 25 um of track
 xb1p b0 a1 b0_x VDDA sg13_lv_pmos w=0.9u l=0.13u
 xb0n b0 a0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ; off at rest, minimum
 xb1n b0 a1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -70,7 +70,7 @@ xb5n b2 a5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 xc0p out b0 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ; 20 um of wire and the array_mux input
 xc1p out b1 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 xc2p out b2 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-xc0n out_x b0 VSS VSS sg13_lv_nmos w=0.7u l=0.13u ; stack of three
+xc0n out_x b0 VSS VSS sg13_lv_nmos w=0.7u l=0.13u ; stack of three, matched to the pMOS
 xc1n out_y b1 out_x VSS sg13_lv_nmos w=0.7u l=0.13u
 xc2n out b2 out_y VSS sg13_lv_nmos w=0.7u l=0.13u
 .ends

@@ -2,10 +2,12 @@
 .subckt row_tree_8 in0 in1 in2 in3 in4 in5 in6 in7 out VDDA VSS
 
 * first level, NAND2
-* The first input of each pair sits next to VSS, the slower place in the stack.
-xa0p a0 in0 VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u ; off at rest, small for leakage
+* The row wire delivers slow edges, and a rising input turns the nMOS on well before a falling one
+* turns the pMOS on, so the stack is kept narrow against the pMOS. The first input of each pair sits
+* next to VSS, the slower place in the stack.
+xa0p a0 in0 VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u ; off at rest, wide enough for an even rise
 xa1p a0 in1 VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
-xa0n a0_x in0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ; stack of two against one pMOS
+xa0n a0_x in0 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ; stack of two, narrow for the slow input edge
 xa1n a0 in1 a0_x VSS sg13_lv_nmos w=0.2u l=0.13u
 xa2p a1 in2 VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
 xa3p a1 in3 VDDA VDDA sg13_lv_pmos w=0.4u l=0.13u
@@ -33,6 +35,6 @@ xb3n b1 a3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * output, NAND2
 xc0p out b0 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ; 20 um of wire and the array_mux input
 xc1p out b1 VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
-xc0n out_x b0 VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+xc0n out_x b0 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ; stack of two, matched to the pMOS
 xc1n out b1 out_x VSS sg13_lv_nmos w=0.55u l=0.13u
 .ends

@@ -1,6 +1,8 @@
 row_tree: the farthest tile of each row at 350 MHz through the row wire and the tree, then the row at rest
 
 * trees under test, each on a supply of its own so that its current is read alone
+* The farthest tile drives in0, which sits next to the rail in every gate on its path and has the
+* longest second-level track, so it is the slowest input of each tree.
 .include $ROOT/analog/row_tree_8.spice
 .include $ROOT/analog/row_tree_24.spice
 xtree8 far8 high high high high high high high out8 VDDA8 VSS row_tree_8
@@ -10,9 +12,9 @@ vtree8 VDDA8 0 {vdd}
 vtree24 VDDA24 0 {vdd}
 
 * farthest tile, a stand-in for tile_gate
-* Until tile_gate is on main, its gated NAND3 stands in, sized as drafted (1 um tap pMOS, three
-* 1 um nMOS in series, tap next to gated) on a supply of its own, with 15 fF on the tap for the
-* core's selector path (8.29 fF of wire, the transmission gate, 6.21 fF and the slicer input).
+* Until tile_gate is drawn, a NAND3 of its expected size stands in (1 um tap pMOS, three 1 um nMOS
+* in series, tap next to gated) on a supply of its own, with 15 fF on the tap for the core's
+* selector path (8.29 fF of wire, the transmission gate, 6.21 fF and the slicer input).
 .subckt tile_stand_in tap row column gated VTILE VSS
 xtap_p gated tap VTILE VTILE sg13_lv_pmos w=1u l=0.13u
 xrow_p gated row VTILE VTILE sg13_lv_pmos w=0.3u l=0.13u
@@ -34,18 +36,19 @@ cw24a gated24 VSS 17.5f
 rw24 gated24 far24 100
 cw24b far24 VSS 17.5f
 
-* out, 20 um of wire to array_mux, whose input a kit NOR2 on VDD stands for until it is drawn
+* out, 20 um of wire to array_mux
+* Until array_mux is drawn, a kit NOR2 on VDD stands for its input, with more gate than expected.
 cout8 out8 VSS 3.2f
 cout24 out24 VSS 3.2f
 xmux8 mux8 out8 VSS VDD VSS sg13g2_nor2_1
 xmux24 mux24 out24 VSS VDD VSS sg13g2_nor2_1
 
-* supplies; the other inputs idle high, as unselected tiles hold them
+* supplies, and the other inputs high as unselected tiles hold them
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vhigh high 0 {vdd}
 
-* Row and column rise at 1 ns, before the tap. The tap stands for the fastest ring (ring_single
+* Row rises at 1 ns, before the tap, and column is held high. The tap stands for the fastest ring (ring_single
 * at ff_hot runs near 300 MHz, extracted): 350 MHz, 1.38 ns high, 50 ps edges, six periods
 * through a kit buffer, then low, so that every input of both trees is high from 20 ns.
 vrow row_src 0 pwl(0 0 1n 0 1.05n {vdd})
