@@ -20,7 +20,7 @@ xgn2 ga row gb VSS sg13_lv_nmos w=1u l=0.13u
 xgn3 gb column VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * tap load, a copy of the core's selector path
-xtn tap en far VSS sg13_lv_nmos w=0.4u l=0.13u
+xtn tap column far VSS sg13_lv_nmos w=0.4u l=0.13u
 xtp tap en_b far VDDA sg13_lv_pmos w=0.8u l=0.13u
 xcn VSS tap VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xcp VDDA tap VDDA VDDA sg13_lv_pmos w=3.5u l=0.13u

@@ -153,17 +153,17 @@ def draw_row_tree_24():
 def draw_tile_gate():
     block = Block("tile_gate")
     columns = [
-        ("lane", "run", None),
+        ("lane", "run", "en"),
         (("xen1", 0.3, "en_b", "run", "ea"), ("xep1", 0.3, "en_b", "run", "VDDA")),
         (("xen2", 0.3, "ea", "row", "eb"), ("xep2", 0.3, "VDDA", "row", "en_b")),
         (("xen3", 0.3, "eb", "column", "VSS"), ("xep3", 0.3, "en_b", "column", "VDDA")),
         (("xin", 0.15, "VSS", "en_b", "en"), ("xip", 0.3, "VDDA", "en_b", "en")),
-        ("lane", "column", "en"),
+        ("lane", "column", None),
         (("xgn3", 1, "VSS", "column", "gb"), ("xgp3", 0.3, "VDDA", "column", "gated")),
         (("xgn2", 1, "gb", "row", "ga"), ("xgp2", 0.3, "gated", "row", "VDDA")),
         (("xgn1", 1, "ga", "tap", "gated"), ("xgp1", 1, "gated", "tap", "VDDA")),
         ("lane", "gated", "tap"),
-        (("xtn", 0.4, "tap", "en", "far"), ("xtp", 0.8, "tap", "en_b", "far")),
+        (("xtn", 0.4, "tap", "column", "far"), ("xtp", 0.8, "tap", "en_b", "far")),
         (("xcn", 1.5, "VSS", "tap", "VSS"), ("xcp", 3.5, "VDDA", "tap", "VDDA")),
         (("xfn", 1, "VSS", "far", "VSS"), ("xfp", 5, "VDDA", "far", "VDDA")),
         ("lane", "row", None),
@@ -171,10 +171,10 @@ def draw_tile_gate():
     tracks = {
         "run": 0, "eb": 0, "gb": 0, "far": 0,
         "row": 1,
-        "ea": 2, "column": 2, "ga": 2,
-        "en": 3,
-        "gated": 4,
-        "tap": 5,
+        "ea": 2, "ga": 2,
+        "en": 3, "gated": 3,
+        "tap": 4,
+        "column": 5,
         "en_b": 6,
     }
     draw_rows(block, columns, tracks, supply="VDDA")
