@@ -12,18 +12,18 @@ xip en en_b VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 xin en en_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * gated tap, not (tap and row and column)
-xgp1 gated tap VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+xgp1 gated tap VDDA VDDA sg13_lv_pmos w=0.9u l=0.13u
 xgp2 gated row VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
 xgp3 gated column VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u
-xgn1 gated tap ga VSS sg13_lv_nmos w=1u l=0.13u
-xgn2 ga row gb VSS sg13_lv_nmos w=1u l=0.13u
-xgn3 gb column VSS VSS sg13_lv_nmos w=1u l=0.13u
+xgn1 gated tap ga VSS sg13_lv_nmos w=1.2u l=0.13u
+xgn2 ga row gb VSS sg13_lv_nmos w=1.2u l=0.13u
+xgn3 gb column VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * tap load, a copy of the core's selector path
-xtn tap column far VSS sg13_lv_nmos w=0.4u l=0.13u
-xtp tap en_b far VDDA sg13_lv_pmos w=0.8u l=0.13u
-xcn VSS tap VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xcp VDDA tap VDDA VDDA sg13_lv_pmos w=3.5u l=0.13u
-xfn VSS far VSS VSS sg13_lv_nmos w=1u l=0.13u
-xfp VDDA far VDDA VDDA sg13_lv_pmos w=5u l=0.13u
+xtn tap column far VSS sg13_lv_nmos w=0.55u l=0.13u
+xtp tap en_b far VDDA sg13_lv_pmos w=0.3u l=0.13u
+xcn VSS tap VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcp VDDA tap VDDA VDDA sg13_lv_pmos w=4.5u l=0.13u
+xfn VSS far VSS VSS sg13_lv_nmos w=4u l=0.13u
+xfp VDDA far VDDA VDDA sg13_lv_pmos w=8u l=0.13u
 .ends
