@@ -318,3 +318,17 @@ half-length pull-up, which runs the ring past the slicer's rating, reaches 1.79 
 drawn ring has read about 15% above its schematic. A topology whose period does not follow the threshold
 would not measure a trap either, because a trap is a threshold step. The spread stays unmet, in
 signoff/pending with the extracted figures of CI's run.
+
+## tile_gate
+
+**Tap load of plain gate capacitors did not track the core over corners.** The first load was a pair of MOS
+gate capacitors on the tap, sized on the schematic. Between ss_cold and ff_hot the schematic ring_single's
+frequency with it moved 2.2% against its frequency behind the core's selector and slicer, and a linear
+capacitor moved 4.6% (scratch decks, `signoff sim --schematic`, not kept). In the core, about half of the
+tap's load sits behind the selector's transmission gate, whose resistance rises at ss_cold and hides it. The
+tile now carries a copy of that gate with capacitors behind it, and its sizes were fitted on the extracted
+rings: every ratio is within 0.6% (see the tile_gate document).
+
+**en rippled with the tap.** In the first drawn version the copied transmission gate took en and en_b as its
+gates, and the tap's edges coupled into en, which only a 0.3 um pMOS holds: en read 1.2061 V on a 1.2 V
+supply at tt. The copy's nMOS now takes column, a line driven by the logic, and its pMOS en_b.
