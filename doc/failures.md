@@ -327,7 +327,7 @@ frequency with it moved 2.2% against its frequency behind the core's selector an
 capacitor moved 4.6% (scratch decks, `signoff sim --schematic`, not kept). In the core, about half of the
 tap's load sits behind the selector's transmission gate, whose resistance rises at ss_cold and hides it. The
 tile now carries a copy of that gate with capacitors behind it, and its sizes were fitted on the extracted
-rings: every ratio is within 0.6% (see the tile_gate document).
+rings: every ratio is within 0.6% (Tile gate, section Tap load).
 
 **en rippled with the tap.** In the first drawn version the copied transmission gate took en and en_b as its
 gates, and the tap's edges coupled into en, which only a 0.3 um pMOS holds: en read 1.2061 V on a 1.2 V

@@ -1,0 +1,103 @@
+# Tile gate
+
+Every ring of the array has one tile_gate below it. The tile enables its ring when the logic selects it and
+run is high, and it passes the ring's tap, inverted, into its row's tree only while the ring is selected. An
+unselected tile holds gated high, so every gate of the tree passes the selected edge. The tile also puts on
+the tap the load that the core's selector path puts there, so that a single-device ring runs in the array as
+it runs in the core. The tile sits on VDDA, behind the header.
+
+| port | direction | edge | function |
+|---|---|---|---|
+| row | input | bottom | one-hot row line from the logic |
+| column | input | bottom | one-hot column line from the logic |
+| run | input | bottom | high while the selected ring counts |
+| tap | input | top | the ring's tap |
+| en | output | top | run and row and column, to the ring's en |
+| gated | output | bottom | not (tap and row and column), into the row wire and the tree |
+| VDDA | supply | rail | switched supply from the header |
+| VSS | ground | rail | |
+
+## Circuit
+
+en comes from a NAND3 of run, row and column and an inverter. It changes only when a ring starts or stops,
+so the NAND3 is minimum and the inverter is a 0.3 um pMOS over a 0.15 um nMOS. The largest load it drives is
+the enable NAND of ring_single or ring_single_p, a 1.5 um nMOS and a 1.5 um pMOS gate.
+
+gated comes from a second NAND3, of tap, row and column, with the tap device next to the output. It drives
+220 um of row wire from the farthest tile (a pi of 35 fF and 100 Ohm) and the first-level input of
+row_tree_24. The 0.9 um tap pMOS and the three 1.2 um nMOS in series give equal rise and fall delays into
+that load, within 13 ps at every corner. The row and column pMOS only hold gated high, so they are 0.3 um.
+
+## Tap load
+
+ring_single's tap lies inside its loop, and its weak pull-up sets how long the DUT stays on. A tile_gate
+input alone would run the ring about 5% faster than the core does and would cut its trap sensitivity. The
+tile therefore carries a copy of the core's path on the tap:
+
+| device | size | stands for |
+|---|---|---|
+| xcn, xcp | 0.5 um nMOS, 4.5 um pMOS gate capacitors on tap | the tap wire and the selector's input side |
+| xtn, xtp | 0.55 um nMOS (gate on column), 0.3 um pMOS (gate on en_b) | the selector's transmission gate |
+| xfn, xfp | 4 um nMOS, 8 um pMOS gate capacitors behind it | the selector's output wire and the slicer input |
+
+The part behind the transmission gate matters. At ss_cold the gate's resistance rises and hides the far
+capacitance, at ff_hot it shows all of it. Capacitors on the tap alone cannot follow that over corners (Design
+failures, section tile_gate), but a copy of the gate with capacitors behind it does. The copy's nMOS takes column
+and its pMOS en_b, so it conducts in the selected tile, and en carries no ripple from the tap. The sizes
+were fitted on the extracted rings, not on the schematic, because the drawn core puts more wire on the path
+than the schematic does. The copy's gate widths differ from the selector's for the same reason.
+
+ring_single and ring_single_p were run for ten periods with tile_gate as their load (tile driving the ring's
+en, its gated into the row wire and row_tree_24) and with the core's path (selector, slicer and the wire load
+of the trap benches). The figures come from a scratch deck that is not kept, run with `signoff sim` on commit
+a3a93b0, with the rings, selector, slicer and tile_gate extracted and row_tree_24 and the kit buffers from
+their schematics. The wire between a ring's tap and its tile is not in it, because the array is not drawn yet.
+
+| corner | ring_single, core | with tile_gate | difference | ring_single_p, core | with tile_gate | difference |
+|---|---|---|---|---|---|---|
+| tt | 239.82 MHz | 240.46 MHz | +0.27% | 157.34 MHz | 157.42 MHz | +0.05% |
+| ss_cold | 177.10 MHz | 176.16 MHz | -0.53% | 120.25 MHz | 120.42 MHz | +0.14% |
+| ff_hot | 294.75 MHz | 295.14 MHz | +0.13% | 189.17 MHz | 188.35 MHz | -0.43% |
+
+The match asked for is 1% at each corner. A run of both rings with both loads costs about 10 CPU minutes over
+the three corners, so the tile bench does not print it.
+
+## Results
+
+The tile_gate bench drives the tap at 350 MHz (2.86 ns period, 1.38 ns high, 50 ps edges) through a kit
+sg13g2_buf_1, which stands for the fastest ring. Row and column rise at 1 ns and run at 2 ns. After eight tap
+periods row falls, then column, so the tile is deselected in both ways while the tap keeps toggling. Then
+the tile is read at rest with row, column and run low, once with the tap low (as ring_single leaves it) and
+once high (as ring_single_p leaves it), averaged over the last 100 ns of 300 ns.
+
+Figures from `signoff run signoff/tile_gate.toml -j 2` on commit a4d37c9, tile_gate extracted, row_tree_24
+and the kit buffers from their schematics:
+
+| corner | narrowest pulse at gated | fall delay | rise delay | gated held (of VDDA) | en lowest (of VDDA) | at rest, tap low | at rest, tap high |
+|---|---|---|---|---|---|---|---|
+| tt | 1426.0 ps | 215.7 ps | 228.1 ps | 0.963 | 0.995 | 0.13 nA | 0.04 nA |
+| ss_cold | 1422.5 ps | 344.0 ps | 355.5 ps | 0.962 | 0.996 | 0.01 nA | 0.003 nA |
+| ff_hot | 1418.8 ps | 165.3 ps | 163.3 ps | 0.965 | 0.995 | 4.92 nA | 4.26 nA |
+
+The rows ask for at least 600 ps of pulse (gated_pulse) and at least 0.9 of VDDA on gated while deselected
+(gated_hold). The delays run from the tap to gated at the tile. The current at rest flows only while the
+header is on: 64 tiles draw about 0.3 uA at ff_hot then, and nothing from VDD with the header off.
+
+The bench takes 36 CPU seconds for its three corners (50 s beside another run).
+
+## Layout
+
+The tile is drawn with the row placer as one nMOS row under one pMOS row, with VDDA and VSS rails on Metal1
+and Metal3. From left to right: run and en in one lane, the en NAND3 and inverter, the column lane, the gated
+NAND3, the gated and tap lane, the copied transmission gate, the tap capacitors, the far capacitors and the
+row lane. Every port is a Metal2 label on the outline, tap and en on the top edge and row, column, run and
+gated on the bottom edge.
+
+| block | width | height | area |
+|---|---|---|---|
+| tile_gate | 15.2 um | 18.9 um | 287.3 um2 |
+
+The tile is more than twice as wide as ring_single (7.0 um), so a single-ring row at a 7 um pitch needs the
+tile split into three or more placer rows of at most 7.0 um each, stacked under the ring with the nets
+passed between them in lanes that line up. The 8 um far pMOS sets the height and could be split across
+columns.
