@@ -59,7 +59,12 @@ their schematics. The wire between a ring's tap and its tile is not in it, becau
 | ss_cold | 177.10 MHz | 176.16 MHz | -0.53% | 120.25 MHz | 120.42 MHz | +0.14% |
 | ff_hot | 294.75 MHz | 295.14 MHz | +0.13% | 189.17 MHz | 188.35 MHz | -0.43% |
 
-The match asked for is 1% at each corner. A run of both rings with both loads costs about 10 CPU minutes over
+The match asked for is 1% at each corner. On the schematic the same deck (`signoff sim --schematic` on
+commit a4d37c9) runs the rings slower with the tile than with the core's path, by 2.88% to 4.85% for
+ring_single and 3.33% to 5.63% for ring_single_p. Neither side carries its drawn wiring there, and the drawn
+selector and slicer add more wire to the core's path than the drawn tile adds to its own tap. The array's
+rows are taken on extracted leaves, so the tile is fitted there, and its schematic does not predict the
+match. A run of both rings with both loads costs about 10 CPU minutes over
 the three corners, so the tile bench does not print it.
 
 ## Results
