@@ -75,7 +75,7 @@ periods row falls, then column, so the tile is deselected in both ways while the
 the tile is read at rest with row, column and run low, once with the tap low (as ring_single leaves it) and
 once high (as ring_single_p leaves it), averaged over the last 100 ns of 300 ns.
 
-Figures from `signoff run signoff/tile_gate.toml -j 2` on commit a4d37c9, tile_gate extracted, row_tree_24
+Figures from `signoff run signoff/tile_gate.toml -j 2` on commit 0981d7e, tile_gate extracted, row_tree_24
 and the kit buffers from their schematics:
 
 | corner | narrowest pulse at gated | fall delay | rise delay | gated held (of VDDA) | en lowest (of VDDA) | at rest, tap low | at rest, tap high |
