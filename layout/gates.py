@@ -1,5 +1,5 @@
 # selector and slicer
-from shared import Block, draw_rows
+from shared import Block, draw_rows, ports
 
 
 def draw_selector():
@@ -70,4 +70,92 @@ def draw_slicer():
         "clock_b_high": 6,
     }
     draw_rows(block, columns, tracks, bridges=[("clock_b", "clock_b_high")])
+    return block
+
+
+def draw_array_mux():
+    block = Block("array_mux")
+
+    def power_gate(row, letter):
+        gated, foot = f"gated_{row}", f"foot_{row}"
+        return [
+            ("lane", f"in_{row}", None),
+            ((f"x{letter}2n", 0.3, "VSS", "power", foot), (f"x{letter}2p", 0.15, "VDD", "power", gated)),
+            ((f"x{letter}1n", 0.3, foot, f"in_{row}", gated), (f"x{letter}1p", 0.3, "VDD", f"in_{row}", gated)),
+        ]
+
+    nand = [
+        (("xo1n", 0.52, "stack1", "gated_alln", "out"), ("xo1p", 0.3, "VDD", "gated_alln", "out")),
+        (("xo2n", 0.52, "stack2", "gated_allp", "stack1"), ("xo2p", 0.3, "VDD", "gated_allp", "out")),
+        (("xo3n", 0.52, "stack3", "gated_single", "stack2"), ("xo3p", 0.3, "VDD", "gated_single", "out")),
+        (("xo4n", 0.52, "VSS", "gated_single_p", "stack3"), ("xo4p", 0.3, "VDD", "gated_single_p", "out")),
+    ]
+    # power enters at the far left, where its track starts
+    columns = [("lane", None, "power")] + power_gate("alln", "a") + power_gate("allp", "b") + nand
+    columns += [("lane", None, "out")] + power_gate("single", "c") + power_gate("single_p", "d")
+
+    # Nets that share a track never overlap along it: the two left rows end where the NAND4
+    # starts and the two right rows begin after it.
+    tracks = {
+        "in_alln": 0, "in_allp": 0, "in_single": 0, "in_single_p": 0,
+        "foot_alln": 1, "foot_allp": 1, "foot_single": 1, "foot_single_p": 1, "stack1": 1, "stack3": 1,
+        "stack2": 2,
+        "gated_alln": 3, "gated_single": 3,
+        "gated_allp": 4, "gated_single_p": 4,
+        "out": 5,
+        "power": 6,
+    }
+    draw_rows(block, columns, tracks)
+    return block
+
+
+def draw_header():
+    block = Block("header")
+
+    # driver inverter, with power entering at the bottom edge
+    columns = [("lane", "power", None), (("xdn", 0.3, "VSS", "power", "gate"), ("xdp", 0.6, "VDD", "power", "gate"))]
+    gate_y = draw_rows(block, columns, {"power": 0, "gate": 1})["gate"]
+    vdd_y = ports(block)["VDD"][1]
+    driver_right = block.cell.dbbox().right
+
+    # switch, twelve fingers, sources up to the VDD strap and drains down to the VDDA strap
+    x0 = driver_right + 1.0
+    y0 = vdd_y - 3.5
+    switch = block.device("pmos", x0, y0, w="26.4u", l="0.2u", ng=12)
+    active_right = x0 + 7.26
+    for number, strip in enumerate(switch.metal):
+        if number % 2 == 0:
+            block.rect("Metal1", strip.left, strip.top, strip.right, vdd_y - 0.6)
+        else:
+            block.rect("Metal1", strip.left, strip.bottom, strip.right, 0.7)
+
+    # well tie right of the switch
+    # A well thicker than about 3 um gets a generated nBuLay, which then sits too close to the
+    # driver's tie, so the tie goes beside the switch and the well stays as tall as the switch.
+    tie_x = active_right + 0.7
+    block.device("ntap1", tie_x, y0 + 0.6, w="1u", l="1u")
+    block.rect("Metal1", tie_x + 0.2, y0 + 0.6, tie_x + 0.8, vdd_y)
+    right = tie_x + 1.4
+    block.rect("NWell", driver_right, y0 - 0.31, right, y0 + 2.51)
+
+    # VDD strap, joined to the driver's rail
+    block.rect("Metal1", driver_right - 0.2, vdd_y - 0.6, tie_x + 1.0, vdd_y + 0.6)
+    block.rect("Metal2", x0, vdd_y - 0.6, active_right, vdd_y + 0.6)
+    block.rect("Metal3", driver_right - 0.5, vdd_y - 0.5, right, vdd_y + 0.5)
+    for k in range(5):
+        block.via(x0 + 0.6 + 1.5 * k, vdd_y, "Metal1", "Metal3", columns=2, rows=2)
+
+    # VDDA strap along the bottom edge
+    block.rect("Metal1", x0, 0, active_right, 0.7)
+    block.rect("Metal2", x0, 0, active_right, 0.7)
+    for k in range(5):
+        block.via(x0 + 0.6 + 1.5 * k, 0.35, "Metal1", "Metal2", columns=2, rows=2)
+    block.pin("VDDA", "Metal2", (x0 + active_right) / 2, 0.35)
+
+    # gates joined by a poly bar below the fingers, contacted left of the switch
+    contact_x = x0 - 0.6
+    block.rect("GatPoly", contact_x - 0.2, y0 - 0.5, switch.gates[-1].right, y0 - 0.18)
+    block.via(contact_x, y0 - 0.34, "GatPoly", "Metal1")
+    block.wire("Metal1", 0.16, (driver_right - 1.0, gate_y), (contact_x, gate_y), (contact_x, y0 - 0.34))
+
     return block

@@ -148,7 +148,7 @@ def draw_rows(block, columns, tracks, bridges=(), supply="VDD"):
     Where an nMOS and the pMOS above it put different nets at the same place, the nMOS net's track
     must be the lower one, or their stubs overlap. An nMOS terminal on the supply must face a pMOS
     terminal on the supply, and a pMOS terminal on VSS an nMOS terminal on VSS. The upper rail is
-    named supply (VDD, or VDDA for the blocks behind the header)."""
+    named supply (VDD, or VDDA for the blocks behind the header). Returns the height of each net's track."""
     devices = [column for column in columns if column[0] != "lane"]
     n_height = max(max(n[1], 0.3) for n, p in devices if n)
     p_height = max(max(p[1], 0.3) for n, p in devices if p)
@@ -265,6 +265,8 @@ def draw_rows(block, columns, tracks, bridges=(), supply="VDD"):
         if right - left < 0.6:
             left, right = (left + right) / 2 - 0.3, (left + right) / 2 + 0.3
         block.rect("Metal1", left, track_y(net) - 0.08, right, track_y(net) + 0.08)
+
+    return {net: track_y(net) for net in tracks}
 
 
 def ports(block):
