@@ -18,6 +18,12 @@ cwire_clock count_clk VSS 5f
 xidle VSS VSS VSS VSS VSS idle_out VDDI VSS array_mux
 vidle VDDI 0 {vdd}
 
+* a third copy with power low and every input at mid-supply, where a row tree's output
+* would pass while VDDA collapses, to show that no input draws current through the gates
+xmid mid mid mid mid VSS mid_out VDDH VSS array_mux
+vmid mid 0 {vdd/2}
+vmidsupply VDDH 0 {vdd}
+
 * supply
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -44,7 +50,7 @@ xbclear clear clear_src VDD VSS sg13g2_buf_1
 .tran 20p 15.8n
 
 .control
-save v(vdd) v(out) i(vidle)
+save v(vdd) v(out) i(vidle) i(vmidsupply)
 
 foreach index 0 1 2 3
   alterparam input = $index
@@ -76,10 +82,12 @@ run
 let highest = -10
 let lowest = 10
 let idle_current = 1
+let mid_current = 1
 meas tran highest max v(out) from=2n
 meas tran lowest min v(out) from=2n
 meas tran idle_current avg i(vidle) from=11n to=15.8n
-if highest < -1 | lowest > 1 | idle_current > 0
+meas tran mid_current avg i(vmidsupply) from=11n to=15.8n
+if highest < -1 | lowest > 1 | idle_current > 0 | mid_current > 0
   echo "error: the power-low run gave no figures"
   quit 1
 end
@@ -89,7 +97,9 @@ if -lowest > highest
 end
 let out_excursion = excursion / v(vdd)[0]
 let idle_na = -idle_current * 1e9
+let mid_input_na = -mid_current * 1e9
 echo "out_excursion = $&out_excursion"
 echo "idle_na = $&idle_na"
+echo "mid_input_na = $&mid_input_na"
 .endc
 .end
