@@ -318,3 +318,12 @@ half-length pull-up, which runs the ring past the slicer's rating, reaches 1.79 
 drawn ring has read about 15% above its schematic. A topology whose period does not follow the threshold
 would not measure a trap either, because a trap is a threshold step. The spread stays unmet, in
 signoff/pending with the extracted figures of CI's run.
+
+## Generated nBuLay in the header
+
+**NBL.b in the first drawing of the header.** The first header drawing put two ntap1 ties under the VDD strap
+above the switch and one NWell over the switch and the ties, 4.6 um tall. The kit's DRC deck generates an
+nBuLay inside any NWell wider than about 3 um (the well shrunk by 1.495 um and grown by 0.495 um), and that
+shape stood 1.26 um from the nBuLay that the driver's ntap1 draws, against the 1.5 um of NBL.b
+(`signoff run signoff/header.toml --only drawn`). The fix moves the tie beside the switch, so the well is only
+as tall as the switch (2.82 um) and generates no nBuLay, and the next run passed drc and lvs.
