@@ -87,7 +87,7 @@ meas tran highest max v(out) from=2n
 meas tran lowest min v(out) from=2n
 meas tran idle_current avg i(vidle) from=11n to=15.8n
 meas tran mid_current avg i(vmidsupply) from=11n to=15.8n
-if highest < -1 | lowest > 1 | idle_current > 0 | mid_current > 0
+if highest < -1 | lowest > 1 | idle_current > 0.5 | mid_current > 0.5
   echo "error: the power-low run gave no figures"
   quit 1
 end

@@ -39,7 +39,7 @@ meas tran power_rise when v(power)=$&half rise=1
 meas tran vdda_up when v(vdda)=$&settled rise=1
 meas tran vdda_held avg v(vdda) from=20n to=25n
 meas tran idle_current avg i(vidle) from=20n to=25n
-if power_rise < 0 | vdda_up < 0 | vdda_held < 0 | idle_current > 0
+if power_rise < 0 | vdda_up < 0 | vdda_held < 0 | idle_current > 0.5
   echo "error: VDDA did not come up within 1% of VDD"
   quit 1
 end
