@@ -31,8 +31,9 @@ the high pulse at out came out 36 ps shorter than the low pulse at tt, and 0.52 
 to 19 ps over the four inputs (schematic, scratch runs of the bench deck at tt with the NAND4 nMOS at 0.4 to
 0.6 um, not kept). The kit buffer that drives the bench's input adds about 8 ps of its own. On the extracted
 block, over corners and inputs, the high pulse at out is 2 to 36 ps longer than the low pulse, and out rises
-248 to 562 ps after the source edge, buffer included (the waveforms of the run on 315c442 below, read with a
-scratch script that is not kept).
+248 to 562 ps after the source edge, buffer included (the waveforms of the same run of the configuration on
+commit 315c442, whose blocks and stimulus are those of the results below, read with a scratch script that is
+not kept).
 
 The inputs come from row trees on VDDA, which sits 6 to 8 mV below VDD with a ring running. That leaves
 the input pMOS with a few millivolts of gate drive, which is far below its threshold.
@@ -66,7 +67,7 @@ for the switch's off current, because it then has the whole supply across it.
 ## Results
 
 Figures from `signoff run signoff/array_mux.toml -j 2` and `signoff run signoff/header.toml -j 2` on commit
-315c442, both blocks extracted, the slicer and the kit buffers from their schematics. Both runs ended in
+914e6b0, both blocks extracted, the slicer and the kit buffers from their schematics. Both runs ended in
 SIGNOFF PASS.
 
 | figure | limit | tt | ss_cold | ff_hot |
@@ -83,13 +84,12 @@ At ff_hot the two blocks draw 13.7 and 48.4 nA with power low, against the 20 an
 budget. The extraction holds capacitance only, so the drop leaves out the straps, which are a few squares of
 Metal1 and Metal2 in parallel and add well under a millivolt at 60 uA. At ss, 1.08 V and 105 C the drop is
 9.88 mV and the settle time 5.27 ns (`signoff sim signoff/header.toml header --corner ss_cold --at temp=105 -j 1`
-on commit 315c442, extracted).
+on commit 914e6b0, extracted).
 
 The array_mux bench runs each input in turn for four periods at 350 MHz with power high, then every input
 together with power low, and reads the idle currents from two more copies at rest in the same run. It takes
-31.4 CPU seconds over its three corners, and the header bench 4.3 (`/usr/bin/time signoff sim ... --corner
-tt,ss_cold,ff_hot -j 1`, extracted, on commits 4cf628c and 2fb837f, whose benches and blocks are those of
-315c442).
+35.6 CPU seconds over its three corners, and the header bench 5.7 (`/usr/bin/time signoff sim ... --corner
+tt,ss_cold,ff_hot -j 1`, extracted, on commit 914e6b0).
 
 ## Layout
 
