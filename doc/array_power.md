@@ -31,9 +31,9 @@ the high pulse at out came out 36 ps shorter than the low pulse at tt, and 0.52 
 to 19 ps over the four inputs (schematic, scratch runs of the bench deck at tt with the NAND4 nMOS at 0.4 to
 0.6 um, not kept). The kit buffer that drives the bench's input adds about 8 ps of its own. On the extracted
 block, over corners and inputs, the high pulse at out is 2 to 36 ps longer than the low pulse, and out rises
-248 to 562 ps after the source edge, buffer included (the waveforms of the same run of the configuration on
-commit 315c442, whose blocks and stimulus are those of the results below, read with a scratch script that is
-not kept).
+248 to 562 ps after the source edge, buffer included (the waveforms of `signoff run signoff/array_mux.toml -j 2`
+on commit 315c442, whose blocks and stimulus are those of the results below, read with a scratch script that
+is not kept).
 
 The inputs come from row trees on VDDA, which sits 6 to 8 mV below VDD with a ring running. That leaves
 the input pMOS with a few millivolts of gate drive, which is far below its threshold.
