@@ -75,13 +75,18 @@ wire-load: layout
 	python3 scripts/wire_load.py build/extracted benches/wire_load.inc \
 		--run "make wire-load on commit $$(git rev-parse --short HEAD)"
 
-# the shortest bench of each block, and the rings bench for the frequency ranges, at the crossings
-# of the ranges, a recorded run outside CI
+# the shortest bench of each block, the rings bench for the frequency ranges and the array leaves'
+# benches, at the crossings of the ranges, a recorded run outside CI
 CROSSINGS := signoff/crossings/crossings.toml
+ARRAY_LEAF_CROSSINGS := signoff/crossings/array_leaves.toml
+ARRAY_LEAF_BENCHES := row_tree array_mux header
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_hot,slow_fast_passives,fast_slow_passives
 crossings: layout
 	for bench in startup trap trap_p enable_p edges leakage rings; do \
 		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 || exit 1; \
+	done
+	for bench in $(ARRAY_LEAF_BENCHES); do \
+		$(SIGNOFF) sim $(ARRAY_LEAF_CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 || exit 1; \
 	done
 
 # ring frequencies at tt with every extracted capacitor 10% down and up, a recorded run outside CI
