@@ -20,11 +20,17 @@ rwire gated far 100
 cwire_far far VSS 17.5f
 
 * row tree, the farthest tile on in0, its slowest input, and the other inputs high as unselected tiles hold
-* them. array_mux lies beyond the tree's output and does not reach gated, so 3.2 fF of wire stands for it.
+* them
 .include $ROOT/analog/row_tree_24.spice
 xtree far VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + out VDD VSS row_tree_24
+
+* array_mux behind 20 um of wire, powered, the other rows idle low
+* Nothing past it reaches gated, so its output carries only the core's selected wire.
+.include $ROOT/analog/array_mux.spice
 cout out VSS 3.2f
+xmux VSS VSS out VSS VDD mux_out VDD VSS array_mux
+cmux mux_out VSS 6.21f
 
 * supply
 vdd VDD 0 {vdd}
