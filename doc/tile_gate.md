@@ -70,13 +70,14 @@ the three corners, so the tile bench does not print it.
 ## Results
 
 The tile_gate bench drives the tap at 350 MHz (2.86 ns period, 1.38 ns high, 50 ps edges) through a kit
-sg13g2_buf_1, which stands for the fastest ring. Row and column rise at 1 ns and run at 2 ns. After eight tap
+sg13g2_buf_1, which stands for the fastest ring. gated drives in0 of row_tree_24, its slowest input,
+through the row wire, and the tree drives array_mux through 3.2 fF of wire. Row and column rise at 1 ns and run at 2 ns. After eight tap
 periods row falls, then column, so the tile is deselected in both ways while the tap keeps toggling. Then
 the tile is read at rest with row, column and run low, once with the tap low (as ring_single leaves it) and
 once high (as ring_single_p leaves it), averaged over the last 100 ns of 300 ns.
 
-Figures from `signoff run signoff/tile_gate.toml -j 2` on commit 0981d7e, tile_gate extracted, row_tree_24
-and the kit buffers from their schematics:
+Figures from `signoff run signoff/tile_gate.toml -j 2` on commit c1f67f3, tile_gate extracted, row_tree_24,
+array_mux and the kit buffers from their schematics:
 
 | corner | narrowest pulse at gated | fall delay | rise delay | gated held (of VDDA) | en lowest (of VDDA) | at rest, tap low | at rest, tap high |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +89,8 @@ The rows ask for at least 600 ps of pulse (gated_pulse) and at least 0.9 of VDDA
 (gated_hold). The delays run from the tap to gated at the tile. The current at rest flows only while the
 header is on: 64 tiles draw about 0.3 uA at ff_hot then, and nothing from VDD with the header off.
 
-The bench takes 36 CPU seconds for its three corners (50 s beside another run).
+The bench takes 36 to 50 CPU seconds for its three corners, measured with `/usr/bin/time` on
+`signoff sim signoff/tile_gate.toml tile_gate --corner tt,ss_cold,ff_hot -j 1` on a loaded machine.
 
 ## Layout
 
