@@ -27,6 +27,10 @@ xcn VSS tap VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; tap wire and the selector's in
 xcp VDDA tap VDDA VDDA sg13_lv_pmos w=4.5u l=0.13u
 xtn tap column far VSS sg13_lv_nmos w=0.55u l=0.13u ; on in the selected tile, column is stiffer than en
 xtp tap en_b far VDDA sg13_lv_pmos w=0.3u l=0.13u ; narrow, it sets ring_single against ring_single_p
-xfn VSS far VSS VSS sg13_lv_nmos w=4u l=0.13u ; selector output wire and the slicer input
-xfp VDDA far VDDA VDDA sg13_lv_pmos w=8u l=0.13u
+xfn1 VSS far VSS VSS sg13_lv_nmos w=1.35u l=0.13u ; selector output wire and the slicer input, in three
+xfn2 VSS far VSS VSS sg13_lv_nmos w=1.35u l=0.13u
+xfn3 VSS far VSS VSS sg13_lv_nmos w=1.3u l=0.13u
+xfp1 VDDA far VDDA VDDA sg13_lv_pmos w=2.7u l=0.13u
+xfp2 VDDA far VDDA VDDA sg13_lv_pmos w=2.7u l=0.13u
+xfp3 VDDA far VDDA VDDA sg13_lv_pmos w=2.6u l=0.13u
 .ends

@@ -1,5 +1,5 @@
 # selector, slicer and the ring array's gates
-from shared import Block, draw_rows, ports
+from shared import COLUMN, EDGE, LANE, Block, draw_rows, ports
 
 
 def draw_selector():
@@ -239,31 +239,82 @@ def draw_header():
 
 
 def draw_tile_gate():
-    block = Block("tile_gate")
-    columns = [
-        ("lane", "run", "en"),
-        (("xen1", 0.3, "en_b", "run", "ea"), ("xep1", 0.3, "en_b", "run", "VDDA")),
-        (("xen2", 0.3, "ea", "row", "eb"), ("xep2", 0.3, "VDDA", "row", "en_b")),
-        (("xen3", 0.3, "eb", "column", "VSS"), ("xep3", 0.3, "en_b", "column", "VDDA")),
-        (("xin", 0.15, "VSS", "en_b", "en"), ("xip", 0.3, "VDDA", "en_b", "en")),
-        ("lane", "column", None),
-        (("xgn3", 1.2, "VSS", "column", "gb"), ("xgp3", 0.3, "VDDA", "column", "gated")),
-        (("xgn2", 1.2, "gb", "row", "ga"), ("xgp2", 0.3, "gated", "row", "VDDA")),
-        (("xgn1", 1.2, "ga", "tap", "gated"), ("xgp1", 0.9, "gated", "tap", "VDDA")),
-        ("lane", "gated", "tap"),
-        (("xtn", 0.55, "tap", "column", "far"), ("xtp", 0.3, "tap", "en_b", "far")),
-        (("xcn", 0.5, "VSS", "tap", "VSS"), ("xcp", 4.5, "VDDA", "tap", "VDDA")),
-        (("xfn", 4, "VSS", "far", "VSS"), ("xfp", 8, "VDDA", "far", "VDDA")),
-        ("lane", "row", None),
+    """Four placer rows of at most 7 um, stacked so that tile_gate fits under ring_single. Each row
+    holds three columns between four lanes, and a net passes from one row to the next in lanes at the
+    same place: column, row, run and gated (or tap) from the bottom, then en_b, far and en above."""
+    stages = [
+        ("tile_gate_gated", [
+            ("lane", "column", "column"),
+            (("xgn3", 1.2, "VSS", "column", "gb"), ("xgp3", 0.3, "VDDA", "column", "gated")),
+            ("lane", "row", "row"),
+            (("xgn2", 1.2, "gb", "row", "ga"), ("xgp2", 0.3, "gated", "row", "VDDA")),
+            ("lane", "run", "run"),
+            (("xgn1", 1.2, "ga", "tap", "gated"), ("xgp1", 0.9, "gated", "tap", "VDDA")),
+            ("lane", "gated", "tap"),
+        ], {"gb": 0, "ga": 1, "gated": 2, "column": 3, "tap": 3, "row": 4, "run": 4}),
+        ("tile_gate_enable", [
+            ("lane", "column", "column"),
+            (("xen3", 0.3, "VSS", "column", "eb"), ("xep3", 0.3, "VDDA", "column", "en_b")),
+            ("lane", "row", "en_b"),
+            (("xen2", 0.3, "eb", "row", "ea"), ("xep2", 0.3, "en_b", "row", "VDDA")),
+            ("lane", "run", None),
+            (("xen1", 0.3, "ea", "run", "en_b"), ("xep1", 0.3, "VDDA", "run", "en_b")),
+            ("lane", "tap", "tap"),
+        ], {"eb": 0, "ea": 1, "column": 2, "row": 2, "run": 2, "tap": 2, "en_b": 3}),
+        ("tile_gate_copy", [
+            ("lane", "column", "far"),
+            (("xtn", 0.55, "tap", "column", "far"), ("xtp", 0.3, "tap", "en_b", "far")),
+            ("lane", "en_b", None),
+            (("xin", 0.15, "VSS", "en_b", "en"), ("xip", 0.3, "VDDA", "en_b", "en")),
+            ("lane", None, "en"),
+            (("xcn", 0.5, "VSS", "tap", "VSS"), ("xcp", 4.5, "VDDA", "tap", "VDDA")),
+            ("lane", "tap", "tap"),
+        ], {"column": 0, "far": 1, "en_b": 2, "en": 3, "tap": 4}),
+        ("tile_gate_far", [
+            ("lane", "far", None),
+            (("xfn1", 1.35, "VSS", "far", "VSS"), ("xfp1", 2.7, "VDDA", "far", "VDDA")),
+            ("lane", None, None),
+            (("xfn2", 1.35, "VSS", "far", "VSS"), ("xfp2", 2.7, "VDDA", "far", "VDDA")),
+            ("lane", "en", "en"),
+            (("xfn3", 1.3, "VSS", "far", "VSS"), ("xfp3", 2.6, "VDDA", "far", "VDDA")),
+            ("lane", "tap", "tap"),
+        ], {"far": 0, "en": 1, "tap": 2}),
     ]
-    tracks = {
-        "run": 0, "eb": 0, "gb": 0, "far": 0,
-        "row": 1,
-        "ea": 2, "ga": 2,
-        "en": 3, "gated": 3,
-        "tap": 4,
-        "column": 5,
-        "en_b": 6,
-    }
-    draw_rows(block, columns, tracks, supply="VDDA")
+    lanes = [EDGE + 0.25 + k * (LANE + COLUMN) for k in range(4)]
+
+    # The rows stand apart, so that no NWell meets the next row's substrate ties, and their lane pads
+    # are joined in Metal2 across the gap. VSS and VDDA straps on Metal4 join the rails.
+    gap = 0.6
+    block = Block("tile_gate")
+    y = 0.0
+    rails = {"VSS": [], "VDDA": []}
+    tops = []
+    for number, (name, columns, tracks) in enumerate(stages):
+        stage = Block(name)
+        draw_rows(stage, columns, tracks, supply="VDDA")
+        height = stage.cell.dbbox().top
+        block.place(stage, 0, y)
+        rails["VSS"].append(y + 0.5)
+        rails["VDDA"].append(y + height - 0.8)
+        if number:
+            below = stages[number - 1][1][0::2]
+            for x, lower, upper in zip(lanes, below, columns[0::2]):
+                if lower[2] and upper[1]:
+                    block.rect("Metal2", x - 0.25, y - gap - 0.5, x + 0.25, y + 0.5)
+        tops.append(y + height)
+        y += height + gap
+
+    for net, x in (("VSS", 1.6), ("VDDA", 5.2)):
+        block.rect("Metal4", x - 0.3, rails[net][0] - 0.4, x + 0.3, rails[net][-1] + 0.4)
+        for rail in rails[net]:
+            block.via(x, rail, "Metal3", "Metal4")
+        block.pin(net, "Metal4", x, rails[net][0] if net == "VSS" else rails[net][-1])
+
+    for x, (_, port, _) in zip(lanes, stages[0][1][0::2]):
+        block.rect("Metal2", x - 0.25, 0, x + 0.25, 0.5)
+        block.pin(port, "Metal2", x, 0.25)
+    for x, (_, _, port) in zip(lanes, stages[-1][1][0::2]):
+        if port:
+            block.rect("Metal2", x - 0.25, tops[-1] - 0.5, x + 0.25, tops[-1])
+            block.pin(port, "Metal2", x, tops[-1] - 0.25)
     return block
