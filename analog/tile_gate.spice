@@ -24,7 +24,7 @@ xgn3 gb column VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 * whole at ff_hot, as the slicer input is behind the selector, which capacitors on the tap alone cannot
 * follow. The widths were fitted on the extracted rings, whose drawn core puts more wire on the path.
 xcn VSS tap VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; tap wire and the selector's input side
-xcp VDDA tap VDDA VDDA sg13_lv_pmos w=4.5u l=0.13u
+xcp VDDA tap VDDA VDDA sg13_lv_pmos w=3.1u l=0.13u
 xtn tap column far VSS sg13_lv_nmos w=0.55u l=0.13u ; on in the selected tile, column is stiffer than en
 xtp tap en_b far VDDA sg13_lv_pmos w=0.3u l=0.13u ; narrow, it sets ring_single against ring_single_p
 xfn1 VSS far VSS VSS sg13_lv_nmos w=1.35u l=0.13u ; selector output wire and the slicer input, in three

@@ -267,7 +267,7 @@ def draw_tile_gate():
             ("lane", "en_b", None),
             (("xin", 0.15, "VSS", "en_b", "en"), ("xip", 0.3, "VDDA", "en_b", "en")),
             ("lane", None, "en"),
-            (("xcn", 0.5, "VSS", "tap", "VSS"), ("xcp", 4.5, "VDDA", "tap", "VDDA")),
+            (("xcn", 0.5, "VSS", "tap", "VSS"), ("xcp", 3.1, "VDDA", "tap", "VDDA")),
             ("lane", "tap", "tap"),
         ], {"column": 0, "far": 1, "en_b": 2, "en": 3, "tap": 4}),
         ("tile_gate_far", [

@@ -94,17 +94,24 @@ The bench takes 36 to 50 CPU seconds for its three corners, measured with `/usr/
 
 ## Layout
 
-The tile is drawn with the row placer as one nMOS row under one pMOS row, with VDDA and VSS rails on Metal1
-and Metal3. From left to right: run and en in one lane, the en NAND3 and inverter, the column lane, the gated
-NAND3, the gated and tap lane, the copied transmission gate, the tap capacitors, the far capacitors and the
-row lane. Every port is a Metal2 label on the outline, tap and en on the top edge and row, column, run and
-gated on the bottom edge.
+The tile is four placer rows stacked under the ring, each 6.8 um wide, so that it fits under ring_single
+(7.0 um). Each row holds three device columns between four lanes, and the lanes sit at the same places in
+every row, so a net passes from one row to the next in a lane. From the bottom:
+
+| row | devices | lanes, bottom to top |
+|---|---|---|
+| 1 | the gated NAND3 | column, row, run pass up; gated leaves at the bottom, tap comes down |
+| 2 | the enable NAND3 | column passes up; row comes in and en_b leaves upwards; run ends; tap passes down |
+| 3 | the copied transmission gate, the en inverter, the tap capacitors | column comes in and far leaves upwards; en_b ends; en leaves upwards; tap passes down |
+| 4 | the far capacitors, in three columns | far ends; en and tap pass through |
+
+The rows stand 0.6 um apart, so that no NWell meets the next row's substrate ties, and the lane pads are
+joined in Metal2 across the gaps. Two Metal4 straps join the rails of the four rows, VSS on the left and
+VDDA on the right. Every port is a label on the outline: tap and en on the top edge, row, column, run and
+gated on the bottom edge, both on Metal2, and VSS and VDDA on the straps.
 
 | block | width | height | area |
 |---|---|---|---|
-| tile_gate | 15.2 um | 18.9 um | 287.3 um2 |
+| tile_gate | 6.8 um | 35.7 um | 242.8 um2 |
 
-The tile is more than twice as wide as ring_single (7.0 um), so a single-ring row at a 7 um pitch needs the
-tile split into three or more placer rows of at most 7.0 um each, stacked under the ring with the nets
-passed between them in lanes that line up. The 8 um far pMOS sets the height and could be split across
-columns.
+The tap runs the whole height of the tile in its lane, so its wire is part of the copied load.
