@@ -341,3 +341,8 @@ rings: every ratio is within 0.6% (Tile gate, section Tap load).
 **en rippled with the tap.** In the first drawn version the copied transmission gate took en and en_b as its
 gates, and the tap's edges coupled into en, which only a 0.3 um pMOS holds: en read 1.2061 V on a 1.2 V
 supply at tt. The copy's nMOS now takes column, a line driven by the logic, and its pMOS en_b.
+
+**The stacked layout slowed the rings.** Drawn in four rows to fit the 7 um pitch, the tile carries its tap
+through a lane the whole height of the tile. That wire ran ring_single 1.0% to 1.9% and ring_single_p 1.0%
+to 1.4% slower than the core's path (extracted, scratch runs on commit 2c47847). The tap pMOS
+capacitor was narrowed from 4.5 to 3.1 um, between two measured widths.
