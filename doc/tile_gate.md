@@ -92,7 +92,7 @@ by up to 3% of VDDA on the bench's 50 ps tap edges. The extracted tile couples t
 into en_b (0.4 fF, besides the copied gate's pMOS), and only narrow devices hold them. The single-row layout
 dipped by 0.5%. The dip is far from any threshold, and the ring's own tap edges are much slower.
 
-The bench takes 36 to 50 CPU seconds for its three corners, measured with `/usr/bin/time` on
+The bench takes 36 to 54 CPU seconds for its three corners, measured with `/usr/bin/time` on
 `signoff sim signoff/tile_gate.toml tile_gate --corner tt,ss_cold,ff_hot -j 1` on a loaded machine.
 
 ## Layout
