@@ -327,3 +327,22 @@ nBuLay inside any NWell wider than about 3 um (the well shrunk by 1.495 um and g
 shape stood 1.26 um from the nBuLay that the driver's ntap1 draws, against the 1.5 um of NBL.b
 (`signoff run signoff/header.toml --only drawn`). The fix moves the tie beside the switch, so the well is only
 as tall as the switch (2.82 um) and generates no nBuLay, and the next run passed drc and lvs.
+
+## tile_gate
+
+**Tap load of plain gate capacitors did not track the core over corners.** The first load was a pair of MOS
+gate capacitors on the tap, sized on the schematic. Between ss_cold and ff_hot the schematic ring_single's
+frequency with it moved 2.2% against its frequency behind the core's selector and slicer, and a linear
+capacitor moved 4.6% (scratch decks, `signoff sim --schematic`, not kept). In the core, about half of the
+tap's load sits behind the selector's transmission gate, whose resistance rises at ss_cold and hides it. The
+tile now carries a copy of that gate with capacitors behind it, and its sizes were fitted on the extracted
+rings: every ratio is within 0.6% (Tile gate, section Tap load).
+
+**en rippled with the tap.** In the first drawn version the copied transmission gate took en and en_b as its
+gates, and the tap's edges coupled into en, which only a 0.3 um pMOS holds: en read 1.2061 V on a 1.2 V
+supply at tt. The copy's nMOS now takes column, a line driven by the logic, and its pMOS en_b.
+
+**The stacked layout slowed the rings.** Drawn in four rows to fit the 7 um pitch, the tile carries its tap
+through a lane the whole height of the tile. That wire ran ring_single 1.0% to 1.9% and ring_single_p 1.0%
+to 1.4% slower than the core's path (extracted, scratch runs on commit 2c47847). The tap pMOS
+capacitor was narrowed from 4.5 to 3.1 um, between two measured widths.
