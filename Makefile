@@ -79,7 +79,7 @@ wire-load: layout
 # benches, at the crossings of the ranges, a recorded run outside CI
 CROSSINGS := signoff/crossings/crossings.toml
 ARRAY_LEAF_CROSSINGS := signoff/crossings/array_leaves.toml
-ARRAY_LEAF_BENCHES := row_tree array_mux header
+ARRAY_LEAF_BENCHES := tile_gate row_tree array_mux header
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_hot,slow_fast_passives,fast_slow_passives
 crossings: layout
 	for bench in startup trap trap_p enable_p edges leakage rings; do \
