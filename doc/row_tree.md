@@ -47,30 +47,31 @@ on commit 6d0a3cf. Each entry is the rise delay of out minus its fall delay.
 | ss_cold | -11, -23, -13 ps | -47 ps | -3, -20, 0 ps | -23 ps |
 | ff_hot | -8, +1, +1 ps | -5 ps | -8, +24, +11 ps | +26 ps |
 
-The stand-in tile adds +48 to +94 ps of its own, because its three-high nMOS stack pulls the row wire down
-more slowly than its pMOS pulls it up.
+These levels were tuned behind a stand-in tile (a NAND3 of 1 um devices), which added +48 to +94 ps of its
+own. tile_gate, balanced into the row wire, adds far less (the results below).
 
 ## Results
 
-The row_tree bench drives in0 of each tree from a tile at 350 MHz through the row wire (a pi of 35 fF and
-100 Ohm). in0 sits next to the rail in every gate on its path and has the longest second-level track, so it
-is the slowest input. The other inputs are held high. After six tap periods the tap stays low, and the idle
-current from VDDA is averaged over the last 5 ns with every input high.
+The row_tree bench drives in0 of each tree from a selected tile_gate at 350 MHz through the row wire (a pi
+of 35 fF and 100 Ohm), and out drives 3.2 fF of wire into array_mux with power high. in0 sits next to the
+rail in every gate on its path and has the longest second-level track, so it is the slowest input. The other
+inputs are held high. After six tap periods the tap stays low, and the idle current from VDDA is averaged
+over the last 5 ns with every input high.
 
-Figures from `signoff run signoff/row_tree.toml -j 2` on commit b46bac9, trees extracted, the tile and
-array_mux stand-ins and the kit buffers from their schematics:
+Figures from `signoff sim signoff/row_tree.toml row_tree --corner tt,ss_cold,ff_hot -j 1` on commit 989a753,
+trees extracted, tile_gate, array_mux and the kit buffers from their schematics:
 
 | corner | narrowest pulse at out, 8 / 24 | skew, tap to out, 8 / 24 | idle current, 8 / 24 |
 |---|---|---|---|
-| tt | 1387.5 / 1349.5 ps | 37.3 / 75.2 ps | 0.29 / 0.38 nA |
-| ss_cold | 1378.9 / 1354.6 ps | 46.1 / 70.2 ps | 0.008 / 0.015 nA |
-| ff_hot | 1386.4 / 1354.5 ps | 42.0 / 73.8 ps | 45.2 / 67.3 nA |
+| tt | 1396.9 / 1430.0 ps | 51.3 / 18.2 ps | 0.29 / 0.38 nA |
+| ss_cold | 1339.3 / 1357.1 ps | 112.8 / 95.0 ps | 0.008 / 0.015 nA |
+| ff_hot | 1424.3 / 1406.9 ps | 16.4 / 12.4 ps | 45.2 / 67.3 nA |
 
 The rows ask for at least 600 ps of pulse (tree_pulse) and at most 400 ps of skew (tree_skew). The delay
-from the tap to out is 0.35 to 0.92 ns through row_tree_8 and 0.49 to 1.30 ns through row_tree_24, of which
-the tile and the row wire take 0.12 to 0.36 ns. The idle current flows only while the header is on.
+from the tile's tap to out is 0.37 to 0.95 ns through row_tree_8 and 0.52 to 1.30 ns through row_tree_24,
+the fall being the slower edge at ss_cold. The idle current flows only while the header is on.
 
-The bench takes about 17 CPU seconds for its three corners.
+The bench takes 36 CPU seconds for its three corners (`/usr/bin/time` on the run above).
 
 ## Layout
 
@@ -87,7 +88,3 @@ The channel between the rows holds five tracks. The output gate sits between the
 row_tree_8 and between the fourth and fifth groups of row_tree_24, so the second-level nets from both sides
 share tracks and only out runs on to the right end. At the right end of row_tree_24 out passes over the last
 two NAND4 groups, whose outputs therefore move up to the top track.
-
-Until tile_gate and array_mux are drawn, the bench uses stand-ins: a NAND3 of the expected size for the tile
-(1 um tap pMOS, three 1 um nMOS in series) with 15 fF on the tap for the core's selector path, and a kit
-sg13g2_nor2_1 on VDD for the array_mux input, which has more gate than expected.
