@@ -341,7 +341,8 @@ Review of the repairs and ring_single_p
 Review of the ring array plan
 -----------------------------
 
-The array is not built yet, so every row below is still to be covered.
+The array's leaf blocks (tile_gate, the row trees, array_mux and the header) are drawn and signed off on
+their own. The joined array is not built yet, so no row below is covered in full.
 
 .. list-table::
    :header-rows: 1
@@ -371,13 +372,19 @@ The array is not built yet, so every row below is still to be covered.
      - breaks model agreement, risks trap sensitivity
      - tile_gate puts the core's load on its tap, and the trap rows of both single rings take
        tile_gate and the row wire as load.
-     - to be covered by the array (trap rows with the tile load at every corner);
-       ring_single_p's own row already uses the core's selector path and wire load
+     - tile_gate carries a copy of the selector path on its tap (capacitors, a transmission gate
+       and capacitors behind it). With every leaf extracted, ring_single and ring_single_p run
+       within 0.63% of their frequency on the core's path at tt, ss_cold and ff_hot (a scratch
+       run on commit c327ce8, doc/tile_gate.md); the trap rows with the tile load are still to
+       be covered by the array
    * - AR-4
      - A pass-through tree on VDD idles at 413 to 536 nA against 500 nA.
      - breaks the idle leakage row
      - Tile gates and trees on VDDA behind a header, array_mux gating the rows with power.
-     - to be covered by the array (idle leakage on the flat extracted array)
+     - Tile gates and trees on VDDA, array_mux's isolation row (mux_isolation) and each leaf's
+       idle current at ff_hot printed by its own bench (header 48.4 nA, array_mux 13.7 nA
+       with power low); the idle leakage row on the flat extracted array is still to be covered
+       by the array
    * - AR-5
      - The flat array costs about 19 times the core a simulated nanosecond, too much for CI.
      - breaks CI

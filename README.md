@@ -163,7 +163,7 @@ copy of the tree builds wherever it lies:
 |---|---|
 | shared.py | layers, PCell placement, the Block class, the DUT well and tie check, the row placer, port labels, GDS writing |
 | rings.py | ring_alln, ring_allp, ring_single and ring_single_p |
-| gates.py | selector and slicer |
+| gates.py | selector and slicer, and the ring array's tile_gate, row_tree_8, row_tree_24, array_mux and header |
 | core.py | homtrap_core |
 
 These files were split out of the one script of commit e680059 on commit 9b5cab0, with the code moved
@@ -182,8 +182,8 @@ stock OpenROAD flow into build/flow:
     make extremes
     make flow
 
-Work that stays outside CI, each a recorded run: `make crossings` runs the shortest bench of every block and the rings
-bench at the five crossings of process, passives, supply and temperature (doc/crossings.md), `make wire-load` takes
+Work that stays outside CI, each a recorded run: `make crossings` runs the shortest bench of every block, the rings
+bench and the array leaves' benches at the five crossings of process, passives, supply and temperature (doc/crossings.md), `make wire-load` takes
 the wires between the blocks from the extracted core into benches/wire_load.inc, `make cmos-traps` steps one gate at a time in ring_single,
 `make stage-spread` runs the ALL rings' stage weights over 10 mismatch samples, `make wire-cap` scales every
 extracted capacitor by 0.9 and 1.1, and `make plots`,
@@ -202,12 +202,12 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the p
 
 | folder | contents |
 |---|---|
-| analog | one hand-written SPICE subcircuit a block, and homtrap_core, which joins them |
+| analog | one hand-written SPICE subcircuit a block, homtrap_core, which joins the core's blocks, and the ring array's leaf blocks |
 | layout | the KLayout scripts that draw every block and the core from the kit's PCells, one file for what the blocks share and one for each block family |
 | benches | ngspice decks for the benches that signoff runs, and the SystemVerilog testbenches around the model |
 | rtl | SystemVerilog for the counter, window, extremes and readout logic, its d_cosim wrapper, and the real-number model of the analog core |
 | flow | the configuration, constraints and script of the stock OpenROAD flow on homtrap_logic |
 | scripts | edge measurements on the benches' waveforms, the model bench, the flow's figures, the wire loads from the extracted core, the own layout rule script, trap steps, plots |
-| signoff | the models configuration, one analog configuration for each drawn block and the core, the project's copy of the locked limits, and the pending list |
+| signoff | the models configuration, one analog configuration for each drawn block and the core (the two row trees share one), the crossings, the project's copy of the locked limits, and the pending list |
 | tests | script tests, logic tests, their cases, and the planted faults |
-| doc | the datasheet, the plan review table, design failures, the crossings, notes on ring_single, the logic, the model, the flow and the jitter estimate, and the plots |
+| doc | the datasheet, the plan review table, design failures, the crossings, notes on ring_single, the array's leaf blocks (tile_gate, the row trees, array_mux and the header), the logic, the model, the flow and the jitter estimate, and the plots |
