@@ -137,6 +137,28 @@ extracted, with the wire load of the drawn core.
 The ring runs and meets the limit at every crossing. As for ring_single, the lowest figure is at
 slow_cold_high, slow devices on the high supply.
 
+## Array leaf blocks
+
+The four leaf blocks of the ring array were run at the five crossings through
+signoff/crossings/array_leaves.toml, each block extracted and its neighbours from their schematics
+(`signoff sim signoff/crossings/array_leaves.toml BENCH --corner ... --samples 0 -j 4` for tile_gate,
+row_tree, array_mux and header, the steps of `make crossings`, on commit 394391a). Each figure is the worst
+over the five crossings, with the crossing that gave it.
+
+| row | limit | worst at the crossings |
+|---|---|---|
+| gated_pulse | at least 600 ps | 1411.6 ps, fast_hot_low |
+| gated_hold | at least 0.9 of VDDA | 0.980, slow_fast_passives |
+| tree_pulse | at least 600 ps | 1343.7 ps, slow_fast_passives |
+| tree_skew | at most 400 ps | 104.6 ps, slow_fast_passives |
+| mux_isolation | at most 0.1 of VDD | 0.0112, fast_slow_passives |
+| mux_pulse | at least 600 ps | 1396.7 ps, fast_hot_low |
+| header_drop | at most 10.8 mV | 9.88 mV, slow_hot |
+
+The header is weakest at slow_hot, where the drop is 9.88 mV and VDDA settles within 1% in 5.27 ns after
+power rises. The idle currents with power low are largest at fast_slow_passives: 48.4 nA for the header and
+13.7 nA for array_mux, the same as at ff_hot.
+
 ## What the crossings found
 
 The edges bench's toggle check counted count_clk edges in a fixed 0.7 ns after the last rise of sliced
