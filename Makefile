@@ -39,16 +39,12 @@ rules: layout
 	python3 scripts/metal_rules.py $(GDS)
 
 # every configuration in signoff/, whole, side by side, each into its own log printed in turn
-# The analog configurations take two workers each. With the default, twelve runs side by side put
-# several simulations on every core, which costs CPU time; the models configuration, the longest, keeps it.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-ANALOG_JOBS := 2
 signoff: cosim layout
 	mkdir -p build/logs
 	pids=""; \
 	for config in $(CONFIGS); do \
-		jobs="-j $(ANALOG_JOBS)"; [ $$config != $(CONFIG) ] || jobs=""; \
-		$(SIGNOFF) run $$config $$jobs > build/logs/$$(basename $$config .toml).log 2>&1 & \
+		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
 		pids="$$pids $$!"; \
 	done; \
 	status=0; \
