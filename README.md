@@ -136,6 +136,29 @@ block's own Metal4 straps down to the bottom rails. Every port of the core is a 
 
 ![homtrap_core layout](doc/layout_core.png)
 
+### Ring array leaf blocks
+
+The ring array's four leaf blocks are drawn, each signed off in its own analog configuration with its
+neighbours as the load (doc/tile_gate.md, doc/row_tree.md and doc/array_power.md). Every row below is met at
+tt, ss_cold and ff_hot on the extracted block and at the five crossings (doc/crossings.md). The worst figure
+over the three corners is from the CI run on commit 5555f51. The CPU time of each configuration is its whole
+`signoff run` (DRC, LVS, extraction and its bench), measured with `/usr/bin/time` in that run's tree, four
+configurations side by side on 8 cores, and the bench's own time over its three corners is from
+`signoff sim ... --corner tt,ss_cold,ff_hot -j 1` on commit a5cd813, one bench after the other. The same
+bench took a third less time on this machine earlier the same day (row_tree 36 s), so these figures vary by
+that much from run to run.
+
+| configuration | rows, worst over the corners | configuration CPU | bench CPU |
+|---|---|---|---|
+| tile_gate | gated_pulse 1420.4 ps (at least 600), gated_hold 0.980 VDDA (at least 0.9) | 80 s | 55 s |
+| row_tree (row_tree_8 and row_tree_24) | tree_pulse 1339.3 ps (at least 600), tree_skew 112.8 ps (at most 400) | 59 s | 52 s |
+| array_mux | mux_isolation 0.0112 VDD (at most 0.1), mux_pulse 1410.9 ps (at least 600) | 64 s | 47 s |
+| header | header_drop 7.90 mV (at most 10.8) | 24 s | 7 s |
+
+With power low at ff_hot the header draws 48.4 nA and array_mux 13.7 nA from VDD, against the 90 and 20 nA of
+the array's idle budget. tile_gate (4.8 nA) and the row trees (45 and 67 nA) sit behind the header and draw
+only while it is on. The array itself is not joined yet.
+
 What is not yet met is listed in signoff/pending, which CI prints. It holds the ALL rings' corner spreads,
 2.25 (ring_alln) and 2.02 (ring_allp) against the stretch factor of 2, from the CI run above. The stage trap
 weights, pending before on schematic figures, are now measured on the extracted rings and meet their row.

@@ -155,6 +155,9 @@ From the drawn GDS (`make layout`), the bounding box of each top cell:
 | selector | 116 um2 |
 | slicer with toggle | 216 um2 |
 | homtrap_core | 9,478 um2 |
+| tile_gate, a block of the ring array | 233 um2 |
+| row_tree_8 and row_tree_24, blocks of the ring array | 164 and 416 um2 |
+| array_mux and header, blocks of the ring array | 145 and 69 um2 |
 | homtrap_logic, standard cells (3,580 cells, flow core 144,426 um2) | 56,566 um2 |
 
 ![homtrap_core layout](layout_core.png)
@@ -262,6 +265,56 @@ squares, the CMOS devices add 0.58 times the DUT's own trap noise.
 | second inverter pull-up | 1.5/0.13 | 10.0 | 0.120 | 0.038 |
 | NAND devices | 1.5/0.13 | 10.0 | 0.083 or less | 0.026 or less |
 
+## Ring array leaf blocks
+
+The ring array, a second top level beside homtrap_core, will put 64 rings of four types behind one slicer
+and switch their supply off between runs. Its four leaf blocks are drawn and signed off on their own, each
+in a configuration of its own with its neighbours as the load. They are not joined yet, so none of them is
+a part of homtrap_core or of its figures above.
+
+| block | supply | function | area |
+|---|---|---|---|
+| tile_gate | VDDA | enables its ring when selected and run is high, and passes the ring's tap (inverted) into its row's tree, high while unselected. Its tap carries a copy of the core's selector path | 233 um2 (6.8 by 34.3 um) |
+| row_tree_8, row_tree_24 | VDDA | NAND, NOR and NAND levels combining the gated taps of an ALL row (8) or a single row (24) | 164 and 416 um2 |
+| array_mux | VDD | gates each row output with power and combines the four for the slicer | 145 um2 |
+| header | VDD | pMOS switch from VDD to VDDA (26.4/0.2 um in twelve fingers), on while power is high | 69 um2 |
+
+Every row, with the block under test extracted and its neighbours and the kit buffers from their
+schematics, from the CI run named at the top of this page. The crossings are the steps of `make crossings`
+on commit 394391a (doc/crossings.md).
+
+| row | limit | tt | ss_cold | ff_hot | worst at the crossings |
+|---|---|---|---|---|---|
+| gated_pulse, narrowest pulse at gated for a 350 MHz tap, into the row wire, row_tree_24 and array_mux | at least 600 ps | 1427.6 ps | 1426.9 ps | 1420.4 ps | 1411.6 ps |
+| gated_hold, gated while row or column is low and the tap toggles | at least 0.9 VDDA | 0.980 | 0.980 | 0.981 | 0.980 |
+| tree_pulse, narrowest pulse at out from the farthest tile at 350 MHz, row_tree_8 / row_tree_24 | at least 600 ps | 1396.9 / 1430.0 ps | 1339.3 / 1357.1 ps | 1424.3 / 1406.9 ps | 1343.7 ps |
+| tree_skew, rise against fall delay from the tap to out, row_tree_8 / row_tree_24 | at most 400 ps | 51.3 / 18.2 ps | 112.8 / 95.0 ps | 16.4 / 12.4 ps | 104.6 ps |
+| mux_isolation, largest excursion of out with power low and every input toggling | at most 0.1 VDD | 0.0106 | 0.0092 | 0.0112 | 0.0112 |
+| mux_pulse, narrowest pulse at out, each input in turn at 350 MHz | at least 600 ps | 1422.7 ps | 1411.6 ps | 1410.9 ps | 1396.7 ps |
+| header_drop, VDD minus VDDA at 60 uA | at most 10.8 mV | 7.04 mV | 7.90 mV | 6.18 mV | 9.88 mV (slow_hot) |
+
+Current of each leaf at rest, from the same runs. The header and array_mux are read with power low, which
+is what the array draws from VDD between runs (the header with VDDA held at VSS, the worst for its off
+current). tile_gate and the row trees sit behind the header, so they draw only while power is high, and
+they are read at full VDDA with their inputs idle.
+
+| block | condition | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| header | power low, VDDA at VSS | 0.32 nA | 0.003 nA | 48.4 nA |
+| array_mux | power low, inputs low | 0.13 nA | 0.006 nA | 13.7 nA |
+| array_mux | power low, inputs at mid-supply | 0.12 nA | 0.005 nA | 15.2 nA |
+| tile_gate | row, column and run low, tap low / high | 0.11 / 0.04 nA | 0.012 / 0.003 nA | 4.78 / 4.26 nA |
+| row_tree_8 / row_tree_24 | every input high | 0.29 / 0.38 nA | 0.008 / 0.015 nA | 45.2 / 67.3 nA |
+
+With power low at ff_hot the header and array_mux draw 62 nA from VDD, against the 90 and 20 nA that the
+array's idle budget of 500 nA gives them. With power high, VDDA settles within 1% of VDD 2.4 to 4.0 ns after
+power rises (5.3 ns at slow_hot), with 3 pF and 60 uA on it.
+
+With every leaf extracted, ring_single and ring_single_p run within 0.63% of their frequency on the core's
+selector path when tile_gate is their load, at tt, ss_cold and ff_hot (doc/tile_gate.md, a scratch run on
+commit c327ce8). The wire from a ring's tap to its tile is not in that figure, because the array is not
+drawn yet.
+
 ## Limitations
 
 - The ALL rings' frequency spread across the corners exceeds 2 (stretch row, recorded, gating nothing).
@@ -282,3 +335,7 @@ squares, the CMOS devices add 0.58 times the DUT's own trap noise.
 Every row, block and fault of the specification is built, and every binding row is met. signoff/pending,
 which CI prints, holds the one stretch figure that is not met: the ALL rings' corner spread, 2.25 and 2.02
 against a factor of 2. doc/failures.md has the analysis and the three attempts.
+
+Beyond the specification, the ring array's four leaf blocks meet every row of their own configurations. The
+joined array, its rows (trap sensitivity with the tile load, start-up, edges, idle leakage of the flat array,
+current and header drop with a ring running) and its logic are not built yet.
