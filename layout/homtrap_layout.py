@@ -1,4 +1,4 @@
-# homtrap layout: the five leaf blocks, ring_single_p, homtrap_core and the array's leaves, drawn from the kit's PCells
+# homtrap layout: the core's leaf blocks, homtrap_core and the ring array's leaves, drawn from the kit's PCells
 import os
 import sys
 
@@ -6,14 +6,16 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from core import draw_homtrap_core  # noqa: E402
-from gates import draw_array_mux, draw_header, draw_row_tree_8, draw_row_tree_24, draw_selector, draw_slicer, draw_tile_gate  # noqa: E402
+from gates import (  # noqa: E402
+    draw_array_mux, draw_header, draw_row_tree_8, draw_row_tree_24, draw_selector, draw_slicer, draw_tile_gate)
 from rings import draw_ring_alln, draw_ring_allp, draw_ring_single  # noqa: E402
 from shared import check_duts, write  # noqa: E402
 
 
 def main():
     leaves = [draw_ring_alln(), draw_ring_allp(), draw_ring_single(), draw_selector(), draw_slicer()]
-    array_leaves = [draw_ring_single("p"), draw_row_tree_8(), draw_row_tree_24(), draw_array_mux(), draw_header(), draw_tile_gate()]
+    array_leaves = [draw_ring_single("p"), draw_row_tree_8(), draw_row_tree_24(), draw_array_mux(), draw_header(),
+                    draw_tile_gate()]
     for block in leaves + [draw_homtrap_core(*leaves)] + array_leaves:
         check_duts(block)
         write(block)
