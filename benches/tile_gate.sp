@@ -65,12 +65,14 @@ let supply = 2 * half
 let fall_delay = -1
 let rise_delay = -1
 let en_low = -1
+let en_high = -1
 let hold_low = -1
 meas tran fall_delay trig v(tap) val=$&half rise=3 targ v(gated) val=$&half fall=3
 meas tran rise_delay trig v(tap) val=$&half fall=3 targ v(gated) val=$&half rise=3
 meas tran en_low min v(en) from=5n to=26n
+meas tran en_high max v(en) from=27n to=48n
 meas tran hold_low min v(gated) from=27n to=48n
-if fall_delay < 0 | rise_delay < 0 | en_low < 0 | hold_low < 0
+if fall_delay < 0 | rise_delay < 0 | en_low < 0 | en_high < 0 | hold_low < 0
   echo "error: a measure of the selected or held tile failed"
   quit 1
 end
@@ -78,10 +80,12 @@ end
 let gated_fall_ps = fall_delay * 1e12
 let gated_rise_ps = rise_delay * 1e12
 let en_level = en_low / supply
+let en_off = en_high / supply
 let gated_hold = hold_low / supply
 echo "gated_fall_ps = $&gated_fall_ps"
 echo "gated_rise_ps = $&gated_rise_ps"
 echo "en_level = $&en_level"
+echo "en_off = $&en_off"
 echo "gated_hold = $&gated_hold"
 set wr_singlescale
 set wr_vecnames
