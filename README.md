@@ -152,10 +152,10 @@ run to run.
 
 | configuration | rows, worst over the corners | configuration CPU | bench CPU |
 |---|---|---|---|
-| tile_gate | gated_pulse 1420.4 ps (at least 600), gated_hold 0.980 VDDA (at least 0.9) | 80 s | 55 s |
+| tile_gate | gated_pulse 1420.4 ps (at least 600), gated_hold 0.980 VDDA (at least 0.9), en_on 0.970 VDDA (at least 0.9), en_off 0.023 VDDA (at most 0.1) | 80 s | 55 s |
 | row_tree (row_tree_8 and row_tree_24) | tree_pulse 1339.3 ps (at least 600), tree_skew 112.8 ps (at most 400) | 59 s | 52 s |
-| array_mux | mux_isolation 0.0112 VDD (at most 0.1), mux_pulse 1410.9 ps (at least 600) | 64 s | 47 s |
-| header | header_drop 7.90 mV (at most 10.8) | 24 s | 7 s |
+| array_mux | mux_isolation 0.0112 VDD (at most 0.1), mux_pulse 1410.9 ps (at least 600), mux_off_current 15.2 nA (at most 20) | 64 s | 47 s |
+| header | header_drop 7.90 mV (at most 10.8), header_off_current 48.4 nA (at most 90) | 24 s | 7 s |
 
 With power low at ff_hot the header draws 48.4 nA and array_mux 13.7 nA from VDD, against the 90 and 20 nA of
 the array's idle budget. tile_gate (4.8 nA) and the row trees (45 and 67 nA) sit behind the header and draw

@@ -142,7 +142,8 @@ slow_cold_high, slow devices on the high supply.
 The four leaf blocks of the ring array were run at the five crossings through
 signoff/crossings/array_leaves.toml, each block extracted and its neighbours from their schematics
 (`signoff sim signoff/crossings/array_leaves.toml BENCH --corner ... --samples 0 -j 4` for tile_gate,
-row_tree, array_mux and header, the steps of `make crossings`, on commit 394391a). Each figure is the worst
+row_tree, array_mux and header, the steps of `make crossings`, on commit 394391a, and the last four rows,
+added later, on commit 3a3f62d). Each figure is the worst
 over the five crossings, with the crossing that gave it.
 
 | row | limit | worst at the crossings |
@@ -154,6 +155,10 @@ over the five crossings, with the crossing that gave it.
 | mux_isolation | at most 0.1 of VDD | 0.0112, fast_slow_passives |
 | mux_pulse | at least 600 ps | 1396.7 ps, fast_hot_low |
 | header_drop | at most 10.8 mV | 9.88 mV, slow_hot |
+| en_on | at least 0.9 of VDDA | 0.970, slow_cold_high |
+| en_off | at most 0.1 of VDDA | 0.023, fast_slow_passives |
+| header_off_current | at most 90 nA | 48.4 nA, fast_slow_passives |
+| mux_off_current | at most 20 nA | 15.2 nA, fast_slow_passives |
 
 The header is weakest at slow_hot, where the drop is 9.88 mV and VDDA settles within 1% in 5.27 ns after
 power rises. The idle currents with power low are largest at fast_slow_passives: 48.4 nA for the header and

@@ -280,7 +280,9 @@ a part of homtrap_core or of its figures above.
 | header | VDD | pMOS switch from VDD to VDDA (26.4/0.2 um in twelve fingers), on while power is high | 69 um2 |
 
 Every row, with the block under test extracted and its neighbours and the kit buffers from their
-schematics, from the CI run on commit cdfd592 named above. The crossings are the steps of `make crossings`
+schematics, from the CI run on commit cdfd592 named above, and for en_on, en_off, header_off_current and
+mux_off_current, rows added after it, from `signoff sim signoff/BLOCK.toml BENCH --corner tt,ss_cold,ff_hot` on
+commit 3a3f62d. The crossings are the steps of `make crossings`
 on commit 394391a (doc/crossings.md).
 
 | row | limit | tt | ss_cold | ff_hot | worst at the crossings |
@@ -292,6 +294,10 @@ on commit 394391a (doc/crossings.md).
 | mux_isolation, largest excursion of out with power low and every input toggling | at most 0.1 VDD | 0.0106 | 0.0092 | 0.0112 | 0.0112 |
 | mux_pulse, narrowest pulse at out, each input in turn at 350 MHz | at least 600 ps | 1422.7 ps | 1411.6 ps | 1410.9 ps | 1396.7 ps |
 | header_drop, VDD minus VDDA at 60 uA | at most 10.8 mV | 7.04 mV | 7.90 mV | 6.18 mV | 9.88 mV (slow_hot) |
+| en_on, en while selected and run is high, the tap toggling | at least 0.9 VDDA | 0.970 | 0.972 | 0.971 | 0.970 |
+| en_off, en while row or column is low, the tap toggling | at most 0.1 VDDA | 0.017 | 0.015 | 0.023 | 0.023 |
+| header_off_current, from VDD with power low and VDDA at VSS | at most 90 nA | 0.32 nA | 0.003 nA | 48.4 nA | 48.4 nA |
+| mux_off_current, from VDD with power low and every input at mid-supply | at most 20 nA | 0.12 nA | 0.005 nA | 15.2 nA | 15.2 nA |
 
 Current of each leaf at rest, from the same runs. The header and array_mux are read with power low, which
 is what the array draws from VDD between runs (the header with VDDA held at VSS, the worst for its off
