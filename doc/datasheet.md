@@ -20,9 +20,9 @@ on sg13_lv devices, with no trim.
 
 Every figure below names its source: extracted (the drawn leaves, extracted capacitance, with the wire load
 that the extracted core puts between them), schematic, model (the real-number model of the analog core) or
-logic. Unless a row says otherwise, the figures come from .ci/run in a fresh clone of commit cdfd592 with an
+logic. Unless a row says otherwise, the figures come from .ci/run in a fresh clone of commit 68025b1 with an
 empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the eleven analog
-configurations side by side), in 18.6 minutes of wall time and 114 CPU minutes on 8 cores, where every
+configurations side by side), in 17.9 minutes of wall time and 110 CPU minutes on 8 cores, where every
 configuration ended SIGNOFF PASS. The core's figures are the same as in the run on commit f4709a6. The benches' kit cells are extracted from the kit's layout as well. The
 corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot
 (1.32 V, 105 C, best-case). Minimum and maximum are taken over the three corners, and typical is tt, except
@@ -280,9 +280,7 @@ a part of homtrap_core or of its figures above.
 | header | VDD | pMOS switch from VDD to VDDA (26.4/0.2 um in twelve fingers), on while power is high | 69 um2 |
 
 Every row, with the block under test extracted and its neighbours and the kit buffers from their
-schematics, from the CI run on commit cdfd592 named above, and for en_on, en_off, header_off_current and
-mux_off_current, rows added after it, from `signoff sim signoff/BLOCK.toml BENCH --corner tt,ss_cold,ff_hot` on
-commit 3a3f62d. The crossings are the steps of `make crossings`
+schematics, from the CI run on commit 68025b1 named above. The crossings are the steps of `make crossings`
 on commit 394391a (doc/crossings.md).
 
 | row | limit | tt | ss_cold | ff_hot | worst at the crossings |
