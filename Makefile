@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/homtrap.toml
 
-.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff extremes datasheet-plots pending crossings wire-cap cmos-traps stage-spread plots lock clean
+.PHONY: all typical test test-scripts layout layout-plot rules wire-load array-load signoff extremes datasheet-plots pending crossings wire-cap cmos-traps stage-spread plots lock clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -74,6 +74,17 @@ wire-load: layout
 	$(SIGNOFF) extract $(CONFIG)
 	python3 scripts/wire_load.py build/extracted benches/wire_load.inc \
 		--run "make wire-load on commit $$(git rev-parse --short HEAD)"
+
+# capacitances that the extracted array puts on the benches that compose its leaves, written into
+# benches/array_load.inc (the capacitance run takes a few CPU minutes on the flat extracted array)
+ARRAY_LOAD := build/array_load
+array-load: layout
+	rm -rf $(ARRAY_LOAD)
+	$(SIGNOFF) sim signoff/recorded/array_load.toml array_capacitance --corner tt -j 1 --out $(ARRAY_LOAD)/run
+	$(SIGNOFF) extract signoff/recorded/array_load.toml --to $(ARRAY_LOAD)/extracted
+	$(SIGNOFF) extract signoff/array.toml --to $(ARRAY_LOAD)/extracted
+	python3 scripts/array_load.py $(ARRAY_LOAD)/extracted $(ARRAY_LOAD)/run/spec/array_capacitance/tt/run.log \
+		benches/array_load.inc --run "make array-load on commit $$(git rev-parse --short HEAD)"
 
 # the shortest bench of each block, the rings bench for the frequency ranges and the array leaves'
 # benches, at the crossings of the ranges, a recorded run outside CI
