@@ -93,7 +93,7 @@ def main():
         "* VDDA to everything behind the header: wires, idle rings, tile gates and trees",
         f".param c_vdda = {figures['c_vdda_pf']:.3f}p",
         "",
-        "* control lines, each its wire and every input on it",
+        "* control lines, each its wire and every input on it, the composed tile's own input too",
     ]
     lines += [f".param c_{line} = {figures[f'c_{line}_ff']:.2f}f" for line in LINES]
     lines += ["", "* wires alone between leaves, each less the leaves' own capacitance on it"]
