@@ -7,7 +7,7 @@ CONFIG  := signoff/homtrap.toml
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BLOCKS   := ring_alln ring_allp ring_single ring_single_p selector slicer homtrap_core row_tree_8 row_tree_24 array_mux header tile_gate
+BLOCKS   := ring_alln ring_allp ring_single ring_single_p selector slicer homtrap_core row_tree_8 row_tree_24 array_mux header tile_gate homtrap_array
 GDS      := $(BLOCKS:%=build/gds/%.gds)
 
 all: cosim layout

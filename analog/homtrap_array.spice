@@ -152,6 +152,16 @@ xtile63 row3 column23 run tap63 en63 gated63 VDDA VSS tile_gate
 xtree3 gated40 gated41 gated42 gated43 gated44 gated45 gated46 gated47 gated48 gated49 gated50 gated51
 + gated52 gated53 gated54 gated55 gated56 gated57 gated58 gated59 gated60 gated61 gated62 gated63 row_out3 VDDA VSS row_tree_24
 
+* a load strip and a DUT pair beyond each end of each row, so that the end rings see the neighbours of the inner ones
+xdummy0l VSS row_dummy_n
+xdummy0r VSS row_dummy_n
+xdummy1l VDDA VSS row_dummy_p
+xdummy1r VDDA VSS row_dummy_p
+xdummy2l VSS row_dummy_n
+xdummy2r VSS row_dummy_n
+xdummy3l VDDA VSS row_dummy_p
+xdummy3r VDDA VSS row_dummy_p
+
 * the four rows into one line, gated by power, then the slicer
 xmux row_out0 row_out1 row_out2 row_out3 power selected VDD VSS array_mux
 xslicer selected clear count_clk sliced VDD VSS slicer

@@ -1,4 +1,5 @@
-# homtrap layout: the core's leaf blocks, homtrap_core and the ring array's leaves, drawn from the kit's PCells
+# homtrap layout: the core's leaf blocks, homtrap_core, the ring array's leaves and homtrap_array, drawn from the kit's PCells
+import importlib.util
 import os
 import sys
 
@@ -11,12 +12,23 @@ from gates import (  # noqa: E402
 from rings import draw_ring_alln, draw_ring_allp, draw_ring_single  # noqa: E402
 from shared import check_duts, write  # noqa: E402
 
+# The array's file shares its name with Python's built-in array module, which an import would find first,
+# so it is loaded from its path.
+_spec = importlib.util.spec_from_file_location("array_layout", os.path.join(os.path.dirname(os.path.abspath(__file__)), "array.py"))
+_array = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_array)
+draw_homtrap_array = _array.draw_homtrap_array
+
 
 def main():
     leaves = [draw_ring_alln(), draw_ring_allp(), draw_ring_single(), draw_selector(), draw_slicer()]
     array_leaves = [draw_ring_single("p"), draw_row_tree_8(), draw_row_tree_24(), draw_array_mux(), draw_header(),
                     draw_tile_gate()]
-    for block in leaves + [draw_homtrap_core(*leaves)] + array_leaves:
+    alln, allp, single, _, slicer = leaves
+    single_p, tree_8, tree_24, mux, header, tile = array_leaves
+    array = draw_homtrap_array([alln, allp, single, single_p], tile, [tree_8, tree_8, tree_24, tree_24],
+                               mux, header, slicer)
+    for block in leaves + [draw_homtrap_core(*leaves)] + array_leaves + [array]:
         check_duts(block)
         write(block)
 
