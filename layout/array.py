@@ -1,4 +1,6 @@
 # homtrap_array: the four rows of rings with their tile gates and trees, array_mux, the header and the slicer
+from types import SimpleNamespace
+
 import pya
 
 from shared import Block, layer, layout, ports
@@ -12,8 +14,10 @@ ARRAY_STRAP = 1.0
 ARRAY_CLEAR = 0.5       # least distance between two Metal2 drops that run side by side
 DUMMY_STEP = 1.1        # the two devices of a dummy pair
 
-# ring pitch of each leaf; ring_single and ring_single_p abut, as the tile gate's width was chosen for
-RING_PITCH = {"ring_alln": 28.0, "ring_allp": 28.0, "ring_single": 7.0, "ring_single_p": 7.0}
+# Ring pitch of each leaf. ring_single and ring_single_p abut, as the tile gate's width was chosen for.
+# The ALL rings stand 1 um apart, because ring_allp's well ties at both ends draw nBuLay, which must keep
+# NBL.b's 1.5 um from the neighbour's.
+RING_PITCH = {"ring_alln": 28.4, "ring_allp": 28.4, "ring_single": 7.0, "ring_single_p": 7.0}
 
 # Where a ring's en and tap pads cross the tile's (en left of tap on the tile), one of them jumps on Metal3
 # and the other runs in Metal2 above it. The ALL rings' tiles sit with the tap pad right under the ring's.
@@ -120,15 +124,24 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
     strip_top = strip_y + max(block.cell.dbbox().top for block in (mux, header, slicer))
     over = {"selected": strip_top + 0.8, "power": strip_top + 0.8 + ARRAY_TRACK}
 
-    # rows, bottom to top
-    rows = []
-    left_reach = {}
-    x0 = bus_x[bus_nets[-1]] + 2.0
-    for ring in ring_blocks:
-        pitch = RING_PITCH[ring.name]
+    # dummies beyond each end, drawn where the neighbour's nearest strip and DUT would be, in the
+    # neighbour's own coordinates
+    dummies = []
+    for number, ring in enumerate(ring_blocks):
+        ring_ports = ports(ring)
+        rails = {"VSS": ring_ports["VSS"][1], "VDDA": ring_ports["VDD"][1]}
         strips = pcells(ring, "rppd")
-        left_reach[ring.name] = pitch - min(strips[-1].left, dut_origins(ring)[-1][0] - DUMMY_STEP - 0.5)
-    x0 += max(left_reach.values()) + 1.0
+        duts = dut_origins(ring)
+        ends = {}
+        for side, strip_box, dut, outward in (("left", strips[-1], duts[-1], -1), ("right", strips[0], duts[0], 1)):
+            ends[side] = draw_row_dummy(f"row_dummy_{number}_{side}", polarity[ring.name],
+                                        (strip_box.left + 0.2, strip_box.bottom + 0.61), dut, rails, outward)
+        dummies.append(ends)
+
+    # rows, bottom to top, every row's first ring at x0
+    rows = []
+    reach = max(RING_PITCH[ring.name] - ends["left"].cell.dbbox().left for ring, ends in zip(ring_blocks, dummies))
+    x0 = bus_x[bus_nets[-1]] + 2.0 + reach
 
     y = over["power"] + 1.0 + ARRAY_GAP
     for number, (ring, tree, count) in enumerate(zip(ring_blocks, trees, counts)):
@@ -180,13 +193,15 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
         ring_y = tile_top + ARRAY_RISE
         rows.append({"ring": ring, "tree": tree, "count": count, "tree_x": tree_x, "tree_y": tree_y,
                      "tile_x": tile_x, "tile_y": tile_y, "ring_y": ring_y, "x0": x0, "pitch": pitch,
-                     "lengths": lengths, "right": row_right})
+                     "lengths": lengths})
 
         # leaves
         array.place(tree, tree_x, tree_y)
         for k in range(count):
             array.place(ring, x0 + k * pitch, ring_y)
             array.place(tile, tile_x[k], tile_y)
+            moved = pya.DCplxTrans(1, 0, False, x0 + k * pitch, ring_y).to_itrans(layout.dbu)
+            array.duts += [SimpleNamespace(cell=dut.cell, trans=moved * dut.trans) for dut in ring.duts]
 
         # ring to tile: trap pair joined, the straight net in Metal2, the jumper over it on Metal3
         low, high = tile_top + 0.6, tile_top + 1.3
@@ -230,22 +245,16 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
             array.wire("Metal3", ARRAY_WIRE, (min(reach[net]), track_y[net]), (max(reach[net]), track_y[net]))
             bus_top[net] = max(bus_top.get(net, 0), track_y[net])
 
-        # dummies beyond each end, where the neighbour's nearest strip and DUT would be
+        # dummies
         rails = {"VSS": ring_y + ring_ports["VSS"][1], "VDDA": ring_y + ring_ports["VDD"][1]}
-        strips = pcells(ring, "rppd")
-        duts = dut_origins(ring)
-        array_y = strips[0].bottom + 0.61
-        for side, origin, strip_box, (dut_x, dut_y), outward in (
-                ("left", x0 - pitch, strips[-1], duts[-1], -1), ("right", row_right, strips[0], duts[0], 1)):
-            dummy = draw_row_dummy(f"row_dummy_{number}_{side}", polarity[ring.name],
-                                   (origin + strip_box.left + 0.2, ring_y + array_y),
-                                   (origin + dut_x, ring_y + dut_y), rails, outward)
-            array.place(dummy, 0, 0)
+        left_box = array.place(dummies[number]["left"], x0 - pitch, ring_y)
+        right_box = array.place(dummies[number]["right"], row_right, ring_y)
         rows[-1]["rails"] = [(rails["VSS"], "VSS"), (rails["VDDA"], "VDDA")]
         rows[-1]["rails"] += [(tile_y + rail_y, net) for rail_y, net in tile_rails]
         rows[-1]["tree_rails"] = [(tree_y + tree_ports["VSS"][1], "VSS"), (tree_y + tree_ports["VDDA"][1], "VDDA")]
         rows[-1]["out"] = (tree_x + tree_ports["out"][0], tree_y + tree_ports["out"][1])
-        rows[-1]["left"] = x0 - left_reach[ring.name]
+        rows[-1]["left"] = left_box.left
+        rows[-1]["right"] = right_box.right
         rows[-1]["tree_right"] = tree_x + tree_width
 
         y = ring_y + ring.cell.dbbox().top + ARRAY_GAP
@@ -261,7 +270,7 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
     # rails along every row to the spines
     for row in rows:
         for rail_y, net in row["rails"] + row["tree_rails"]:
-            left = row["tree_x"] if (rail_y, net) in row["tree_rails"] else row["left"]
+            left = row["tree_x"] if (rail_y, net) in row["tree_rails"] else row["left"] - 0.5
             end = vdda_x if net == "VDDA" else vss_x
             array.rect("Metal3", left, rail_y - 0.5, end + 0.75, rail_y + 0.5)
             array.via(end, rail_y, "Metal3", "Metal4", 2, 2)
@@ -356,6 +365,17 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
     array.via(vdd_port_x, vdd_bus, "Metal2", "Metal3")
     array.pin("VDD", "Metal2", vdd_port_x, 0)
     array.pin("VSS", "Metal3", bus_left + 1.5, 0)
+
+    # Wells of neighbouring leaves closer than NBL.b's 1.5 um are joined, so that they and the nBuLay
+    # derived from them merge. Only the gaps between leaves are filled, never a notch inside one.
+    join = round(0.75 / layout.dbu)
+    wells, own = pya.Region(), pya.Region()
+    for instance in array.cell.each_inst():
+        region = pya.Region(instance.cell.begin_shapes_rec(layer("NWell"))).merged()
+        wells += region.transformed(instance.cplx_trans)
+        own += region.sized(join).sized(-join).transformed(instance.cplx_trans)
+    fill = wells.merged().sized(join).sized(-join) - own.merged()
+    array.cell.shapes(layer("NWell")).insert(fill)
 
     array.rows = rows
     array.size = (width, height)
