@@ -117,12 +117,11 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
     bus_x = {net: 1.0 + ARRAY_TRACK * i for i, net in enumerate(bus_nets)}
     bus_top = {}
 
-    # bottom strip: supply buses, the tracks under the end blocks, the blocks, the tracks over them
-    vss_bus, vdd_bus = 0.5, 1.9
-    under = {name: 3.0 + ARRAY_TRACK * i for i, name in enumerate(["row_out0", "row_out1", "row_out2", "row_out3", "power"])}
-    strip_y = 6.2
-    strip_top = strip_y + max(block.cell.dbbox().top for block in (mux, header, slicer))
-    over = {"selected": strip_top + 0.8, "power": strip_top + 0.8 + ARRAY_TRACK}
+    # End blocks sit in a strip between rows 1 and 2, so that no row output runs the whole height. From
+    # the strip's foot: supply buses, the tracks under the blocks, the blocks, the tracks over them.
+    under_names = ["row_out0", "row_out1", "row_out2", "row_out3", "power", "clear", "count_clk"]
+    strip_height = 3.0 + ARRAY_TRACK * len(under_names) + 0.8
+    strip_height += max(block.cell.dbbox().top for block in (mux, header, slicer)) + 0.8 + 2 * ARRAY_TRACK
 
     # dummies beyond each end, drawn where the neighbour's nearest strip and DUT would be, in the
     # neighbour's own coordinates
@@ -143,8 +142,16 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
     reach = max(RING_PITCH[ring.name] - ends["left"].cell.dbbox().left for ring, ends in zip(ring_blocks, dummies))
     x0 = bus_x[bus_nets[-1]] + 2.0 + reach
 
-    y = over["power"] + 1.0 + ARRAY_GAP
+    y = 2.0
     for number, (ring, tree, count) in enumerate(zip(ring_blocks, trees, counts)):
+        if number == 2:
+            base = y
+            vss_bus, vdd_bus = base + 0.5, base + 1.9
+            under = {name: base + 3.0 + ARRAY_TRACK * i for i, name in enumerate(under_names)}
+            strip_y = under[under_names[-1]] + 0.8
+            strip_top = strip_y + max(block.cell.dbbox().top for block in (mux, header, slicer))
+            over = {"selected": strip_top + 0.8, "power": strip_top + 0.8 + ARRAY_TRACK}
+            y = base + strip_height + ARRAY_GAP
         ring_ports, tree_ports = ports(ring), ports(tree)
         pitch = RING_PITCH[ring.name]
         jumper = JUMPER[ring.name]
@@ -264,8 +271,10 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
     # margin right of the rows: the VDDA and VSS spines, then the row outputs going down
     margin = max(max(row["right"] + 2.0, row["tree_right"] + 1.0) for row in rows) + 2.0
     vdda_x, vss_x = margin + 0.9, margin + 3.0
+    vdd_x = margin + 5.1
     out_x = {r: margin + 4.5 + ARRAY_TRACK * r for r in range(4)}
-    width = out_x[3] + 1.0
+    port_x = {name: margin + 4.5 + ARRAY_TRACK * (4 + i) for i, name in enumerate(["power", "clear", "count_clk"])}
+    width = max(port_x.values()) + 1.0
 
     # rails along every row to the spines
     for row in rows:
@@ -314,13 +323,13 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
         array.via(x, over["selected"], "Metal2", "Metal3")
     array.wire("Metal3", ARRAY_WIRE, (x2, over["selected"]), (x1, over["selected"]))
 
-    # power: the port to the header, under the mux to the gap left of it, and over into the mux
+    # power: the header's pad down to its track, to the gap left of the mux and over into the mux
     power_x, power_y = pad(header, header_x, "power")
     gap_x = mux_x - ARRAY_GAP / 2
     mux_power_x, mux_power_y = pad(mux, mux_x, "power")
-    array.rect("Metal2", power_x - ARRAY_WIRE / 2, 0, power_x + ARRAY_WIRE / 2, power_y)
+    array.wire("Metal2", ARRAY_WIRE, (power_x, power_y), (power_x, under["power"]))
     array.via(power_x, under["power"], "Metal2", "Metal3")
-    array.wire("Metal3", ARRAY_WIRE, (power_x, under["power"]), (gap_x, under["power"]))
+    array.wire("Metal3", ARRAY_WIRE, (gap_x, under["power"]), (port_x["power"], under["power"]))
     array.via(gap_x, under["power"], "Metal2", "Metal3")
     array.wire("Metal2", ARRAY_WIRE, (gap_x, under["power"]), (gap_x, over["power"]))
     array.via(gap_x, over["power"], "Metal2", "Metal3")
@@ -328,10 +337,17 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
     array.via(mux_power_x, over["power"], "Metal2", "Metal3")
     array.wire("Metal2", ARRAY_WIRE, (mux_power_x, mux_power_y), (mux_power_x, over["power"]))
 
+    # slicer controls and output along their tracks to the margin
+    for name in ("clear", "count_clk"):
+        x, y = pad(slicer, slicer_x, name)
+        array.wire("Metal2", ARRAY_WIRE, (x, y), (x, under[name]))
+        array.via(x, under[name], "Metal2", "Metal3")
+        array.wire("Metal3", ARRAY_WIRE, (x, under[name]), (port_x[name], under[name]))
+
     # supplies of the end blocks: VSS and VDD buses under them, a Metal4 strap from each block's rails
     bus_left = slicer_x - 2.0
-    array.rect("Metal3", bus_left, 0, vss_x + ARRAY_SPINE / 2, vss_bus + 0.5)
-    array.rect("Metal3", bus_left, vdd_bus - 0.5, header_x + header.cell.dbbox().width(), vdd_bus + 0.5)
+    array.rect("Metal3", bus_left, vss_bus - 0.5, vss_x + ARRAY_SPINE / 2, vss_bus + 0.5)
+    array.rect("Metal3", bus_left, vdd_bus - 0.5, vdd_x + ARRAY_SPINE / 2, vdd_bus + 0.5)
     for block, x, vdd_strap, vss_strap in ((slicer, slicer_x, 6.0, 8.0), (mux, mux_x, 6.0, 8.0),
                                            (header, header_x, 9.0, ports(header)["VSS"][0])):
         for net, offset, bus_y in (("VDD", vdd_strap, vdd_bus), ("VSS", vss_strap, vss_bus)):
@@ -340,31 +356,30 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
             array.via(x + offset, bus_y, "Metal3", "Metal4", 2, 2)
             array.via(x + offset, rail_y, "Metal3", "Metal4", 2, 2)
 
-    # VDDA from the header's strap to its spine, VSS spine down to its bus
+    # spines: VDDA from the header's strap, VSS and VDD from the outline
     strap_y = strip_y + ports(header)["VDDA"][1]
     array.rect("Metal2", header_x + ports(header)["VDDA"][0], strap_y - 0.35, vdda_x + 0.5, strap_y + 0.35)
     array.via(vdda_x, strap_y, "Metal2", "Metal4", 2, 2)
-    tops = {net: max(rail_y for row in rows for rail_y, rail_net in row["rails"] + row["tree_rails"] if rail_net == net)
-            for net in ("VDDA", "VSS")}
-    for x, bottom, top in ((vdda_x, strap_y - 0.35, tops["VDDA"] + 0.5), (vss_x, 0, tops["VSS"] + 0.5)):
+    rails = [(rail_y, net) for row in rows for rail_y, net in row["rails"] + row["tree_rails"]]
+    vdda_rails = [rail_y for rail_y, net in rails if net == "VDDA"]
+    vss_rails = [rail_y for rail_y, net in rails if net == "VSS"]
+    for x, bottom, top in ((vdda_x, min(vdda_rails) - 0.5, max(vdda_rails) + 0.5), (vss_x, 0, max(vss_rails) + 0.5),
+                           (vdd_x, 0, vdd_bus + 0.5)):
         array.rect("Metal4", x - ARRAY_SPINE / 2, bottom, x + ARRAY_SPINE / 2, top)
     array.via(vss_x, vss_bus, "Metal3", "Metal4", 2, 2)
+    array.via(vdd_x, vdd_bus, "Metal3", "Metal4", 2, 2)
 
     # ports, every one on the bottom edge
     for net in bus_nets:
         x = bus_x[net]
         array.rect("Metal2", x - ARRAY_WIRE / 2, 0, x + ARRAY_WIRE / 2, bus_top[net])
         array.pin(net, "Metal2", x, 0)
-    array.pin("power", "Metal2", power_x, 0)
-    for name in ("clear", "count_clk"):
-        x, y = pad(slicer, slicer_x, name)
-        array.rect("Metal2", x - ARRAY_WIRE / 2, 0, x + ARRAY_WIRE / 2, y)
+    for name, x in port_x.items():
+        array.rect("Metal2", x - ARRAY_WIRE / 2, 0, x + ARRAY_WIRE / 2, under[name])
+        array.via(x, under[name], "Metal2", "Metal3")
         array.pin(name, "Metal2", x, 0)
-    vdd_port_x = bus_left + 0.5
-    array.rect("Metal2", vdd_port_x - ARRAY_WIRE / 2, 0, vdd_port_x + ARRAY_WIRE / 2, vdd_bus)
-    array.via(vdd_port_x, vdd_bus, "Metal2", "Metal3")
-    array.pin("VDD", "Metal2", vdd_port_x, 0)
-    array.pin("VSS", "Metal3", bus_left + 1.5, 0)
+    array.pin("VDD", "Metal4", vdd_x, 0)
+    array.pin("VSS", "Metal4", vss_x, 0)
 
     # Wells of neighbouring leaves closer than NBL.b's 1.5 um are joined, so that they and the nBuLay
     # derived from them merge. Only the gaps between leaves are filled, never a notch inside one.
