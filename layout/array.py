@@ -24,6 +24,32 @@ RING_PITCH = {"ring_alln": 28.4, "ring_allp": 28.4, "ring_single": 7.0, "ring_si
 JUMPER = {"ring_alln": "en", "ring_allp": "en", "ring_single": "en", "ring_single_p": "tap"}
 
 
+class RowFrame:
+    """Draws one row from its foot up. A flipped row is drawn upside down in the same band, so that its
+    tree lies along its top edge."""
+
+    def __init__(self, array, base, top, flip):
+        self.array, self.base, self.top, self.flip = array, base, top, flip
+
+    def y(self, y):
+        return self.base + self.top - y if self.flip else y
+
+    def rect(self, name, x1, y1, x2, y2):
+        self.array.rect(name, x1, self.y(y1), x2, self.y(y2))
+
+    def wire(self, name, width, *points):
+        self.array.wire(name, width, *[(x, self.y(y)) for x, y in points])
+
+    def via(self, x, y, *args):
+        return self.array.via(x, self.y(y), *args)
+
+    def trans(self, x, y):
+        return pya.DCplxTrans(1, 0, self.flip, x, self.y(y))
+
+    def place(self, block, x, y):
+        return self.array.place(block, x, self.y(y), mirror=self.flip)
+
+
 def pcells(block, kind):
     """Boxes of the PCell instances of one kind in a drawn block, in its own coordinates."""
     boxes = []
@@ -202,12 +228,16 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
                      "tile_x": tile_x, "tile_y": tile_y, "ring_y": ring_y, "x0": x0, "pitch": pitch,
                      "lengths": lengths})
 
+        # Rows 0 and 1, under the end blocks, are drawn upside down, so that every tree faces the end blocks
+        # and no row output runs more than about one row's height.
+        frame = RowFrame(array, tree_y, ring_y + ring.cell.dbbox().top, number < 2)
+
         # leaves
-        array.place(tree, tree_x, tree_y)
+        frame.place(tree, tree_x, tree_y)
         for k in range(count):
-            array.place(ring, x0 + k * pitch, ring_y)
-            array.place(tile, tile_x[k], tile_y)
-            moved = pya.DCplxTrans(1, 0, False, x0 + k * pitch, ring_y).to_itrans(layout.dbu)
+            frame.place(ring, x0 + k * pitch, ring_y)
+            frame.place(tile, tile_x[k], tile_y)
+            moved = frame.trans(x0 + k * pitch, ring_y).to_itrans(layout.dbu)
             array.duts += [SimpleNamespace(cell=dut.cell, trans=moved * dut.trans) for dut in ring.duts]
 
         # ring to tile: trap pair joined, the straight net in Metal2, the jumper over it on Metal3
@@ -216,24 +246,24 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
             ring_x = x0 + k * pitch
             gate_x, drive_x = ring_ports["trap_gate"][0] + ring_x, ring_ports["trap_drive"][0] + ring_x
             pad_y = ring_y + 0.3
-            array.wire("Metal2", 0.3, (gate_x, pad_y), (gate_x, high), (drive_x, high), (drive_x, pad_y))
+            frame.wire("Metal2", 0.3, (gate_x, pad_y), (gate_x, high), (drive_x, high), (drive_x, pad_y))
 
             top_x = ring_ports[straight][0] + ring_x
             bottom_x = tile_ports[straight][0] + tile_x[k]
-            array.wire("Metal2", ARRAY_WIRE, (top_x, pad_y), (top_x, high), (bottom_x, high), (bottom_x, tile_top - 0.25))
+            frame.wire("Metal2", ARRAY_WIRE, (top_x, pad_y), (top_x, high), (bottom_x, high), (bottom_x, tile_top - 0.25))
 
             top_x = ring_ports[jumper][0] + ring_x
             bottom_x = tile_ports[jumper][0] + tile_x[k]
-            array.wire("Metal2", ARRAY_WIRE, (top_x, pad_y), (top_x, low))
-            array.via(top_x, low, "Metal2", "Metal3")
-            array.wire("Metal3", ARRAY_WIRE, (top_x, low), (bottom_x, low))
-            array.via(bottom_x, low, "Metal2", "Metal3")
-            array.wire("Metal2", ARRAY_WIRE, (bottom_x, low), (bottom_x, tile_top - 0.25))
+            frame.wire("Metal2", ARRAY_WIRE, (top_x, pad_y), (top_x, low))
+            frame.via(top_x, low, "Metal2", "Metal3")
+            frame.wire("Metal3", ARRAY_WIRE, (top_x, low), (bottom_x, low))
+            frame.via(bottom_x, low, "Metal2", "Metal3")
+            frame.wire("Metal2", ARRAY_WIRE, (bottom_x, low), (bottom_x, tile_top - 0.25))
 
         # tiles to the channel: controls to their tracks, gated over to the tree
         def drop(x, y_from, y_to):
-            array.wire("Metal2", ARRAY_WIRE, (x, y_from), (x, y_to))
-            array.via(x, y_to, "Metal2", "Metal3")
+            frame.wire("Metal2", ARRAY_WIRE, (x, y_from), (x, y_to))
+            frame.via(x, y_to, "Metal2", "Metal3")
 
         reach = {net: [bus_x[net]] for net in nets}
         for k in range(count):
@@ -246,20 +276,22 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
             input_x = tree_x + inputs[k]
             drop(gated_x[k], pad_y, y_gated)
             drop(input_x, tree_top - 0.25, y_gated)
-            array.wire("Metal3", ARRAY_WIRE, (gated_x[k], y_gated), (input_x, y_gated))
+            frame.wire("Metal3", ARRAY_WIRE, (gated_x[k], y_gated), (input_x, y_gated))
         for net in nets:
-            array.via(bus_x[net], track_y[net], "Metal2", "Metal3")
-            array.wire("Metal3", ARRAY_WIRE, (min(reach[net]), track_y[net]), (max(reach[net]), track_y[net]))
-            bus_top[net] = max(bus_top.get(net, 0), track_y[net])
+            frame.via(bus_x[net], track_y[net], "Metal2", "Metal3")
+            frame.wire("Metal3", ARRAY_WIRE, (min(reach[net]), track_y[net]), (max(reach[net]), track_y[net]))
+            bus_top[net] = max(bus_top.get(net, 0), frame.y(track_y[net]))
 
         # dummies
         rails = {"VSS": ring_y + ring_ports["VSS"][1], "VDDA": ring_y + ring_ports["VDD"][1]}
-        left_box = array.place(dummies[number]["left"], x0 - pitch, ring_y)
-        right_box = array.place(dummies[number]["right"], row_right, ring_y)
-        rows[-1]["rails"] = [(rails["VSS"], "VSS"), (rails["VDDA"], "VDDA")]
-        rows[-1]["rails"] += [(tile_y + rail_y, net) for rail_y, net in tile_rails]
-        rows[-1]["tree_rails"] = [(tree_y + tree_ports["VSS"][1], "VSS"), (tree_y + tree_ports["VDDA"][1], "VDDA")]
-        rows[-1]["out"] = (tree_x + tree_ports["out"][0], tree_y + tree_ports["out"][1])
+        left_box = frame.place(dummies[number]["left"], x0 - pitch, ring_y)
+        right_box = frame.place(dummies[number]["right"], row_right, ring_y)
+        rows[-1]["rails"] = [(frame.y(rails["VSS"]), "VSS"), (frame.y(rails["VDDA"]), "VDDA")]
+        rows[-1]["rails"] += [(frame.y(tile_y + rail_y), net) for rail_y, net in tile_rails]
+        rows[-1]["tree_rails"] = [(frame.y(tree_y + tree_ports["VSS"][1]), "VSS"),
+                                  (frame.y(tree_y + tree_ports["VDDA"][1]), "VDDA")]
+        rows[-1]["out"] = (tree_x + tree_ports["out"][0], frame.y(tree_y + tree_ports["out"][1]))
+        rows[-1]["band_y"] = frame.y(tree_y + 3.5)
         rows[-1]["left"] = left_box.left
         rows[-1]["right"] = right_box.right
         rows[-1]["tree_right"] = tree_x + tree_width
@@ -288,7 +320,7 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
     for number, row in enumerate(rows):
         x, y = row["out"]
         jog_x = row["tree_right"] + 0.6
-        band_y = row["tree_y"] + 3.5
+        band_y = row["band_y"]
         array.wire("Metal2", ARRAY_WIRE, (x, y), (jog_x, y), (jog_x, band_y))
         array.via(jog_x, band_y, "Metal2", "Metal3")
         array.wire("Metal3", ARRAY_WIRE, (jog_x, band_y), (out_x[number], band_y))
