@@ -132,9 +132,10 @@ datasheet-plots:
 	python3 scripts/plot_datasheet.py sensitivity $(RUN)/spec/trap $(RUN)/spec/model doc/trap_sensitivity.png \
 		--title "Trap sensitivity for 10 mV, extracted leaves, $(RUN)"
 
-# the committed picture of the drawn core
+# the committed pictures of the drawn core and the drawn array
 layout-plot: layout
 	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=build/gds/homtrap_core.gds -rd png=doc/layout_core.png
+	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=build/gds/homtrap_array.gds -rd png=doc/layout_array.png
 
 # the project's copy of the locked limits
 lock:

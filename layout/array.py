@@ -9,7 +9,7 @@ ARRAY_GAP = 4.0         # between rows and blocks, past NBL.d's 2.2 um from one 
 ARRAY_TRACK = 0.6       # channel track pitch, Metal3
 ARRAY_WIRE = 0.2
 ARRAY_RISE = 2.0        # tile top to ring bottom, where the ring's pads meet the tile's
-ARRAY_SPINE = 1.5       # VDDA and VSS spines, Metal4
+ARRAY_SPINE = 3.0       # VDDA, VSS and VDD spines, Metal4
 ARRAY_STRAP = 1.0
 ARRAY_CLEAR = 0.5       # least distance between two Metal2 drops that run side by side
 DUMMY_STEP = 1.1        # the two devices of a dummy pair
@@ -300,20 +300,19 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
 
     height = y - ARRAY_GAP + 1.0
 
-    # margin right of the rows: the VDDA and VSS spines, then the row outputs going down
+    # margin right of the rows: the VDDA, VSS and VDD spines over the row outputs and the end blocks' ports
     margin = max(max(row["right"] + 2.0, row["tree_right"] + 1.0) for row in rows) + 2.0
-    vdda_x, vss_x = margin + 0.9, margin + 3.0
-    vdd_x = margin + 5.1
-    out_x = {r: margin + 4.5 + ARRAY_TRACK * r for r in range(4)}
-    port_x = {name: margin + 4.5 + ARRAY_TRACK * (4 + i) for i, name in enumerate(["power", "clear", "count_clk"])}
-    width = max(port_x.values()) + 1.0
+    vdda_x, vss_x, vdd_x = (margin + ARRAY_SPINE / 2 + (ARRAY_SPINE + 0.5) * i for i in range(3))
+    out_x = {r: margin + 4.0 + ARRAY_TRACK * r for r in range(4)}
+    port_x = {name: margin + 4.0 + ARRAY_TRACK * (4 + i) for i, name in enumerate(["power", "clear", "count_clk"])}
+    width = vdd_x + ARRAY_SPINE / 2
 
     # rails along every row to the spines
     for row in rows:
         for rail_y, net in row["rails"] + row["tree_rails"]:
             left = row["tree_x"] if (rail_y, net) in row["tree_rails"] else row["left"] - 0.5
             end = vdda_x if net == "VDDA" else vss_x
-            array.rect("Metal3", left, rail_y - 0.5, end + 0.75, rail_y + 0.5)
+            array.rect("Metal3", left, rail_y - 0.5, end + ARRAY_SPINE / 2, rail_y + 0.5)
             array.via(end, rail_y, "Metal3", "Metal4", 2, 2)
 
     # row outputs: out of the tree's right end, along the tree band to the margin, down under array_mux
