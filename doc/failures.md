@@ -346,3 +346,22 @@ supply at tt. The copy's nMOS now takes column, a line driven by the logic, and 
 through a lane the whole height of the tile. That wire ran ring_single 1.0% to 1.9% and ring_single_p 1.0%
 to 1.4% slower than the core's path (extracted, scratch runs on commit 2c47847). The tap pMOS
 capacitor was narrowed from 4.5 to 3.1 um, between two measured widths.
+
+## Array layout
+
+**Wells of neighbouring leaves.** The first drawn array (commit 8c27095) passed LVS and failed DRC with
+345 NW.b and 30 NBL.b errors (`signoff run signoff/homtrap_array.toml --only drc,lvs`). Abutted
+ring_single rings and tiles 7.0 um apart leave 0.17 to 0.2 um between their NWells, and the nBuLay that the
+deck derives from the taller wells stood 1.1 to 1.5 um apart. The array now joins the wells of neighbouring
+leaves closer than 1.5 um with NWell fill, and only between leaves.
+
+**ring_allp's well ties.** After the fill, seven NBL.b errors stayed in the ALLP row. ring_allp draws an
+ntap1 at each end, each ntap1 draws nBuLay, and at a 28.0 um pitch the two of neighbouring rings stood
+1.12 um apart. The ALL rings now stand at 28.4 um, and the next run passed DRC.
+
+**Row outputs the height of the array.** With the end blocks under row 0, row_out2 and row_out3 ran about
+560 um down the margin and carried 84 and 80 fF (`signoff extract` on commit 298ed20), against the 3.2 fF
+that the trees' output gate was measured with. Moving the end blocks between rows 1 and 2 brought the
+largest to 60 fF (row_out0), and drawing rows 0 and 1 upside down, so that their trees face the end blocks,
+to 39.6 fF (commit d906c4a). The trees' output gates still drive about twelve times their measured load,
+which the running benches must take from the extracted array.
