@@ -165,8 +165,8 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
 
     # rows, bottom to top, every row's first ring at x0
     rows = []
-    reach = max(RING_PITCH[ring.name] - ends["left"].cell.dbbox().left for ring, ends in zip(ring_blocks, dummies))
-    x0 = bus_x[bus_nets[-1]] + 2.0 + reach
+    left_reach = max(RING_PITCH[ring.name] - ends["left"].cell.dbbox().left for ring, ends in zip(ring_blocks, dummies))
+    x0 = bus_x[bus_nets[-1]] + 2.0 + left_reach
 
     y = 2.0
     for number, (ring, tree, count) in enumerate(zip(ring_blocks, trees, counts)):
@@ -202,17 +202,16 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
                 continue
             spans = {k: tuple(sorted((gated_x[k], tree_x + inputs[k]))) for k in range(count)}
             tracks = gated_tracks(spans)
-            drops = [(x + tile_ports[net][0], net, k) for k, x in enumerate(tile_x) for net in ("gated",)]
-            clash = any(abs(drop_x - tree_x - inputs[k]) < ARRAY_CLEAR and tracks[j] <= tracks[k]
-                        for drop_x, _, j in drops for k in range(count) if j != k)
+            clash = any(abs(gated_x[j] - tree_x - inputs[k]) < ARRAY_CLEAR and tracks[j] <= tracks[k]
+                        for j in range(count) for k in range(count) if j != k)
             if clash:
                 continue
             score = (max(tracks.values()), lengths[0])
             if best is None or score < best[0]:
-                best = (score, tree_x, tracks, lengths)
+                best = (score, tree_x, tracks)
         if best is None:
             raise RuntimeError(f"row {number}: no place for the tree")
-        _, tree_x, gated_track, lengths = best
+        _, tree_x, gated_track = best
         gated_count = max(gated_track.values()) + 1
 
         # heights
@@ -224,9 +223,7 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
         tile_y = channel_y + ARRAY_TRACK * (gated_count + len(nets) - 1) + 0.8
         tile_top = tile_y + tile_height
         ring_y = tile_top + ARRAY_RISE
-        rows.append({"ring": ring, "tree": tree, "count": count, "tree_x": tree_x, "tree_y": tree_y,
-                     "tile_x": tile_x, "tile_y": tile_y, "ring_y": ring_y, "x0": x0, "pitch": pitch,
-                     "lengths": lengths})
+        rows.append({"tree_x": tree_x, "tree_right": tree_x + tree_width})
 
         # Rows 0 and 1, under the end blocks, are drawn upside down, so that every tree faces the end blocks
         # and no row output runs more than about one row's height.
@@ -294,18 +291,14 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
         rows[-1]["band_y"] = frame.y(tree_y + 3.5)
         rows[-1]["left"] = left_box.left
         rows[-1]["right"] = right_box.right
-        rows[-1]["tree_right"] = tree_x + tree_width
 
         y = ring_y + ring.cell.dbbox().top + ARRAY_GAP
-
-    height = y - ARRAY_GAP + 1.0
 
     # margin right of the rows: the VDDA, VSS and VDD spines over the row outputs and the end blocks' ports
     margin = max(max(row["right"] + 2.0, row["tree_right"] + 1.0) for row in rows) + 2.0
     vdda_x, vss_x, vdd_x = (margin + ARRAY_SPINE / 2 + (ARRAY_SPINE + 0.5) * i for i in range(3))
     out_x = {r: margin + 4.0 + ARRAY_TRACK * r for r in range(4)}
     port_x = {name: margin + 4.0 + ARRAY_TRACK * (4 + i) for i, name in enumerate(["power", "clear", "count_clk"])}
-    width = vdd_x + ARRAY_SPINE / 2
 
     # rails along every row to the spines
     for row in rows:
@@ -327,7 +320,7 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
         array.wire("Metal2", ARRAY_WIRE, (out_x[number], band_y), (out_x[number], under[f"row_out{number}"]))
         array.via(out_x[number], under[f"row_out{number}"], "Metal2", "Metal3")
 
-    # end blocks under the rows' right end: slicer, array_mux, header
+    # end blocks in their strip, at the rows' right end: slicer, array_mux, header
     header_x = margin - 1.0 - header.cell.dbbox().width()
     mux_x = header_x - ARRAY_GAP - mux.cell.dbbox().width()
     slicer_x = mux_x - ARRAY_GAP - slicer.cell.dbbox().width()
@@ -423,6 +416,4 @@ def draw_homtrap_array(ring_blocks, tile, trees, mux, header, slicer, counts=(8,
     fill = wells.merged().sized(join).sized(-join) - own.merged()
     array.cell.shapes(layer("NWell")).insert(fill)
 
-    array.rows = rows
-    array.size = (width, height)
     return array
