@@ -139,8 +139,10 @@ Every port is a label on the bottom edge.
 
 ## Checks
 
-`signoff run signoff/homtrap_array.toml -j 2` on commit d906c4a ended in SIGNOFF PASS: DRC and LVS of the
-flat array, its extraction, the idle leakage row and the planted fault. `make rules` finds nothing on the
+`signoff run signoff/homtrap_array.toml -j 2` on commit 28949a5 ended in SIGNOFF PASS: DRC and LVS of the
+flat array, its extraction, the idle leakage row and the planted fault. Its array is the one of commit
+d906c4a, on which the other figures here were taken (the layout script was only tidied in between, and an
+XOR of the two GDS finds no shape). `make rules` finds nothing on the
 array.
 
 The leakage bench (benches/array_leakage.sp) runs the whole extracted array with power and every row,
@@ -164,8 +166,8 @@ current by block, so this split is inferred, not measured.
 
 The bench takes 91 CPU seconds over three corners (`/usr/bin/time`, extraction included) and 28 at ff_hot
 alone. `.option klu` brings a plain ngspice run of the same deck at ff_hot from 142 to 12 seconds of wall
-time, with the same current to six digits. The whole configuration took 73.6 CPU seconds and 49 seconds of wall time
-(`/usr/bin/time signoff run signoff/homtrap_array.toml -j 2` on commit d906c4a).
+time, with the same current to six digits. The whole configuration took 73.5 CPU seconds (70.5 user and 3.0 system) and 47 seconds of wall time
+(`/usr/bin/time signoff run signoff/homtrap_array.toml -j 2` on commit 28949a5).
 
 The fault tests/faults/tile_on_wrong_column.patch drops tile 5 of the 1P4C row onto column 4's track, and
 LVS catches it: "in the layout, port column4 also has 3 sg13_lv_nmos gate, 2 sg13_lv_pmos gate".
