@@ -7,7 +7,7 @@ CONFIG  := signoff/homtrap.toml
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BLOCKS   := ring_alln ring_allp ring_single ring_single_p selector slicer homtrap_core row_tree_8 row_tree_24 array_mux header tile_gate
+BLOCKS   := ring_alln ring_allp ring_single ring_single_p selector slicer homtrap_core row_tree_8 row_tree_24 array_mux header tile_gate homtrap_array
 GDS      := $(BLOCKS:%=build/gds/%.gds)
 
 all: cosim layout
@@ -143,9 +143,10 @@ datasheet-plots:
 	python3 scripts/plot_datasheet.py sensitivity $(RUN)/spec/trap $(RUN)/spec/model doc/trap_sensitivity.png \
 		--title "Trap sensitivity for 10 mV, extracted leaves, $(RUN)"
 
-# the committed picture of the drawn core
+# the committed pictures of the drawn core and the drawn array
 layout-plot: layout
 	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=build/gds/homtrap_core.gds -rd png=doc/layout_core.png
+	$(KLAYOUT) -r scripts/plot_layout.py -rd gds=build/gds/homtrap_array.gds -rd png=doc/layout_array.png
 
 # the project's copy of the locked limits
 lock:
