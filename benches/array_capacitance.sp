@@ -54,7 +54,9 @@ vcolumn23 column23 0 pwl(0 0 {tcolumn23} 0 {tcolumn23+1n} 0.01)
 * the counter's first flip-flop clock pin, as the core's benches load count_clk
 cwire count_clk VSS 5f
 
-* The charge is summed from the sampled current, so the ramps need several steps each.
+* The charge is summed from the sampled current, so the ramps need several steps each. KLU solves the
+* flat array's matrix several times faster than the default solver.
+.option klu
 .tran 0.1n 190n
 
 .control

@@ -22,6 +22,7 @@ def wires():
             nets[f"gated{n}"] = [("tile_gate", "gated"), (tree, f"in{k}")]
         nets[f"row_out{r}"] = [(tree, "out"), ("array_mux", mux_input)]
     nets["selected"] = [("array_mux", "out"), ("slicer", "in")]
+    nets["count_clk"] = [("slicer", "count_clk")]
     return nets
 
 
@@ -103,6 +104,7 @@ def main():
                          f"w_gated{n} = {wire[f'gated{n}'] * 1e15:.2f}f")
     lines += [f".param w_row_out{r} = {wire[f'row_out{r}'] * 1e15:.2f}f" for r in range(len(ROWS))]
     lines.append(f".param w_selected = {wire['selected'] * 1e15:.2f}f")
+    lines.append(f".param w_count_clk = {wire['count_clk'] * 1e15:.2f}f")
     with open(args.output, "w") as output:
         output.write("\n".join(lines) + "\n")
     print(f"wrote {args.output}: c_vdda {figures['c_vdda_pf']:.3f} pF, "

@@ -48,6 +48,7 @@ def test_known_loads(tmp_path):
     assert ".param w_tap40 = 5.00f w_en40 = 5.00f w_gated40 = 5.00f" in text
     assert ".param w_row_out3 = 5.00f" in text
     assert ".param w_selected = 5.00f" in text
+    assert ".param w_count_clk = 5.00f" in text
 
 
 def test_missing_net_fails(tmp_path):
