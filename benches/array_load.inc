@@ -1,5 +1,5 @@
 * capacitances that the extracted array puts on the leaves a bench composes
-* written by scripts/array_load.py from make array-load on commit 756adf6
+* written by scripts/array_load.py from make array-load on commit c20a13c
 
 * VDDA to everything behind the header: wires, idle rings, tile gates and trees
 .param c_vdda = 4.708p
