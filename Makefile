@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/homtrap.toml
 
-.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff extremes datasheet-plots pending crossings wire-cap cmos-traps stage-spread plots lock clean
+.PHONY: all typical test test-scripts layout layout-plot rules wire-load signoff extremes datasheet-plots pending crossings array-startup-flat wire-cap cmos-traps stage-spread plots lock clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -75,11 +75,13 @@ wire-load: layout
 	python3 scripts/wire_load.py build/extracted benches/wire_load.inc \
 		--run "make wire-load on commit $$(git rev-parse --short HEAD)"
 
-# the shortest bench of each block, the rings bench for the frequency ranges and the array leaves'
-# benches, at the crossings of the ranges, a recorded run outside CI
+# the shortest bench of each block, the rings bench for the frequency ranges, the array leaves' benches
+# and the array's running benches, at the crossings of the ranges, a recorded run outside CI
 CROSSINGS := signoff/crossings/crossings.toml
 ARRAY_LEAF_CROSSINGS := signoff/crossings/array_leaves.toml
 ARRAY_LEAF_BENCHES := tile_gate row_tree array_mux header
+ARRAY_CROSSINGS := signoff/crossings/array.toml
+ARRAY_BENCHES := array_startup array_edges array_current
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,slow_hot,slow_fast_passives,fast_slow_passives
 crossings: layout
 	for bench in startup trap trap_p enable_p edges leakage rings; do \
@@ -88,6 +90,16 @@ crossings: layout
 	for bench in $(ARRAY_LEAF_BENCHES); do \
 		$(SIGNOFF) sim $(ARRAY_LEAF_CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 || exit 1; \
 	done
+	for bench in $(ARRAY_BENCHES); do \
+		$(SIGNOFF) sim $(ARRAY_CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 || exit 1; \
+	done
+
+# start-up of the flat extracted array, its farthest ALLN and 1P4C tiles, a recorded run outside CI
+# (about 3 CPU minutes a corner on the schematic)
+ARRAY_FLAT := signoff/recorded/array_flat.toml
+ARRAY_FLAT_DIR ?= build/array_startup_flat
+array-startup-flat: layout
+	$(SIGNOFF) sim $(ARRAY_FLAT) array_startup_flat --corner tt,ss_cold,ff_hot -j 1 --out $(ARRAY_FLAT_DIR)
 
 # ring frequencies at tt with every extracted capacitor 10% down and up, a recorded run outside CI
 wire-cap: layout
