@@ -7,7 +7,9 @@ array_startup: power from low, then the farthest tile of each row to its first s
 
 * controls in the order of the array's logic
 * power rises at 2 ns onto a discharged array. The settle wait is 10 ns, so row and column rise at
-* 12 ns, clear is released at 13 ns and run rises at 14 ns.
+* 12 ns, clear is released at 15 ns and run rises at 16 ns. ring_allp and ring_single_p idle with the tap
+* high, so selecting their row sends an edge to the slicer, which takes up to 2 ns at ss_cold. clear is
+* released after it, so that the counter does not take it.
 .param settle_wait=10n
 vpower power_src 0 pwl(0 0 2n 0 2.05n {vdd})
 vrow0 row0_src 0 pwl(0 0 {2n+settle_wait} 0 {2.05n+settle_wait} {row==0 ? vdd : 0})
@@ -15,8 +17,8 @@ vrow1 row1_src 0 pwl(0 0 {2n+settle_wait} 0 {2.05n+settle_wait} {row==1 ? vdd : 
 vrow2 row2_src 0 pwl(0 0 {2n+settle_wait} 0 {2.05n+settle_wait} {row==2 ? vdd : 0})
 vrow3 row3_src 0 pwl(0 0 {2n+settle_wait} 0 {2.05n+settle_wait} {row==3 ? vdd : 0})
 vcolumn0 column0_src 0 pwl(0 0 {2n+settle_wait} 0 {2.05n+settle_wait} {vdd})
-vclear clear_src 0 pwl(0 {vdd} {3n+settle_wait} {vdd} {3.05n+settle_wait} 0)
-vrun run_src 0 pwl(0 0 {4n+settle_wait} 0 {4.05n+settle_wait} {vdd})
+vclear clear_src 0 pwl(0 {vdd} {5n+settle_wait} {vdd} {5.05n+settle_wait} 0)
+vrun run_src 0 pwl(0 0 {6n+settle_wait} 0 {6.05n+settle_wait} {vdd})
 .ic v(VDDA)=0
 vmid mid 0 {vdd/2}
 
@@ -29,11 +31,11 @@ save v(vdd) v(mid) v(power) v(vdda) v(row0) v(row1) v(row2) v(row3) v(run) v(sli
 foreach index 0 1 2 3
   alterparam row = $index
   reset
-  delete all
-  stop when time > 14n
-  run
 
-  * Stop at the first slicer edge after run rises, whichever way sliced idles.
+  * pause as run starts to rise, to read which way sliced idles, then stop at its first edge after
+  delete all
+  stop when time > 16n
+  run
   let points = length(time)
   let idle_high = v(sliced)[points - 1] gt v(mid)[points - 1]
   delete all
@@ -61,12 +63,21 @@ foreach index 0 1 2 3
     quit 1
   end
 
-  * The first edge is taken after run rises. ring_allp and ring_single_p idle with the tap high, so
-  * sliced rises when their row is selected, while clear still holds the counter.
   meas tran first_edge when v(sliced)=$&half cross=1 td=$&run_rise
   if first_edge < 0
     echo "error: row $index gave no slicer edge within 50 ns of the settle wait"
     quit 1
+  end
+
+  * the selection edge of a ring that idles with its tap high, which clear must outlast
+  if idle_high
+    let selected_edge = -1
+    meas tran selected_edge when v(sliced)=$&half rise=1 td=$&wait_end
+    if selected_edge < 0
+      echo "error: row $index idles high but sent no selection edge"
+      quit 1
+    end
+    let selection_edge_ns = (selected_edge - wait_end) * 1e9
   end
 
   let first_edge_ns = (first_edge - wait_end) * 1e9
@@ -80,6 +91,9 @@ foreach index 0 1 2 3
   echo "* row $index"
   echo "first_edge_ns = $&first_edge_ns"
   echo "after_run_ns = $&after_run_ns"
+  if idle_high
+    echo "selection_edge_ns = $&selection_edge_ns"
+  end
 end
 .endc
 .end
