@@ -9,16 +9,16 @@ array_current: current from VDD and the header drop with each row's farthest rin
 .include $ROOT/benches/array_rows.inc
 
 * controls in the order of the array's logic, with VDDA up from the start
-* Row and column rise at 1 ns, clear is released at 4 ns, once a selection edge has passed the
-* slicer, and run rises at 5 ns.
+* Row and column rise at 1 ns, clear is released at 6 ns, once a selection edge has passed the
+* slicer, and run rises at 7 ns.
 vpower power_src 0 {vdd}
 vrow0 row0_src 0 pwl(0 0 1n 0 1.05n {row==0 ? vdd : 0})
 vrow1 row1_src 0 pwl(0 0 1n 0 1.05n {row==1 ? vdd : 0})
 vrow2 row2_src 0 pwl(0 0 1n 0 1.05n {row==2 ? vdd : 0})
 vrow3 row3_src 0 pwl(0 0 1n 0 1.05n {row==3 ? vdd : 0})
 vcolumn0 column0_src 0 pwl(0 0 1n 0 1.05n {vdd})
-vclear clear_src 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)
-vrun run_src 0 pwl(0 0 5n 0 5.05n {vdd})
+vclear clear_src 0 pwl(0 {vdd} 6n {vdd} 6.05n 0)
+vrun run_src 0 pwl(0 0 7n 0 7.05n {vdd})
 
 
 .control
@@ -32,19 +32,19 @@ foreach index 0 1 2 3
   * at slow_hot.
   if $index = 0
     set ring = 0
-    tran 20p 82n
+    tran 20p 84n
   end
   if $index = 1
     set ring = 8
-    tran 20p 82n
+    tran 20p 84n
   end
   if $index = 2
     set ring = 16
-    tran 20p 32n
+    tran 20p 34n
   end
   if $index = 3
     set ring = 40
-    tran 20p 47n
+    tran 20p 49n
   end
 
   * averaged over the ring's second whole period, with VDDA settled

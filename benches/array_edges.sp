@@ -8,19 +8,19 @@ array_edges: the fastest ring through its tile, the slowest tree input, array_mu
 .include $ROOT/benches/array_rows.inc
 
 * controls in the order of the array's logic, with VDDA up from the start
-* Row and column rise at 1 ns, clear is released at 4 ns, once a selection edge has passed the
-* slicer, and run rises at 5 ns.
+* Row and column rise at 1 ns, clear is released at 6 ns, once a selection edge has passed the
+* slicer, and run rises at 7 ns.
 vpower power_src 0 {vdd}
 vrow0 row0_src 0 0
 vrow1 row1_src 0 0
 vrow2 row2_src 0 pwl(0 0 1n 0 1.05n {vdd})
 vrow3 row3_src 0 0
 vcolumn0 column0_src 0 pwl(0 0 1n 0 1.05n {vdd})
-vclear clear_src 0 pwl(0 {vdd} 4n {vdd} 4.05n 0)
-vrun run_src 0 pwl(0 0 5n 0 5.05n {vdd})
+vclear clear_src 0 pwl(0 {vdd} 6n {vdd} 6.05n 0)
+vrun run_src 0 pwl(0 0 7n 0 7.05n {vdd})
 
-* about five periods at the slowest point (1.08 V at ss_cold) after the first edge, near 11 ns
-.tran 20p 40n
+* about five periods at the slowest point (1.08 V at ss_cold) after the first edge, near 13 ns
+.tran 20p 42n
 
 .control
 save v(vdd) v(tap16) v(sliced)

@@ -30,9 +30,9 @@ vmid mid 0 {vdd/2}
 
 * controls in the order of the array's logic, as in the array_startup bench
 * power rises at 2 ns onto a discharged array. The settle wait is 10 ns, so row and column rise at
-* 12 ns, clear is released at 15 ns and run rises at 16 ns. ring_allp and ring_single_p idle with the tap
-* high, so selecting their row sends an edge to the slicer, which takes up to 2 ns at ss_cold. clear is
-* released after it, so that the counter does not take it.
+* 12 ns, clear is released at 17 ns and run rises at 18 ns. ring_allp and ring_single_p idle with the tap
+* high, so selecting their row sends an edge to the slicer, which arrives up to 2.9 ns later at ss_cold.
+* clear is released well after it, so that the counter does not take it.
 .param settle_wait=10n
 vpower power_src 0 pwl(0 0 2n 0 2.05n {vdd})
 vrow0 row0_src 0 pwl(0 0 {2n+settle_wait} 0 {2.05n+settle_wait} {row==0 ? vdd : 0})
@@ -40,8 +40,8 @@ vrow1 row1_src 0 0
 vrow2 row2_src 0 0
 vrow3 row3_src 0 pwl(0 0 {2n+settle_wait} 0 {2.05n+settle_wait} {row==3 ? vdd : 0})
 vcolumn0 column0_src 0 pwl(0 0 {2n+settle_wait} 0 {2.05n+settle_wait} {vdd})
-vclear clear_src 0 pwl(0 {vdd} {5n+settle_wait} {vdd} {5.05n+settle_wait} 0)
-vrun run_src 0 pwl(0 0 {6n+settle_wait} 0 {6.05n+settle_wait} {vdd})
+vclear clear_src 0 pwl(0 {vdd} {7n+settle_wait} {vdd} {7.05n+settle_wait} 0)
+vrun run_src 0 pwl(0 0 {8n+settle_wait} 0 {8.05n+settle_wait} {vdd})
 .ic v(xarray.VDDA)=0
 
 * The run ends 50 ns after the settle wait, at the limit, so a later first edge is not found and fails.
@@ -56,7 +56,7 @@ foreach index 0 3
 
   * pause as run starts to rise, to read which way sliced idles, then stop at its first edge after
   delete all
-  stop when time > 16n
+  stop when time > 18n
   run
   let points = length(time)
   let idle_high = v(xarray.sliced)[points - 1] gt v(mid)[points - 1]
