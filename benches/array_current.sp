@@ -22,7 +22,7 @@ vrun run_src 0 pwl(0 0 7n 0 7.05n {vdd})
 
 
 .control
-save v(vdd) v(vdda) i(vdd) v(tap0) v(tap8) v(tap16) v(tap40)
+save v(vdd) v(vdda) i(vdd) i(vheader) v(tap0) v(tap8) v(tap16) v(tap40)
 foreach index 0 1 2 3
   alterparam row = $index
   reset
@@ -59,20 +59,24 @@ foreach index 0 1 2 3
     quit 1
   end
   let supply_current = 1
+  let header_current = -1
   let vdda_mean = -1
   meas tran supply_current avg i(vdd) from=$&second_rise to=$&third_rise
+  meas tran header_current avg i(vheader) from=$&second_rise to=$&third_rise
   meas tran vdda_mean avg v(vdda) from=$&second_rise to=$&third_rise
-  if supply_current > 0 | vdda_mean < 0
+  if supply_current > 0 | header_current < 0 | vdda_mean < 0
     echo "error: no current or no VDDA with ring $ring running"
     quit 1
   end
 
   let ring_mhz = 1 / (third_rise - second_rise) / 1e6
   let active_ua = -supply_current * 1e6
+  let header_ua = header_current * 1e6
   let header_drop_mv = (v(vdd)[0] - vdda_mean) * 1e3
   echo "* ring $ring"
   echo "ring_mhz = $&ring_mhz"
   echo "active_ua = $&active_ua"
+  echo "header_ua = $&header_ua"
   echo "header_drop_mv = $&header_drop_mv"
 end
 .endc

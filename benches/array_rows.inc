@@ -9,7 +9,9 @@
 .include $ROOT/benches/array_load.inc
 
 * switched supply, and the rest of the array on VDDA
-xheader power VDD VDDA VSS header
+* vheader reads what the header passes to VDDA.
+vheader VDD VDD_HEADER 0
+xheader power VDD_HEADER VDDA VSS header
 cvdda VDDA VSS {c_vdda}
 
 * row 0, ALLN
