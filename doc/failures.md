@@ -346,3 +346,19 @@ supply at tt. The copy's nMOS now takes column, a line driven by the logic, and 
 through a lane the whole height of the tile. That wire ran ring_single 1.0% to 1.9% and ring_single_p 1.0%
 to 1.4% slower than the core's path (extracted, scratch runs on commit 2c47847). The tap pMOS
 capacitor was narrowed from 4.5 to 3.1 um, between two measured widths.
+
+## Array start-up and supply
+
+**Selection edge after clear.** The first array_startup released clear 1 ns after row and column rose, and
+raised run 1 ns later. ring_allp and ring_single_p idle with the tap high, so selecting their row sends a
+rising edge to the slicer, and at ss_cold that edge reached sliced 2.6 to 2.9 ns after row rose, after
+clear had fallen, where the counter would take it as a count. The same bench also paused at run's rise to
+read sliced's idle level, and for row 1 the selection edge came after that pause, so the run stopped at
+the selection edge and failed (`signoff sim signoff/array.toml array_startup --corner tt,ss_cold,ff_hot
+-j 1` on commit 696795d). clear is now released 5 ns after the selection and run rises 1 ns later, in all
+three benches, and array_startup prints the selection edge so that the logic keeps this order with margin.
+
+**Every row in every run.** With all four rows' rings, tiles and trees in the netlist, array_startup took
+146 CPU seconds at tt alone, most of it in the idle rows' trees. Each row now sits in an `.if` on the
+deck's row parameter, and each run stops at its first slicer edge, which brought it to 28 CPU seconds at
+tt with the same figures within 0.04 ns.
