@@ -138,9 +138,12 @@ on the schematic:
 | corner | VDDA within 1% | ring 0 | ring 40 |
 |---|---|---|---|
 | tt | 6.08 ns | 10.95 ns | 8.99 ns |
+| ss_cold | 6.85 ns | 13.23 ns | 10.25 ns |
+| ff_hot | 5.97 ns | 9.60 ns | 8.60 ns |
 
 These figures come from `signoff sim signoff/recorded/array_flat.toml array_startup_flat --corner tt
---schematic -j 1` on commit bfc3474 and took 164 CPU seconds. The schematic has no wires, so its rings
+--schematic -j 1` (164 CPU seconds) and the same with `--corner ss_cold,ff_hot -j 2` (512 CPU seconds for
+the two), both on commit bfc3474. The schematic has no wires, so its rings
 start sooner than the composed extracted ones, but its VDDA takes twice as long to settle. That suggests
 that the 64 rings, their tiles and trees put more on VDDA than today's c_vdda of 3 pF, and twice the flat
 figure is already above the benches' 10 ns wait. The logic's settle wait must therefore come from the
