@@ -4,8 +4,7 @@ array_current: current from VDD and the header drop with each row's farthest rin
 .param row=0
 
 * VDD carries the header with everything on VDDA, array_mux and the slicer. The logic's buffers are on
-* VLOGIC. Besides what the composition leaves out, the drop leaves out the strap resistance, so it is
-* the header's own.
+* VLOGIC. The composition has no strap resistance, so the drop is the header's own.
 .include $ROOT/benches/array_rows.inc
 
 * controls in the order of the array's logic, with VDDA up from the start
@@ -19,7 +18,6 @@ vrow3 row3_src 0 pwl(0 0 1n 0 1.05n {row==3 ? vdd : 0})
 vcolumn0 column0_src 0 pwl(0 0 1n 0 1.05n {vdd})
 vclear clear_src 0 pwl(0 {vdd} 6n {vdd} 6.05n 0)
 vrun run_src 0 pwl(0 0 7n 0 7.05n {vdd})
-
 
 .control
 save v(vdd) v(vdda) i(vdd) i(vheader) v(tap0) v(tap8) v(tap16) v(tap40)

@@ -26,7 +26,7 @@ vrun run_src 0 pwl(0 0 7n 0 7.05n {vdd})
 save v(vdd) v(tap16) v(sliced)
 run
 
-* ring frequency from the second tap rise to the last
+* ring frequency over two periods from the second tap rise
 * A failed measure keeps its old value, so each starts from one it cannot take.
 let half = v(vdd)[0] / 2
 let second_rise = -1
