@@ -156,8 +156,8 @@ extracted:
 
 | bench | runs | CPU seconds | commit |
 |---|---|---|---|
-| array_startup | 3 corners, 4 rows each | 74.2 | 387e215 |
-| array_edges | 3 corners at 2 supplies | 64.5 | 387e215 |
+| array_startup | 3 corners, 4 rows each | 73.5 | 3e4511d |
+| array_edges | 3 corners at 2 supplies | 73.1 | 3e4511d |
 | array_current | 3 corners, 4 rings each | 153.5 | bfc3474 |
 
 In CI the current bench runs at tt and ss_cold only, the corners of its rows, and the whole configuration
