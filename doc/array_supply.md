@@ -161,4 +161,5 @@ extracted:
 | array_current | 3 corners, 4 rings each | 153.5 | bfc3474 |
 
 In CI the current bench runs at tt and ss_cold only, the corners of its rows, and the whole configuration
-took 214 CPU seconds (`signoff run signoff/array.toml -j 2` on commit bfc3474, SIGNOFF PASS).
+took 233 CPU seconds (`signoff run signoff/array.toml -j 2` on commit 227ebdb, SIGNOFF PASS, with the
+figures of the tables above).
