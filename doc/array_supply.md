@@ -42,7 +42,7 @@ only the array. They follow the order of the array's logic.
 The settle wait in array_startup is 10 ns. ring_allp and ring_single_p idle with the tap high, so
 selecting their row sends a rising edge through the tree and array_mux to the slicer before the ring
 starts. That edge reaches sliced 1.0 to 2.9 ns after row rises (slowest at ss_cold), so clear is released
-5 ns after the selection, and the counter never takes it. The logic must keep the same order with at least
+5 ns after the selection, so that the counter does not take it. The logic must keep the same order with at least
 this margin.
 
 ## Start-up
