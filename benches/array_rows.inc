@@ -73,8 +73,8 @@ xmux row_out0 row_out1 row_out2 row_out3 power selected VDD VSS array_mux
 cselected selected VSS {w_selected}
 xslicer selected clear count_clk sliced VDD VSS slicer
 
-* first counter flip-flop's clock pin (3 fF in the kit's Liberty) and 5 fF of wire to it
-ccount_clk count_clk VSS 8f
+* first counter flip-flop's clock pin (3 fF in the kit's Liberty) and the wire to the array's port
+ccount_clk count_clk VSS {3f+w_count_clk}
 
 * controls from the logic through kit buffers, each line's load at its buffer
 * Only column0 is driven, because every tile here is tile 0 of its row.
