@@ -50,8 +50,8 @@ up to 0.006%. The decks stop at 80 ns and 115 ns, which hold the twelfth edge at
 array's corners, with more than a period to spare. ring_single_p runs near 98 MHz at ss, 105 C, and a run
 there needs 130 ns.
 
-Figures from `signoff sim signoff/array.toml trap_tile --corner tt,ss_cold,ff_hot -j 1` and the same for
-trap_tile_p, with `--samples 10` at tt for the mismatch rows, on commit c6d8cf1, every block extracted:
+Figures from `signoff run signoff/array.toml -j 2` on commit 69c231a, every block extracted, which ended in
+SIGNOFF PASS:
 
 | corner | ring_single | slow-down for 10 mV | ring_single_p | slow-down for 10 mV |
 |---|---|---|---|---|
@@ -93,16 +93,17 @@ runs one and then the other by raising column 0 or column 23. The idle ring stay
 holds its tree input high, as in the array. The two runs differ only by the tile's tree input and its own
 loads from the load file. The row is taken on ring_single, whose tap moves the ring most with its load.
 
-From `signoff sim signoff/array.toml array_tiles --corner tt -j 1` on commit dfe1f5d, every block extracted,
-the farthest tile runs at 235.99 MHz and the nearest at 236.07 MHz, 0.032% apart, against at most 1%
-(row array_tiles). With today's estimates the two tiles carry the same wire loads, so the difference comes
+In the same run (`signoff run signoff/array.toml -j 2` on commit 69c231a), the farthest tile runs at
+235.99 MHz and the nearest at 236.07 MHz, 0.032% apart, against at most 1% (row array_tiles). With today's estimates the two tiles carry the same wire loads, so the difference comes
 from the tree's two inputs and the column lines alone, and it will have to be taken again once the load file
-comes from the extracted array.
+comes from the extracted array. At tt, 1 fF on ring_single's tap slows it by 0.80% (the scratch run
+above), so the two tiles' tap wires may differ by about 1.2 fF before the row is missed.
 
 ## Bench time
 
 CPU seconds from `/usr/bin/time` on `signoff sim signoff/array.toml BENCH ... -j 1`, every block extracted,
-on a machine shared with other runs:
+on a machine shared with other runs (the trap benches on commit c6d8cf1, array_tiles on dfe1f5d, both with
+the circuits of 69c231a):
 
 | bench | three corners | tt and 10 samples | in CI |
 |---|---|---|---|
@@ -111,7 +112,8 @@ on a machine shared with other runs:
 | array_tiles | 36 s, tt alone | | 0.6 min |
 
 CI runs each trap bench at three corners and ten samples, and the last column counts the typical run once.
-The three benches come to about 15 CPU minutes.
+The three benches come to about 15 CPU minutes, and the whole configuration took 920 CPU seconds (465 s of
+wall time on two workers) in the run on 69c231a.
 
 About three quarters of a trap run goes into row_tree_24 and array_mux, whose 90 transistors outnumber the
 ring's path, even though most of them never switch.
