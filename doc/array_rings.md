@@ -50,7 +50,7 @@ up to 0.006%. The decks stop at 80 ns and 115 ns, which hold the twelfth edge at
 array's corners, with more than a period to spare. ring_single_p runs near 98 MHz at ss, 105 C, and a run
 there needs 130 ns.
 
-Figures from `signoff run signoff/array.toml -j 2` on commit 69c231a, every block extracted, which ended in
+Figures from `signoff run signoff/array.toml -j 2` on commit 5087a52, every block extracted, which ended in
 SIGNOFF PASS:
 
 | corner | ring_single | slow-down for 10 mV | ring_single_p | slow-down for 10 mV |
@@ -75,16 +75,16 @@ slicer and the kit buffers extracted, a scratch configuration on commit c6d8cf1 
 
 The sensitivities agree within 0.005% at every corner (core: 0.393%, 0.512% and 0.358% for ring_single,
 0.435%, 0.584% and 0.426% for ring_single_p). The tile itself was fitted to within 0.63% of the core (Tile
-gate, section Tap load), without a wire between the ring and the tile and with the ring on VDD. Both are
-in the array. At tt, ring_single ran 0.80% faster with the 1 fF estimate of w_tap16 removed, and 0.87% faster
-with VDDA tied to VDD in place of the header, which holds VDDA 6.5 mV below VDD on average while the
-ring runs (scratch runs on commits dfe1f5d and c6d8cf1, not kept). ring_single
-therefore runs a little slower in the array than in the core, and the array's model must take its
-frequency from these benches, not from the core's.
+gate, section Tap load), without a wire between the ring and the tile and with the ring on VDD, and the
+array has both. At tt, ring_single ran 0.80% faster with the 1 fF estimate of w_tap16 removed, and 0.87%
+faster with VDDA tied to VDD in place of the header, which holds VDDA 6.5 mV below VDD on average while
+the ring runs (scratch runs on commits dfe1f5d and c6d8cf1, not kept). ring_single_p's difference was not
+split in the same way. Both rings therefore run 1.2% to 2.3% slower in the array than in the core, which
+is why the array's model takes their frequencies from these benches and not from the core's.
 
 Note that ring_single_p's own configuration runs the selector and the slicer from their schematics, and
-there the ring runs at 163.68 MHz at tt (`signoff sim signoff/ring_single_p.toml trap_p --corner tt`), 4%
-faster than on the drawn core's path.
+there the ring runs at 163.68 MHz at tt (`signoff sim signoff/ring_single_p.toml trap_p --corner tt` on
+commit 0d864c7), 4% faster than on the drawn core's path.
 
 ## Nearest and farthest tile
 
@@ -93,7 +93,7 @@ runs one and then the other by raising column 0 or column 23. The idle ring stay
 holds its tree input high, as in the array. The two runs differ only by the tile's tree input and its own
 loads from the load file. The row is taken on ring_single, whose tap moves the ring most with its load.
 
-In the same run (`signoff run signoff/array.toml -j 2` on commit 69c231a), the farthest tile runs at
+In the same run (`signoff run signoff/array.toml -j 2` on commit 5087a52), the farthest tile runs at
 235.99 MHz and the nearest at 236.07 MHz, 0.032% apart, against at most 1% (row array_tiles). With today's estimates the two tiles carry the same wire loads, so the difference comes
 from the tree's two inputs and the column lines alone, and it will have to be taken again once the load file
 comes from the extracted array. At tt, 1 fF on ring_single's tap slows it by 0.80% (the scratch run
@@ -103,7 +103,7 @@ above), so the two tiles' tap wires may differ by about 1.2 fF before the row is
 
 CPU seconds from `/usr/bin/time` on `signoff sim signoff/array.toml BENCH ... -j 1`, every block extracted,
 on a machine shared with other runs (the trap benches on commit c6d8cf1, array_tiles on dfe1f5d, both with
-the circuits of 69c231a):
+the circuits of 5087a52):
 
 | bench | three corners | tt and 10 samples | in CI |
 |---|---|---|---|
@@ -112,8 +112,8 @@ the circuits of 69c231a):
 | array_tiles | 36 s, tt alone | | 0.6 min |
 
 CI runs each trap bench at three corners and ten samples, and the last column counts the typical run once.
-The three benches come to about 15 CPU minutes, and the whole configuration took 920 CPU seconds (465 s of
-wall time on two workers) in the run on 69c231a.
+The three benches come to about 15 CPU minutes, and the whole configuration took 839 CPU seconds (423 s of
+wall time on two workers) in the run on 5087a52.
 
 About three quarters of a trap run goes into row_tree_24 and array_mux, whose 90 transistors outnumber the
 ring's path, even though most of them never switch.
