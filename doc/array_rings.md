@@ -31,8 +31,8 @@ has settled when the ring starts.
 
 Three things are left out:
 - the slicer, because nothing past array_mux reaches the tap (a scratch run with the extracted slicer on
-  selected moved ring_single by 0.01% at tt, which is within the bench's own resolution);
-- the resistance of the VDDA straps, because the extraction gives capacitance only;
+  selected moved ring_single by 0.01% at tt, which is within the bench's own resolution)
+- the resistance of the VDDA straps, because the extraction gives capacitance only
 - the coupling between neighbouring tiles, because each leaf is extracted alone.
 
 ## Trap sensitivity in a tile
