@@ -1,6 +1,7 @@
 * array_tiles: ring_single at the farthest and the nearest tile of row 2, frequency difference
 
-* selected tile, 0 (ring 16, on in0, farthest from array_mux) or 23 (ring 39, on in23, nearest)
+* selected tile, 0 (ring 16, on in0) or 18 (ring 34, on in18), the farthest and the nearest to array_mux
+* along their gated wires
 .param tile=0
 .include $ROOT/benches/array_load.inc
 
@@ -15,16 +16,16 @@ cw_tap16 tap16 VSS {w_tap16}
 cw_en16 en16 VSS {w_en16}
 cw_gated16 gated16 VSS {w_gated16}
 
-* ring 39 and its tile, column 23
-xring39 en39 tap39 gate39 gate39 VDDA VSS ring_single
-xtile39 row column23 run tap39 en39 gated39 VDDA VSS tile_gate
-cw_tap39 tap39 VSS {w_tap39}
-cw_en39 en39 VSS {w_en39}
-cw_gated39 gated39 VSS {w_gated39}
+* ring 34 and its tile, column 18
+xring34 en34 tap34 gate34 gate34 VDDA VSS ring_single
+xtile34 row column18 run tap34 en34 gated34 VDDA VSS tile_gate
+cw_tap34 tap34 VSS {w_tap34}
+cw_en34 en34 VSS {w_en34}
+cw_gated34 gated34 VSS {w_gated34}
 
 * row tree, the other inputs high as idle tiles hold them
-xtree gated16 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
-+ VDDA VDDA VDDA VDDA gated39 row_out VDDA VSS row_tree_24
+xtree gated16 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA gated34
++ VDDA VDDA VDDA VDDA VDDA row_out VDDA VSS row_tree_24
 cw_row_out row_out VSS {w_row_out2}
 
 * array_mux, powered, the other rows idle low
@@ -45,17 +46,17 @@ vmid mid 0 {vdd/2}
 vpower power_src 0 {vdd}
 vrow row_src 0 pwl(0 0 1n 0 1.05n {vdd})
 vcolumn0 column0_src 0 pwl(0 0 1n 0 1.05n {tile == 0 ? vdd : 0})
-vcolumn23 column23_src 0 pwl(0 0 1n 0 1.05n {tile == 23 ? vdd : 0})
+vcolumn18 column18_src 0 pwl(0 0 1n 0 1.05n {tile == 18 ? vdd : 0})
 vrun run_src 0 pwl(0 0 2n 0 2.05n {vdd})
 xpowerbuf power power_src VDD VSS sg13g2_buf_1
 xrowbuf row row_src VDD VSS sg13g2_buf_1
 xcolumn0buf column0 column0_src VDD VSS sg13g2_buf_1
-xcolumn23buf column23 column23_src VDD VSS sg13g2_buf_1
+xcolumn18buf column18 column18_src VDD VSS sg13g2_buf_1
 xrunbuf run run_src VDD VSS sg13g2_buf_1
 cw_power power VSS {c_power}
 cw_row row VSS {c_row2}
 cw_column0 column0 VSS {c_column0}
-cw_column23 column23 VSS {c_column23}
+cw_column18 column18 VSS {c_column18}
 cw_run run VSS {c_run}
 
 * Tight truncation control in place of a 5 ps step cap, as in the trap benches.
@@ -67,7 +68,7 @@ cw_run run VSS {c_run}
 let periods = 10
 
 * farthest tile
-save v(tap16) v(tap39) v(mid)
+save v(tap16) v(tap34) v(mid)
 run
 let half = v(mid)[0]
 let tfirst = -1
@@ -77,14 +78,14 @@ meas tran tlast when v(tap16)=$&half rise=12
 set farplot = $curplot
 
 * nearest tile
-alterparam tile = 23
+alterparam tile = 18
 reset
 run
 let half = v(mid)[0]
 let tfirst = -1
 let tlast = -1
-meas tran tfirst when v(tap39)=$&half rise=2
-meas tran tlast when v(tap39)=$&half rise=12
+meas tran tfirst when v(tap34)=$&half rise=2
+meas tran tlast when v(tap34)=$&half rise=12
 
 * figures, only when all four edges were found
 let farstart = {$farplot}.tfirst
