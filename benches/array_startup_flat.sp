@@ -45,7 +45,9 @@ vrun run_src 0 pwl(0 0 {8n+settle_wait} 0 {8.05n+settle_wait} {vdd})
 .ic v(xarray.VDDA)=0
 
 * The run ends 50 ns after the settle wait, at the limit, so a later first edge is not found and fails.
-* Each run is stopped at its first slicer edge after run rises.
+* Each run is stopped at its first slicer edge after run rises. KLU solves the flat array's matrix about
+* ten times faster than the default solver.
+.option klu
 .tran 20p 62n
 
 .control
