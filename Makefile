@@ -106,7 +106,7 @@ crossings: layout
 	done
 
 # start-up of the flat extracted array, its farthest ALLN and 1P4C tiles, a recorded run outside CI
-# (3 to 5 CPU minutes a corner on the schematic)
+# (about 3 CPU minutes a corner, KLU, extracted)
 ARRAY_FLAT := signoff/recorded/array_flat.toml
 ARRAY_FLAT_DIR ?= build/array_startup_flat
 array-startup-flat: layout
