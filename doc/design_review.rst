@@ -341,8 +341,9 @@ Review of the repairs and ring_single_p
 Review of the ring array plan
 -----------------------------
 
-The array's leaf blocks (tile_gate, the row trees, array_mux and the header) are drawn and signed off on
-their own. The joined array is not built yet, so no row below is covered in full.
+homtrap_array is drawn and signed off (signoff/homtrap_array.toml and signoff/array.toml, both SIGNOFF
+PASS on commit f69b216), which covers AR-3 to AR-5. AR-1 and AR-2 concern the array's logic, which is not
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -372,22 +373,27 @@ their own. The joined array is not built yet, so no row below is covered in full
      - breaks model agreement, risks trap sensitivity
      - tile_gate puts the core's load on its tap, and the trap rows of both single rings take
        tile_gate and the row wire as load.
-     - tile_gate carries a copy of the selector path on its tap (capacitors, a transmission gate
-       and capacitors behind it). With every leaf extracted, ring_single and ring_single_p run
-       within 0.63% of their frequency on the core's path at tt, ss_cold and ff_hot (a scratch
-       run on commit c327ce8, doc/tile_gate.md); the trap rows with the tile load are still to
-       be covered by the array
+     - The rows trap_tile, trap_tile_mismatch, trap_tile_p and trap_tile_p_mismatch of
+       signoff/array.toml: ring 16 and ring 40 at tile 0 of their rows, with tile_gate, the tap
+       and gated wires of the extracted array, row_tree_24, array_mux and the header, at tt,
+       ss_cold and ff_hot and over 10 samples at tt. The worst are 0.357% and 0.424% against
+       0.1%, the same as on the core's path within 0.005%. The rings run 1.2% to 2.0% slower
+       than on the core's path (doc/array_rings.md), so the array's model must take its
+       frequencies from these benches
    * - AR-4
      - A pass-through tree on VDD idles at 413 to 536 nA against 500 nA.
      - breaks the idle leakage row
      - Tile gates and trees on VDDA behind a header, array_mux gating the rows with power.
-     - Tile gates and trees on VDDA, array_mux's isolation row (mux_isolation) and each leaf's
-       idle current at ff_hot printed by its own bench (header 48.4 nA, array_mux 13.7 nA
-       with power low); the idle leakage row on the flat extracted array is still to be covered
-       by the array
+     - The row array_idle_leakage of signoff/homtrap_array.toml, on the whole array extracted
+       flat with power and every control line low: 115.07 nA at ff_hot against 500 nA. Also
+       array_mux's isolation row (mux_isolation) and each leaf's own idle current
    * - AR-5
      - The flat array costs about 19 times the core a simulated nanosecond, too much for CI.
      - breaks CI
      - Benches compose the leaves they exercise with a load from the extracted array; the flat
        netlist only for DRC, LVS and leakage.
-     - to be covered by the array (CPU minutes of each CI run)
+     - signoff/array.toml composes the extracted leaves of one ring with the load that
+       `make array-load` takes from the extracted array, and the flat array runs only DRC, LVS,
+       the idle leakage row and the recorded `make array-startup-flat`, whose first edges agree
+       with the composed bench within 0.1 ns. The two configurations took 1,075 and 72 CPU
+       seconds on commit f69b216, and the closing figures of CI are in the README

@@ -159,7 +159,52 @@ run to run.
 
 With power low at ff_hot the header draws 48.4 nA and array_mux 13.7 nA from VDD, against the 90 and 20 nA of
 the array's idle budget. tile_gate (4.8 nA) and the row trees (45 and 67 nA) sit behind the header and draw
-only while it is on. The array itself is not joined yet.
+only while it is on.
+
+### Ring array
+
+homtrap_array joins 64 rings (8 ring_alln, 8 ring_allp, 24 ring_single, 24 ring_single_p), each with its
+tile_gate, into four rows, each row's tree into array_mux, and array_mux into one slicer. The header switches
+VDDA, the supply of every ring, tile gate and tree. The array is drawn (286.2 by 640.8 um, 183,390 um2) and
+passes DRC and LVS flat. doc/datasheet.md (section Ring array) has its pins, the control sequence its logic
+must keep, and its figures; doc/array_layout.md, doc/array_rings.md and doc/array_supply.md have the
+details.
+
+```
+ power ------> header: VDD to VDDA ----------------------------------------+
+ row[3:0], column[23:0], run --> tile_gate n --en--> ring n                |
+                                     ^---tap---+                           v
+                                     +--gated--> row tree --row_out x4--> array_mux -- slicer -- count_clk
+                                                                                          ^ clear
+```
+
+![homtrap_array layout](doc/layout_array.png)
+
+Two configurations judge it. signoff/homtrap_array.toml (analog) holds DRC and LVS of the flat array, the
+planted fault (a tile on the wrong column line, which LVS catches) and the idle leakage row on the whole
+extracted array. signoff/array.toml holds the rows with a ring running. The flat array costs about 19 times
+the core a simulated nanosecond, so those benches compose the extracted leaves of one ring (ring, tile_gate,
+row tree, array_mux, header, slicer) with the rest of the array as capacitors that `make array-load` takes
+from the extracted array into benches/array_load.inc. Worst figures over tt, ss_cold and ff_hot, from
+`signoff run` on commit f69b216 (both SIGNOFF PASS), and each bench's CPU time over its runs in CI:
+
+| row | limit | worst | bench CPU |
+|---|---|---|---|
+| array_idle_leakage, power low, ff_hot, flat extracted array | at most 500 nA | 115.07 nA | 28 s (91 s at three corners) |
+| trap_tile and trap_tile_mismatch, ring_single in a tile, 10 mV | at least 0.1% | 0.357% (ff_hot), 0.365% over 10 samples | 7.0 min |
+| trap_tile_p and trap_tile_p_mismatch, ring_single_p in a tile | at least 0.1% | 0.424% (ff_hot), 0.426% over 10 samples | 7.2 min |
+| array_startup, first slicer edge after the 10 ns settle wait, farthest tile of each row | at most 50 ns | 19.78 ns (ss_cold) | 74 s |
+| array_edges, narrowest slicer pulse, fastest ring, 1.08 and 1.32 V | at least 200 ps | 1635.0 ps (ff_hot, 1.32 V) | 73 s |
+| array_active_current, one ring running, tt | at most 250 uA | 73.9 uA | 153.5 s at three corners (CI runs two) |
+| array_header_drop, ss_cold | at most 10.8 mV | 4.01 mV | (the same bench) |
+| array_tiles, nearest against farthest tile, tt | at most 1% | 0.48% | 36 s |
+
+The whole of signoff/array.toml took 1,075 CPU seconds and signoff/homtrap_array.toml 72 CPU seconds in those
+runs, so the array adds about 19 CPU minutes to CI. The bench figures are from `/usr/bin/time signoff sim`,
+one bench at a time, on the commits that doc/array_rings.md and doc/array_supply.md name. At the five
+crossings the start-up, edges, current and drop rows hold too (doc/array_supply.md). Idle, the array draws
+115 nA from VDD at ff_hot, about what the header, array_mux and the slicer draw alone. The array's logic
+(the ring-number table, power sequencing, the scan and an APB3 interface) is not built yet.
 
 What is not yet met is listed in signoff/pending, which CI prints. It holds the ALL rings' corner spreads,
 2.25 (ring_alln) and 2.02 (ring_allp) against the stretch factor of 2, from the CI run above. The stage trap
@@ -190,6 +235,7 @@ copy of the tree builds wherever it lies:
 | rings.py | ring_alln, ring_allp, ring_single and ring_single_p |
 | gates.py | selector and slicer, and the ring array's tile_gate, row_tree_8, row_tree_24, array_mux and header |
 | core.py | homtrap_core |
+| array.py | homtrap_array, with the number of rings a row as a parameter |
 
 These files were split out of the one script of commit e680059 on commit 9b5cab0, with the code moved
 unchanged, and they draw the same GDS. We ran `make layout` on both commits in copies of the tree and took
@@ -211,7 +257,8 @@ Work that stays outside CI, each a recorded run: `make crossings` runs the short
 bench and the array leaves' benches at the five crossings of process, passives, supply and temperature (doc/crossings.md), `make wire-load` takes
 the wires between the blocks from the extracted core into benches/wire_load.inc, `make cmos-traps` steps one gate at a time in ring_single,
 `make stage-spread` runs the ALL rings' stage weights over 10 mismatch samples, `make wire-cap` scales every
-extracted capacitor by 0.9 and 1.1, and `make plots`,
+extracted capacitor by 0.9 and 1.1, `make array-load` takes the capacitances of the extracted array into
+benches/array_load.inc, `make array-startup-flat` starts the whole extracted array from power low, and `make plots`,
 `make datasheet-plots` and `make layout-plot` draw the PNGs in doc/.
 
 ## Tools
@@ -227,12 +274,12 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the p
 
 | folder | contents |
 |---|---|
-| analog | one hand-written SPICE subcircuit a block, homtrap_core, which joins the core's blocks, and the ring array's leaf blocks |
+| analog | one hand-written SPICE subcircuit a block, homtrap_core, which joins the core's blocks, the ring array's leaf blocks and dummies, and homtrap_array, which joins them |
 | layout | the KLayout scripts that draw every block and the core from the kit's PCells, one file for what the blocks share and one for each block family |
 | benches | ngspice decks for the benches that signoff runs, and the SystemVerilog testbenches around the model |
 | rtl | SystemVerilog for the counter, window, extremes and readout logic, its d_cosim wrapper, and the real-number model of the analog core |
 | flow | the configuration, constraints and script of the stock OpenROAD flow on homtrap_logic |
-| scripts | edge measurements on the benches' waveforms, the model bench, the flow's figures, the wire loads from the extracted core, the own layout rule script, trap steps, plots |
+| scripts | edge measurements on the benches' waveforms, the model bench, the flow's figures, the wire loads from the extracted core and the array's loads from the extracted array, the own layout rule script, trap steps, plots |
 | signoff | the models configuration, one analog configuration for each drawn block and the core (the two row trees share one), the crossings, the project's copy of the locked limits, and the pending list |
 | tests | script tests, logic tests, their cases, and the planted faults |
 | doc | the datasheet, the plan review table, design failures, the crossings, notes on ring_single, the array's leaf blocks (tile_gate, the row trees, array_mux and the header), the logic, the model, the flow and the jitter estimate, and the plots |

@@ -107,6 +107,10 @@ Via3 array. VSS has the same rails and a second 3 um spine, which runs down to t
 the end blocks, from a bus under them, each block through a Metal4 strap of its own, and a third spine
 brings it to the VDD port.
 
+The plan spreads the header's fingers along the rows. The array keeps the signed-off header whole among the
+end blocks instead, because only one ring runs at a time and the rails and spines below lose about 2 mV at
+60 uA for the farthest ring. A header spread along the rows would be a new leaf with its own checks.
+
 The drop at 60 uA, the largest ring current, was estimated by hand with Magic's worst sheet resistance of
 Metal2 to Metal4 (103 mOhm a square, 88 typical), vias left out:
 
@@ -194,5 +198,5 @@ commit d906c4a (extracted, wire capacitance only, the same at every corner):
 | column0, column8, column23 | 132, 167, 193 fF |
 
 These include the leaves' own wiring on each net. The row outputs carry far more than the 3.2 fF that the
-trees and array_mux were measured with, and the control lines more than the provisional loads, so the
-running benches should take them from this netlist.
+trees and array_mux were measured with, and the control lines more than the first hand estimates, so the
+running benches take them from the extracted array through benches/array_load.inc (`make array-load`).

@@ -164,6 +164,22 @@ The header is weakest at slow_hot, where the drop is 9.88 mV and VDDA settles wi
 power rises. The idle currents with power low are largest at fast_slow_passives: 48.4 nA for the header and
 13.7 nA for array_mux, the same as at ff_hot.
 
+## Ring array
+
+`make crossings` also runs the array's start-up, edges and current benches with
+signoff/crossings/array.toml, on the leaves of one ring extracted with the load of the extracted array.
+Their loop was run by hand with `-j 4` on commit f69b216 (467 CPU seconds for the three):
+
+| row | limit | worst at the crossings |
+|---|---|---|
+| array_startup | at most 50 ns | 19.05 ns, slow_hot |
+| array_edges | at least 200 ps | 1558.5 ps, fast_slow_passives at 1.32 V |
+| array_active_current | at most 250 uA | 112.7 uA, fast_slow_passives |
+| array_header_drop | at most 10.8 mV | 8.21 mV, fast_slow_passives |
+
+The figure at each crossing is in doc/array_supply.md. The array's trap benches are not run at the
+crossings, and trap_tile_p's run is too short for ring_single_p at slow_hot.
+
 ## What the crossings found
 
 The edges bench's toggle check counted count_clk edges in a fixed 0.7 ns after the last rise of sliced

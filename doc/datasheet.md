@@ -158,6 +158,7 @@ From the drawn GDS (`make layout`), the bounding box of each top cell:
 | tile_gate, a block of the ring array | 233 um2 |
 | row_tree_8 and row_tree_24, blocks of the ring array | 164 and 416 um2 |
 | array_mux and header, blocks of the ring array | 145 and 69 um2 |
+| homtrap_array, 64 rings and their tile gates, row trees, array_mux, header and slicer (286.2 by 640.8 um) | 183,390 um2 |
 | homtrap_logic, standard cells (3,580 cells, flow core 144,426 um2) | 56,566 um2 |
 
 ![homtrap_core layout](layout_core.png)
@@ -265,12 +266,92 @@ squares, the CMOS devices add 0.58 times the DUT's own trap noise.
 | second inverter pull-up | 1.5/0.13 | 10.0 | 0.120 | 0.038 |
 | NAND devices | 1.5/0.13 | 10.0 | 0.083 or less | 0.026 or less |
 
-## Ring array leaf blocks
+## Ring array
 
-The ring array, a second top level beside homtrap_core, will put 64 rings of four types behind one slicer
-and switch their supply off between runs. Its four leaf blocks are drawn and signed off on their own, each
-in a configuration of its own with its neighbours as the load. They are not joined yet, so none of them is
-a part of homtrap_core or of its figures above.
+homtrap_array is a second top level beside homtrap_core. It holds 64 rings of four types, each with a tile
+gate, behind one slicer: 8 ring_alln, 8 ring_allp, 24 ring_single and 24 ring_single_p (its pMOS mirror).
+The rings, tile gates and row trees run from VDDA, which a header switches from VDD, so the array idles on
+the leakage of the header, array_mux and the slicer. It is drawn, and it meets every row of its own
+configurations below. Its logic (the ring-number table, power sequencing, the scan and its register
+interface) is not built yet, so its benches drive row, column, run, power and clear from sources through kit
+buffers. homtrap_core and its figures above are unchanged.
+
+```
+                 VDD --> header --> VDDA: every ring, tile gate and row tree
+                           ^
+ power ------------------+-------------------------------------------------+
+ row[3:0]    --+                                                           |
+ column[23:0]--+--> tile_gate n --en--> ring n                             v
+ run         --+        ^    |                                         array_mux -- selected -- slicer -- count_clk
+                        +tap-+--gated--> row_tree of its row -- row_out --^ x4                   ^
+                                                                                               clear
+ row 0: 8 ring_alln, row 1: 8 ring_allp (row_tree_8), row 2: 24 ring_single, row 3: 24 ring_single_p (row_tree_24)
+```
+
+| pin | dir | meaning |
+|---|---|---|
+| row0 to row3 | in | one-hot row line: 0 ALLN, 1 ALLP, 2 1N4C, 3 1P4C |
+| column0 to column23 | in | one-hot column line; the ALL rows use column0 to column7 |
+| run | in | enables the selected ring |
+| power | in | turns the header on (VDDA) and opens array_mux |
+| clear | in | resets the slicer's toggle flip-flop |
+| count_clk | out | toggle output, half the selected ring's frequency, to the counter |
+| VDD, VSS | supply | 1.2 V nominal |
+
+Ring n (0 to 63) is ALLN for 0 to 7 (row0, column n), ALLP for 8 to 15 (row1, column n - 8), 1N4C for 16 to
+39 (row2, column n - 16) and 1P4C for 40 to 63 (row3, column n - 40). Every pin is a label on the array's
+bottom edge.
+
+A run raises power first and waits for VDDA, then sets row and column, releases clear and raises run. The
+benches wait 10 ns after power, release clear 5 ns after the selection and raise run 1 ns later. A ring
+whose tap idles high (ring_allp, ring_single_p) sends one edge to the slicer when its row is selected,
+0.8 to 3.0 ns later over the corners and crossings, and clear must outlast it. In the flat extracted array
+VDDA comes within 1% of VDD 8.0 to 9.8 ns after power rises (doc/array_supply.md, section Start-up of the
+flat array). Between runs, run falls first and power last, with row and column low while power is low.
+
+Drawn, the array is 286.2 by 640.8 um (183,390 um2). The leaves take 47% of it, and the rest is the channels
+under the tiles, the control bus at the left edge and the supply margin at the right (doc/array_layout.md).
+
+![homtrap_array layout](layout_array.png)
+
+The benches with a running ring do not simulate the flat array. Each composes the leaves that one ring
+exercises, from their extracted layouts (the ring, its tile_gate, the row tree, array_mux, the header, the
+slicer, and the kit buffers), with the rest of the array as capacitors that `make array-load` takes from the
+extracted array: VDDA's capacitance (4.71 pF), each control line whole, and each wire between leaves
+(benches/array_load.inc). They leave out the strap resistance, which capacitance-only extraction does not
+give, and the other rings' leakage, which the flat array's own row takes. The idle leakage row runs the
+whole array extracted flat. Figures from `signoff run signoff/array.toml -j 4` and `signoff run
+signoff/homtrap_array.toml -j 2` on commit f69b216, both SIGNOFF PASS, and the crossings from the loop of
+`make crossings` run by hand on the same commit:
+
+| row | limit | tt | ss_cold | ff_hot | worst at the crossings |
+|---|---|---|---|---|---|
+| array_idle_leakage, current from VDD with power and every line low, flat array | at most 500 nA | 0.86 nA | 0.08 nA | 115.07 nA | |
+| trap_tile, ring_single's slow-down for 10 mV at tile 0 of row 2 | at least 0.1% | 0.391% | 0.507% | 0.357% | |
+| trap_tile_mismatch, the same over 10 samples at tt | at least 0.1% | 0.365% to 0.410% | | | |
+| trap_tile_p, ring_single_p's slow-down for 10 mV at tile 0 of row 3 | at least 0.1% | 0.434% | 0.590% | 0.424% | |
+| trap_tile_p_mismatch, the same over 10 samples at tt | at least 0.1% | 0.426% to 0.474% | | | |
+| array_startup, power from low, then the first slicer edge after the 10 ns wait, farthest tile, worst row | at most 50 ns | 15.31 ns | 19.78 ns | 12.91 ns | 19.05 ns (slow_hot) |
+| array_edges, narrowest slicer pulse, ring_single at the farthest tile, 1.08 / 1.32 V | at least 200 ps | 2226.0 / 1816.0 ps | 2718.1 / 1861.0 ps | 2037.5 / 1635.0 ps | 1558.5 ps (fast_slow_passives, 1.32 V) |
+| array_active_current, from VDD with one ring running, worst ring (ring_single) | at most 250 uA | 73.9 uA | | | 112.7 uA (fast_slow_passives) |
+| array_header_drop, VDD minus VDDA over a ring period, worst ring (ring_single) | at most 10.8 mV | | 4.01 mV | | 8.21 mV (fast_slow_passives) |
+| array_tiles, ring_single at the nearest against the farthest tile of row 2 | at most 1% | 0.48% | | | |
+
+The tt and ss_cold leakage figures are from `signoff sim signoff/homtrap_array.toml array_leakage` on commit
+b2c1154, whose array differs only in the placement of its rows and spines. The active current and the drop
+at ff_hot, printed but not judged there, are 116.7 uA and 8.48 mV, with 82.2 uA through the header, above the
+60 uA it was sized for (doc/array_supply.md). In a tile, ring_single runs at 236.49 MHz and ring_single_p at
+155.51 MHz at tt, 1.2% to 2.0% slower than on the core's selector path, with the same trap sensitivity within
+0.005% (doc/array_rings.md), so the array's model takes its ring frequencies from these benches.
+
+Idle, with power low, the array draws 115.07 nA from VDD at ff_hot, about what its leaves draw alone
+(header 48.4 nA, array_mux 13.7 nA and the slicer about 52 nA). With power high and no ring running, the
+tile gates and row trees add their own current behind the header (below).
+
+### Leaf blocks
+
+The four leaf blocks below were drawn and signed off first, each in a configuration of its own with its
+neighbours as the load, and each keeps that configuration.
 
 | block | supply | function | area |
 |---|---|---|---|
@@ -311,13 +392,14 @@ they are read at full VDDA with their inputs idle.
 | row_tree_8 / row_tree_24 | every input high | 0.29 / 0.38 nA | 0.008 / 0.015 nA | 45.2 / 67.3 nA |
 
 With power low at ff_hot the header and array_mux draw 62 nA from VDD, against the 90 and 20 nA that the
-array's idle budget of 500 nA gives them. With power high, VDDA settles within 1% of VDD 2.4 to 4.0 ns after
-power rises (5.3 ns at slow_hot), with 3 pF and 60 uA on it.
+array's idle budget of 500 nA gives them. In the header's own bench, with 3 pF and 60 uA on VDDA, VDDA
+settles within 1% of VDD 2.4 to 4.0 ns after power rises (5.3 ns at slow_hot). The drawn array puts more on
+it, and the flat array's figure is in the section above.
 
 With every leaf extracted, ring_single and ring_single_p run within 0.63% of their frequency on the core's
 selector path when tile_gate is their load, at tt, ss_cold and ff_hot (doc/tile_gate.md, a scratch run on
-commit c327ce8). The wire from a ring's tap to its tile is not in that figure, because the array is not
-drawn yet.
+commit c327ce8). In the drawn array, with its tap wire and the header's drop, they run 1.2% to 2.0% slower
+than on the core's path (above).
 
 ## Limitations
 
@@ -333,6 +415,14 @@ drawn yet.
   taken at the three corners only.
 - The ngspice co-simulation wrapper carries 8 bits of windows (up to 255), because ngspice's shim handles
   at most 32 bits a vector. The logic itself takes 16.
+- homtrap_array's running rows compose the leaves of one ring with the rest of the array as capacitors, so
+  they leave out the VDDA and VSS strap resistance (about 2 mV at 60 uA for the farthest ring, by hand) and
+  the coupling between neighbouring tiles. Only the idle leakage row and the recorded flat start-up run the
+  whole array.
+- The array's trap rows hold at the three corners. trap_tile_p's run is long enough for ring_single_p at
+  those corners, not at slow_hot, where it runs near 98 MHz.
+- The array has no logic yet. Its benches drive the control lines from sources, so the control sequence
+  above is what the logic must keep.
 
 ## Pending
 
@@ -340,6 +430,6 @@ Every row, block and fault of the specification is built, and every binding row 
 which CI prints, holds the one stretch figure that is not met: the ALL rings' corner spread, 2.25 and 2.02
 against a factor of 2. doc/failures.md has the analysis and the three attempts.
 
-Beyond the specification, the ring array's four leaf blocks meet every row of their own configurations. The
-joined array, its rows (trap sensitivity with the tile load, start-up, edges, idle leakage of the flat array,
-current and header drop with a ring running) and its logic are not built yet.
+Beyond the specification, homtrap_array and its four leaf blocks meet every row of their own
+configurations, at the three corners and, for the array's start-up, edges and current, at the five
+crossings. The array's logic is not built yet.
