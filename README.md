@@ -178,6 +178,14 @@ details.
                                                                                           ^ clear
 ```
 
+| pin | dir | meaning |
+|---|---|---|
+| row0 to row3 | in | one-hot row: ALLN, ALLP, 1N4C, 1P4C |
+| column0 to column23 | in | one-hot column; the ALL rows use 0 to 7 |
+| run, power, clear | in | enables the selected ring; switches VDDA on and opens array_mux; resets the toggle |
+| count_clk | out | half the selected ring's frequency, to the counter |
+| VDD, VSS | supply | 1.2 V nominal |
+
 ![homtrap_array layout](doc/layout_array.png)
 
 Two configurations judge it. signoff/homtrap_array.toml (analog) holds DRC and LVS of the flat array, the
