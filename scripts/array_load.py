@@ -6,6 +6,8 @@ import os
 import re
 import sys
 
+from wire_load import net_capacitance
+
 ROWS = [("ring_alln", "row_tree_8", "in_alln", 0, 8), ("ring_allp", "row_tree_8", "in_allp", 8, 8),
         ("ring_single", "row_tree_24", "in_single", 16, 24), ("ring_single_p", "row_tree_24", "in_single_p", 40, 24)]
 LINES = ["power", "run", "clear"] + [f"row{r}" for r in range(4)] + [f"column{k}" for k in range(24)]
@@ -24,24 +26,6 @@ def wires():
     nets["selected"] = [("array_mux", "out"), ("slicer", "in")]
     nets["count_clk"] = [("slicer", "count_clk")]
     return nets
-
-
-def net_capacitance(path):
-    """Total capacitance on each net of an extracted netlist, every coupling counted to ground."""
-    total = {}
-    with open(path) as netlist:
-        for line in netlist:
-            fields = line.split()
-            if not fields or not fields[0].upper().startswith("C"):
-                continue
-            if len(fields) < 4:
-                raise ValueError(f"{path}: unreadable capacitor line: {line.strip()}")
-            value = float(fields[3])
-            for net in fields[1:3]:
-                total[net] = total.get(net, 0.0) + value
-    if not total:
-        raise ValueError(f"{path}: no capacitor found")
-    return total
 
 
 def line_capacitance(path):
