@@ -1,5 +1,4 @@
 # homtrap layout: the core's leaf blocks, homtrap_core, the ring array's leaves and homtrap_array, drawn from the kit's PCells
-import importlib.util
 import os
 import sys
 
@@ -9,15 +8,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from core import draw_homtrap_core  # noqa: E402
 from gates import (  # noqa: E402
     draw_array_mux, draw_header, draw_row_tree_8, draw_row_tree_24, draw_selector, draw_slicer, draw_tile_gate)
+from ring_array import draw_homtrap_array  # noqa: E402
 from rings import draw_ring_alln, draw_ring_allp, draw_ring_single  # noqa: E402
 from shared import check_duts, write  # noqa: E402
-
-# The array's file shares its name with Python's built-in array module, which an import would find first,
-# so it is loaded from its path.
-_spec = importlib.util.spec_from_file_location("array_layout", os.path.join(os.path.dirname(os.path.abspath(__file__)), "array.py"))
-_array = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(_array)
-draw_homtrap_array = _array.draw_homtrap_array
 
 
 def main():

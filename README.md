@@ -243,7 +243,7 @@ copy of the tree builds wherever it lies:
 | rings.py | ring_alln, ring_allp, ring_single and ring_single_p |
 | gates.py | selector and slicer, and the ring array's tile_gate, row_tree_8, row_tree_24, array_mux and header |
 | core.py | homtrap_core |
-| array.py | homtrap_array, with the number of rings a row as a parameter |
+| ring_array.py | homtrap_array, with the number of rings a row as a parameter |
 
 These files were split out of the one script of commit e680059 on commit 9b5cab0, with the code moved
 unchanged, and they draw the same GDS. We ran `make layout` on both commits in copies of the tree and took

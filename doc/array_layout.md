@@ -9,7 +9,7 @@ margin at the right edge. Every port is a label on the bottom edge, which faces 
 
 ![homtrap_array](layout_array.png)
 
-The script is layout/array.py. The number of rings in a row is the `counts` argument of
+The script is layout/ring_array.py. The number of rings in a row is the `counts` argument of
 `draw_homtrap_array`, and the written GDS uses 8, 8, 24 and 24, as analog/homtrap_array.spice does.
 
 ## Floorplan
