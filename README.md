@@ -24,13 +24,13 @@ the areas, the curves and the limitations.
 
 The core is drawn (below), and every locked transistor row runs on the extracted leaves with the wire load
 that the extracted core gives between them. The benches' kit buffers, flip-flop and inverter are extracted
-from the kit's layout too. Every figure here was printed by .ci/run in a fresh clone of commit 68025b1 with an
-empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the eleven analog
-configurations side by side, four of them the ring array's leaf blocks), in 17.9 minutes of wall time and
-110 CPU minutes on 8 cores. Every configuration ended SIGNOFF PASS. The core's figures are the same as in the
-run on commit f4709a6 (13.0 minutes and 79 CPU minutes, before the leaf blocks). This machine's speed varied
-during the day: the run on commit 5555f51, whose circuits are the same, took 15.2 minutes and 92
-CPU minutes, and the four leaf configurations take 3.8 CPU minutes of it (below). The corners are tt
+from the kit's layout too. Every figure here was printed by .ci/run in a fresh clone of commit 09ac8d7 with an
+empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml, on signoff/array.toml and on the
+twelve analog configurations side by side, four of them the ring array's leaf blocks and one the joined
+array), in 16.6 minutes of wall time and 107 CPU minutes on 8 cores. Every configuration ended SIGNOFF PASS.
+The core's figures are the same, to the digits of the tables here, as in the runs on commits 68025b1 and f4709a6 (17.9 minutes and 110 CPU
+minutes, and 13.0 minutes and 79 CPU minutes, before the array). This machine's speed varies from run to
+run by about a third, so the CPU time of the array alone is taken from its own runs (below). The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C,
 best-case).
 
@@ -143,7 +143,7 @@ block's own Metal4 straps down to the bottom rails. Every port of the core is a 
 The ring array's four leaf blocks are drawn, each signed off in its own analog configuration with its neighbours
 as the load (doc/tile_gate.md, doc/row_tree.md and doc/array_power.md). Every row below is met at tt, ss_cold
 and ff_hot on the extracted block and at the five crossings (doc/crossings.md). The worst figure over the three
-corners is from the CI run on commit 68025b1. The CPU time of each configuration is its whole `signoff run`
+corners is from the CI run on commit 68025b1, and the CI run on 09ac8d7 printed the same. The CPU time of each configuration is its whole `signoff run`
 (DRC, LVS, extraction and its bench), measured with `/usr/bin/time` in the tree of the CI run on commit 5555f51,
 four configurations side by side on 8 cores, and the bench's own time over its three corners is from `signoff
 sim ... --corner tt,ss_cold,ff_hot -j 1` on commit a5cd813, one bench after the other. The same bench took a
@@ -194,7 +194,8 @@ extracted array. signoff/array.toml holds the rows with a ring running. The flat
 the core a simulated nanosecond, so those benches compose the extracted leaves of one ring (ring, tile_gate,
 row tree, array_mux, header, slicer) with the rest of the array as capacitors that `make array-load` takes
 from the extracted array into benches/array_load.inc. Worst figures over tt, ss_cold and ff_hot, from
-`signoff run` on commit f69b216 (both SIGNOFF PASS), and each bench's CPU time over its runs in CI:
+`signoff run` on commit f69b216 (both SIGNOFF PASS, and the CI run on 09ac8d7 printed the same figures), and
+each bench's CPU time:
 
 | row | limit | worst | bench CPU |
 |---|---|---|---|

@@ -20,10 +20,11 @@ on sg13_lv devices, with no trim.
 
 Every figure below names its source: extracted (the drawn leaves, extracted capacitance, with the wire load
 that the extracted core puts between them), schematic, model (the real-number model of the analog core) or
-logic. Unless a row says otherwise, the figures come from .ci/run in a fresh clone of commit 68025b1 with an
-empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml and on the eleven analog
-configurations side by side), in 17.9 minutes of wall time and 110 CPU minutes on 8 cores, where every
-configuration ended SIGNOFF PASS. The core's figures are the same as in the run on commit f4709a6. The benches' kit cells are extracted from the kit's layout as well. The
+logic. Unless a row says otherwise, the figures come from .ci/run in a fresh clone of commit 09ac8d7 with an
+empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml, signoff/array.toml and the twelve
+analog configurations side by side), in 16.6 minutes of wall time and 107 CPU minutes on 8 cores, where every
+configuration ended SIGNOFF PASS. The core's figures are the same as in the runs on commits 68025b1 and
+f4709a6. The benches' kit cells are extracted from the kit's layout as well. The
 corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot
 (1.32 V, 105 C, best-case). Minimum and maximum are taken over the three corners, and typical is tt, except
 where a row names the crossings of doc/crossings.md (supply, temperature, process and passives crossed, with
@@ -321,8 +322,8 @@ extracted array: VDDA's capacitance (4.71 pF), each control line whole, and each
 (benches/array_load.inc). They leave out the strap resistance, which capacitance-only extraction does not
 give, and the other rings' leakage, which the flat array's own row takes. The idle leakage row runs the
 whole array extracted flat. Figures from `signoff run signoff/array.toml -j 4` and `signoff run
-signoff/homtrap_array.toml -j 2` on commit f69b216, both SIGNOFF PASS, and the crossings from the loop of
-`make crossings` run by hand on the same commit:
+signoff/homtrap_array.toml -j 2` on commit f69b216, both SIGNOFF PASS (the CI run on 09ac8d7 printed the
+same figures), and the crossings from the loop of `make crossings` run by hand on the same commit:
 
 | row | limit | tt | ss_cold | ff_hot | worst at the crossings |
 |---|---|---|---|---|---|
@@ -361,7 +362,7 @@ neighbours as the load, and each keeps that configuration.
 | header | VDD | pMOS switch from VDD to VDDA (26.4/0.2 um in twelve fingers), on while power is high | 69 um2 |
 
 Every row, with the block under test extracted and its neighbours and the kit buffers from their
-schematics, from the CI run on commit 68025b1 named above. The crossings are the steps of `make crossings`
+schematics, from the CI run on commit 68025b1 (the CI run on 09ac8d7 printed the same). The crossings are the steps of `make crossings`
 on commit 394391a (doc/crossings.md).
 
 | row | limit | tt | ss_cold | ff_hot | worst at the crossings |
