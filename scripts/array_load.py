@@ -62,7 +62,10 @@ def main():
         for net, ports in nets.items():
             if net not in array:
                 raise ValueError(f"homtrap_array.spice: no net {net}")
-            wire[net] = array[net] - sum(leaves[cell].get(port, 0.0) for cell, port in ports)
+            for cell, port in ports:
+                if port not in leaves[cell]:
+                    raise ValueError(f"{cell}.spice: no net {port}")
+            wire[net] = array[net] - sum(leaves[cell][port] for cell, port in ports)
     except (OSError, ValueError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
@@ -82,7 +85,7 @@ def main():
     ]
     lines += [f".param c_{line} = {figures[f'c_{line}_ff']:.2f}f" for line in LINES]
     lines += ["", "* wires alone between leaves, each less the leaves' own capacitance on it"]
-    for ring, _, _, first, count in ROWS:
+    for _, _, _, first, count in ROWS:
         for n in range(first, first + count):
             lines.append(f".param w_tap{n} = {wire[f'tap{n}'] * 1e15:.2f}f w_en{n} = {wire[f'en{n}'] * 1e15:.2f}f "
                          f"w_gated{n} = {wire[f'gated{n}'] * 1e15:.2f}f")

@@ -72,3 +72,12 @@ def test_leaf_larger_than_its_net_fails(tmp_path):
     code, text, error = run(tmp_path)
     assert code == 1 and text == ""
     assert "not a load" in error
+
+
+def test_missing_leaf_port_fails(tmp_path):
+    write(tmp_path)
+    tree = tmp_path / "row_tree_24.spice"
+    tree.write_text("\n".join(line for line in tree.read_text().splitlines() if " in17 " not in line) + "\n")
+    code, text, error = run(tmp_path)
+    assert code == 1 and text == ""
+    assert "row_tree_24.spice: no net in17" in error
