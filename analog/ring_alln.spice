@@ -1,9 +1,14 @@
 * ring_alln: all-nMOS ring, five resistor-loaded stages
 .subckt ring_alln en tap trap_drive trap_gate VDD VSS
 
+* enable, cleared only at a fall of the tap, when n3 is low and stays low as the ring stops
+xsync en tap_b en_sync VDD VSS stop_sync
+xsp tap_b tap VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; minimum, the sync's clock
+xsn tap_b tap VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
 * enable buffer
-xenp enb en VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xenn enb en VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xenp enb en_sync VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xenn enb en_sync VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xebp en_buf enb VDD VDD sg13_lv_pmos w=2.4u l=0.13u ; drives 10 um of enable gate and two loads
 xebn en_buf enb VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 

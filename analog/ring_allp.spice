@@ -1,9 +1,12 @@
 * ring_allp: all-pMOS ring, the mirror of ring_alln
 .subckt ring_allp en tap trap_drive trap_gate VDD VSS
 
+* enable, cleared only at a rise of the tap, when n3 is high and stays high as the ring stops
+xsync en tap en_sync VDD VSS stop_sync
+
 * enable buffer, active-low enable for the pMOS switches
-xenp en_b en VDD VDD sg13_lv_pmos w=2.4u l=0.13u ; drives 10 um of enable gate and two loads
-xenn en_b en VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+xenp en_b en_sync VDD VDD sg13_lv_pmos w=2.4u l=0.13u ; drives 10 um of enable gate and two loads
+xenn en_b en_sync VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * pull-downs, 577 squares of rppd for 150 kOhm
 * Stages 1 and 3 hang from en_b, so a disabled ring idles at 1,0,1,0,0 and

@@ -21,10 +21,13 @@ xap n3 tap VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 * weak pull-down, trips high so the tap is near VDD before the DUT turns off
 xan n3 tap VSS VSS sg13_lv_nmos w=0.4u l=0.9u
 
+* enable, cleared only at a rise of n4, when n3 is low and holds n4 high
+xsync en n4 en_sync VDD VSS stop_sync
+
 * enable NAND, 10x DUT area each
-xnp1 n4 en VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xnp1 n4 en_sync VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 xnp2 n4 n3 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
-xnn1 n4 en nm VSS sg13_lv_nmos w=1.5u l=0.13u
+xnn1 n4 en_sync nm VSS sg13_lv_nmos w=1.5u l=0.13u
 xnn2 nm n3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * DUT gate driver

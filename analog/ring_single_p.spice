@@ -21,8 +21,13 @@ xtp tap x VDD VDD sg13_lv_pmos w=2u l=0.4u
 xap n3 tap VDD VDD sg13_lv_pmos w=0.4u l=0.6u
 * 10x DUT area each
 xan n3 tap nm VSS sg13_lv_nmos w=1.5u l=0.13u
-xen nm en VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xep n3 en VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xen nm en_sync VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xep n3 en_sync VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+
+* enable, cleared only at a fall of n4, when the tap is low and holds n3 high
+xsync en n4_b en_sync VDD VSS stop_sync
+xsp n4_b n4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; minimum, the sync's clock
+xsn n4_b n4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * third inverter, 10x DUT area each
 xbp n4 n3 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
