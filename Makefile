@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/homtrap.toml
 
-.PHONY: all typical test test-scripts layout layout-plot rules wire-load array-load signoff extremes datasheet-plots pending crossings array-startup-flat wire-cap cmos-traps stage-spread plots lock clean
+.PHONY: all typical test test-scripts layout layout-plot rules wire-load array-load signoff extremes datasheet-plots pending crossings stop-corners array-startup-flat wire-cap cmos-traps stage-spread plots lock clean
 
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -104,6 +104,13 @@ crossings: layout
 	for bench in $(ARRAY_BENCHES); do \
 		$(SIGNOFF) sim $(ARRAY_CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 4 || exit 1; \
 	done
+
+# the stop search on every ring at ss_cold, ff_hot and fast devices at 1.32 V and -40 C, a recorded
+# run outside CI (some 25 runs of a few seconds for each ring and corner)
+STOP_CORNERS := signoff/recorded/stop.toml
+STOP_DIR ?= build/stop_corners
+stop-corners: layout
+	$(SIGNOFF) sim $(STOP_CORNERS) stop --corner ss_cold,ff_hot,fast_cold --at ring=0,1,2,3 -j 4 --out $(STOP_DIR)
 
 # start-up of the flat extracted array, its farthest ALLN and 1P4C tiles, a recorded run outside CI
 # (about 3 CPU minutes a corner, KLU, extracted)

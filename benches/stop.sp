@@ -1,16 +1,26 @@
-stop: each ring stopped at every phase of its tap, the narrowest pulse of sliced
+stop: a ring stopped at every phase of its tap, the narrowest pulse of sliced
 
 * The logic gates the ring off at the end of each window, at a phase of the ring that is
 * random against its clock. The enable is dropped at steps across one tap period, then the
 * drop is bisected between two neighbouring runs whose numbers of sliced crossings differ,
 * down to 0.01 ps, where a stop that cuts an edge in flight gives its narrowest pulse.
 
-* ring under test, 0 alln, 1 allp, 2 single, and the time the enable falls at its source
+* ring under test, 0 alln, 1 allp, 2 single, 3 single_p, and the time the enable falls at its source
 .param ring=0
+.csparam ring={ring}
 .param t_stop_ps=1000000
 .param t_stop_fs=0
 
-* rings, each trap pair joined as in the core
+* A configuration that lists these cells drops the includes and supplies its own.
+.include $ROOT/analog/stop_sync.spice
+.include $ROOT/analog/ring_alln.spice
+.include $ROOT/analog/ring_allp.spice
+.include $ROOT/analog/ring_single.spice
+.include $ROOT/analog/ring_single_p.spice
+.include $ROOT/analog/selector.spice
+.include $ROOT/analog/slicer.spice
+
+* the core's rings, each trap pair joined as in the core
 xalln en0 tap_alln trap_alln trap_alln VDD VSS ring_alln
 xallp en1 tap_allp trap_allp trap_allp VDD VSS ring_allp
 xsingle en2 tap_single trap_single trap_single VDD VSS ring_single
@@ -27,27 +37,40 @@ xwires tap_alln tap_allp tap_single slicer_in sliced VSS wire_load
 xcounter bit0 bit0_b count_clk bit0_b VDD VDD VSS sg13g2_dfrbp_1
 cwire count_clk VSS 5f
 
+* ring_single_p on the single input of its own selector and slicer, the other inputs where
+* ring_alln's and ring_allp's taps rest
+xsingle_p en3 tap_p trap_p trap_p VDD VSS ring_single_p
+xselector_p VSS VDD tap_p VSS VSS sel3 slicer_in_p VDD VSS selector
+xslicer_p slicer_in_p clear count_clk_p sliced_p VDD VSS slicer
+xwires_p VSS VDD tap_p slicer_in_p sliced_p VSS wire_load
+xcounter_p bit0_p bit0_b_p count_clk_p bit0_b_p VDD VDD VSS sg13g2_dfrbp_1
+cwire_p count_clk_p VSS 5f
+
 * supply
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* the stop time in whole picoseconds and femtoseconds, as ngspice passes six digits from the control block
+* the stop time in whole picoseconds and femtoseconds, each well inside the digits that the control block passes
 .param t_stop={t_stop_ps*1e-12 + t_stop_fs*1e-15}
 
 * controls through kit buffers: selected, clear released, enabled, and the enable dropped at t_stop
 vsel0 sel0_src 0 pwl(0 0 1n 0 1.1n {ring==0 ? vdd : 0})
 vsel1 sel1_src 0 pwl(0 0 1n 0 1.1n {ring==1 ? vdd : 0})
 vsel2 sel2_src 0 pwl(0 0 1n 0 1.1n {ring==2 ? vdd : 0})
+vsel3 sel3_src 0 pwl(0 0 1n 0 1.1n {ring==3 ? vdd : 0})
 ven0 en0_src 0 pwl(0 0 4n 0 4.1n {ring==0 ? vdd : 0} {t_stop} {ring==0 ? vdd : 0} {t_stop+100p} 0)
 ven1 en1_src 0 pwl(0 0 4n 0 4.1n {ring==1 ? vdd : 0} {t_stop} {ring==1 ? vdd : 0} {t_stop+100p} 0)
 ven2 en2_src 0 pwl(0 0 4n 0 4.1n {ring==2 ? vdd : 0} {t_stop} {ring==2 ? vdd : 0} {t_stop+100p} 0)
+ven3 en3_src 0 pwl(0 0 4n 0 4.1n {ring==3 ? vdd : 0} {t_stop} {ring==3 ? vdd : 0} {t_stop+100p} 0)
 vclear clear_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 xbsel0 sel0 sel0_src VDD VSS sg13g2_buf_1
 xbsel1 sel1 sel1_src VDD VSS sg13g2_buf_1
 xbsel2 sel2 sel2_src VDD VSS sg13g2_buf_1
+xbsel3 sel3 sel3_src VDD VSS sg13g2_buf_1
 xben0 en0 en0_src VDD VSS sg13g2_buf_1
 xben1 en1 en1_src VDD VSS sg13g2_buf_1
 xben2 en2 en2_src VDD VSS sg13g2_buf_1
+xben3 en3 en3_src VDD VSS sg13g2_buf_1
 xbclear clear clear_src VDD VSS sg13g2_buf_1
 
 .options klu
@@ -57,131 +80,132 @@ xbclear clear clear_src VDD VSS sg13g2_buf_1
 .tran 20p 1n
 
 .control
-save v(vdd) v(sliced)
+save v(vdd) v(sliced) v(sliced_p)
 set steps = 8
+if ring = 3
+  set output = sliced_p
+else
+  set output = sliced
+end
 
 * Vectors that outlive a run are made in the const plot, and each run's figures come back
 * through shell variables, after which its plot is destroyed.
-foreach index 0 1 2
-  destroy all
-  setplot const
-  alterparam ring = $index
 
-  * a run with the ring left on gives the tap period and the time of the fifth crossing
-  alterparam t_stop_ps = 1000000
-  alterparam t_stop_fs = 0
+* a run with the ring left on gives the tap period and the time of the fifth crossing
+tran 20p 120n
+let half = v(vdd)[0] / 2
+let out = v($output)
+let cross5 = -1
+let cross7 = -1
+meas tran cross5 when out=$&half td=3.5n cross=5
+meas tran cross7 when out=$&half td=3.5n cross=7
+let period_ps = (cross7 - cross5) * 1e12
+let first_ps = cross5 * 1e12
+set period_ps = $&period_ps
+set first_ps = $&first_ps
+destroy all
+setplot const
+
+* First the stop steps across one tap period from the fifth crossing, then it is bisected
+* between the first two neighbouring steps whose crossing counts differ. Each run counts the
+* crossings of sliced after clear and measures every pulse between two of them.
+let period = $period_ps
+let first = $first_ps
+let narrowest = 1e6
+let narrowest_t = 0
+let latest = 0
+let runs = 1
+let k = 0
+let previous_count = -1
+let previous_t = 0
+let low_t = 0
+let high_t = 0
+let low_count = -1
+let bisecting = 0
+let searching = 1
+while searching
+  * t and the times here in picoseconds
+  if bisecting
+    let t = (low_t + high_t) / 2
+  else
+    let t = first + k * period / $steps
+  end
+  let t_ps = floor(t)
+  let t_fs = (t - t_ps) * 1000
+  alterparam t_stop_ps = $&t_ps
+  alterparam t_stop_fs = $&t_fs
   reset
-  tran 20p 120n
+  let t_end = (t + period) * 1e-12 + 12e-9
+  tran 20p $&t_end
+
   let half = v(vdd)[0] / 2
-  let cross5 = -1
-  let cross7 = -1
-  meas tran cross5 when v(sliced)=$&half td=3.5n cross=5
-  meas tran cross7 when v(sliced)=$&half td=3.5n cross=7
-  let period_ps = (cross7 - cross5) * 1e12
-  let first_ps = cross5 * 1e12
-  set period_ps = $&period_ps
-  set first_ps = $&first_ps
+  let out = v($output)
+  let points = length(time)
+  let later = time[1,points-1]
+  let high = out gt half
+  let kept = later gt 3.5e-9
+  let count = mean(kept * abs(high[1,points-1] - high[0,points-2])) * (points - 1)
+  let run_narrowest = 1e6
+  let j = 1
+  while j lt count
+    let next = j + 1
+    let width = 1
+    meas tran width trig out val=$&half td=3.5n cross=$&j targ out val=$&half td=3.5n cross=$&next
+    if width * 1e12 lt run_narrowest
+      let run_narrowest = width * 1e12
+    end
+    let j = j + 1
+  end
+  let last_crossing = 0
+  meas tran last_crossing when out=$&half td=3.5n cross=last
+  let latency_ps = last_crossing * 1e12 - t
+  set count = $&count
+  set run_narrowest = $&run_narrowest
+  set latency_ps = $&latency_ps
   destroy all
   setplot const
 
-  * First the stop steps across one tap period from the fifth crossing, then it is bisected
-  * between the first two neighbouring steps whose crossing counts differ. Each run counts the
-  * crossings of sliced after clear and measures every pulse between two of them.
-  let period = $period_ps
-  let first = $first_ps
-  let narrowest = 1e6
-  let narrowest_t = 0
-  let runs = 0
-  let k = 0
-  let previous_count = -1
-  let previous_t = 0
-  let low_t = 0
-  let high_t = 0
-  let low_count = -1
-  let bisecting = 0
-  let searching = 1
-  while searching
-    * t and the times here in picoseconds
-    if bisecting
-      let t = (low_t + high_t) / 2
+  let count = $count
+  if $run_narrowest lt narrowest
+    let narrowest = $run_narrowest
+    let narrowest_t = t
+  end
+  if $latency_ps gt latest
+    let latest = $latency_ps
+  end
+  let runs = runs + 1
+  if bisecting
+    if count eq low_count
+      let low_t = t
     else
-      let t = first + k * period / $steps
+      let high_t = t
     end
-    let t_ps = floor(t)
-    let t_fs = (t - t_ps) * 1000
-    alterparam t_stop_ps = $&t_ps
-    alterparam t_stop_fs = $&t_fs
-    reset
-    let t_end = (t + period) * 1e-12 + 12e-9
-    tran 20p $&t_end
-
-    let half = v(vdd)[0] / 2
-    let points = length(time)
-    let later = time[1,points-1]
-    let high = v(sliced) gt half
-    let kept = later gt 3.5e-9
-    let count = mean(kept * abs(high[1,points-1] - high[0,points-2])) * (points - 1)
-    let run_narrowest = 1e6
-    let j = 1
-    while j lt count
-      let next = j + 1
-      let width = 1
-      meas tran width trig v(sliced) val=$&half td=3.5n cross=$&j targ v(sliced) val=$&half td=3.5n cross=$&next
-      if width * 1e12 lt run_narrowest
-        let run_narrowest = width * 1e12
-      end
-      let j = j + 1
+    if high_t - low_t lt 0.01
+      let searching = 0
     end
-    set count = $&count
-    set run_narrowest = $&run_narrowest
-    destroy all
-    setplot const
-
-    let count = $count
-    if $run_narrowest lt narrowest
-      let narrowest = $run_narrowest
-      let narrowest_t = t
+  else
+    if previous_count ge 0 & count ne previous_count
+      let low_t = previous_t
+      let high_t = t
+      let low_count = previous_count
+      let bisecting = 1
     end
-    let runs = runs + 1
-    if bisecting
-      if count eq low_count
-        let low_t = t
-      else
-        let high_t = t
-      end
-      if high_t - low_t lt 0.01
-        let searching = 0
-      end
-    else
-      if previous_count ge 0 & count ne previous_count
-        let low_t = previous_t
-        let high_t = t
-        let low_count = previous_count
-        let bisecting = 1
-      end
-      let previous_count = count
-      let previous_t = t
-      let k = k + 1
-      if k gt $steps & bisecting eq 0
-        echo "error: no step across the tap period changed the crossing count"
-        let narrowest = 0
-        let searching = 0
-      end
+    let previous_count = count
+    let previous_t = t
+    let k = k + 1
+    if k gt $steps & bisecting eq 0
+      echo "error: no step across the tap period changed the crossing count"
+      let narrowest = 0
+      let searching = 0
     end
   end
-
-  if $index = 0
-    set ring_name = alln
-  end
-  if $index = 1
-    set ring_name = allp
-  end
-  if $index = 2
-    set ring_name = single
-  end
-  let stop_ns = narrowest_t / 1000
-  echo "* $ring_name: $&runs runs, tap period $period_ps ps, narrowest with the enable source falling at $&stop_ns ns"
-  echo "narrowest_pulse_ps = $&narrowest"
 end
+
+let stop_ns = narrowest_t / 1000
+echo "* ring $&ring: $&runs runs, tap period $period_ps ps, narrowest with the enable source falling at $&stop_ns ns"
+let latest_ns = latest / 1000
+echo "* the last crossing of sliced after the enable source falls, latest of the runs"
+echo "stop_latency_ns = $&latest_ns"
+echo "narrowest_pulse_ps = $&narrowest"
 .endc
 .end
