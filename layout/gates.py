@@ -73,6 +73,41 @@ def draw_slicer():
     return block
 
 
+def draw_stop_sync_row():
+    """stop_sync as one row, for the rings with room above their load array. Every port leaves by the
+    top edge, so that the row can stand with its VSS rail on a VSS wire of the ring below it."""
+    block = Block("stop_sync_row")
+    columns = [
+        ("lane", None, "en"),
+        (("xman", 0.15, "en", "clock_b", "master"), ("xmap", 0.3, "en", "clock", "master")),
+        (("xm2n", 0.15, "VSS", "en", "master_b"), ("xm1p", 0.3, "VDD", "en", "master_x")),
+        (("xm1n", 0.15, "VSS", "master", "master_b"), ("xm2p", 0.3, "master_x", "master", "master_b")),
+        (("xmfn", 0.15, "master", "clock", "master_keep"), ("xmfp", 0.15, "master", "clock_b_high", "master_keep")),
+        (("xmkn", 0.15, "VSS", "master_b", "master_keep"), ("xmkp", 0.3, "VDD", "master_b", "master_keep")),
+        ("lane", None, "ring"),
+        (("xc1n", 0.15, "VSS", "ring", "clock_b"), ("xc1p", 0.3, "VDD", "ring", "clock_b")),
+        (("xc2n", 0.15, "VSS", "clock_b", "clock"), ("xc2p", 0.3, "VDD", "clock_b_high", "clock")),
+        (("xsln", 0.15, "master_b", "clock", "slave_b"), ("xslp", 0.3, "master_b", "clock_b_high", "slave_b")),
+        (("xsfn", 0.15, "slave_b", "clock_b", "slave_keep"), ("xsfp", 0.15, "slave_b", "clock", "slave_keep")),
+        (("xs1n", 0.6, "en_sync", "slave_b", "sync_x"), ("xs1p", 0.6, "en_sync", "slave_b", "VDD")),
+        (("xs2n", 0.6, "sync_x", "en_b", "VSS"), ("xs2p", 0.6, "en_sync", "en_b", "VDD")),
+        (("xen", 0.15, "VSS", "en", "en_b"), ("xep", 0.3, "VDD", "en", "en_b")),
+        (("xskn", 0.15, "VSS", "en_sync", "slave_keep"), ("xskp", 0.3, "VDD", "en_sync", "slave_keep")),
+        ("lane", None, "en_sync"),
+    ]
+    # clock_b has a second track above clock, as in the slicer, joined by the gate poly of xc2
+    tracks = {
+        "en": 0,
+        "clock_b": 1, "sync_x": 1,
+        "clock": 2, "en_sync": 2,
+        "master_b": 3, "slave_keep": 3,
+        "master_x": 4, "clock_b_high": 4, "en_b": 4,
+        "master": 5, "master_keep": 5, "ring": 5, "slave_b": 5,
+    }
+    draw_rows(block, columns, tracks, bridges=[("clock_b", "clock_b_high")])
+    return block
+
+
 # row trees
 
 def nand_columns(prefix, inputs, output, wn, wp, first=0):

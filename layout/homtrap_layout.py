@@ -7,14 +7,16 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from core import draw_homtrap_core  # noqa: E402
 from gates import (  # noqa: E402
-    draw_array_mux, draw_header, draw_row_tree_8, draw_row_tree_24, draw_selector, draw_slicer, draw_tile_gate)
+    draw_array_mux, draw_header, draw_row_tree_8, draw_row_tree_24, draw_selector, draw_slicer, draw_stop_sync_row,
+    draw_tile_gate)
 from ring_array import draw_homtrap_array  # noqa: E402
 from rings import draw_ring_alln, draw_ring_allp, draw_ring_single  # noqa: E402
 from shared import check_duts, write  # noqa: E402
 
 
 def main():
-    leaves = [draw_ring_alln(), draw_ring_allp(), draw_ring_single(), draw_selector(), draw_slicer()]
+    sync_row = draw_stop_sync_row()
+    leaves = [draw_ring_alln(sync_row), draw_ring_allp(sync_row), draw_ring_single(), draw_selector(), draw_slicer()]
     array_leaves = [draw_ring_single("p"), draw_row_tree_8(), draw_row_tree_24(), draw_array_mux(), draw_header(),
                     draw_tile_gate()]
     alln, allp, single, _, slicer = leaves

@@ -1,7 +1,7 @@
 # ring_alln, ring_allp, ring_single and ring_single_p
 import pya
 
-from shared import Block, layout
+from shared import Block, draw_rows, layout, ports
 
 
 # ring_alln and ring_allp
@@ -43,6 +43,15 @@ RING_TAP_SHIFT = 2.3        # past 3 um from the last DUT to the CMOS well
 # 3's delay is not the one apart. Node 3's slower edge also shortens stage 4 as measured at VDD/2, most at
 # ff_hot, so ring_alln's node 4 gets a little more.
 RING_TAP_WIRE = {"ring_alln": {1: 4.7, 2: 4.7, 4: 5.7, 5: 4.7}, "ring_allp": {1: 5.7, 2: 5.7, 4: 5.7, 5: 5.7}}
+
+# stop_sync above the load array, um
+RING_SUPPLY_X = 1.15        # its VDD drop, left of the array
+RING_CLOCK_GAP = 0.7        # ring_alln's clock inverter to the flop row, past NW.b
+RING_SYNC_X = 5.45          # the flop row's left edge
+RING_CLOCK_X = 27.2         # the clock drop, over the right dummy strip and its VSS wire
+RING_HOP_Y = 4.5            # above stage_y: the VDD drop turns to Metal2, clear of ring_allp's VSS rail
+RING_RUN_Y = 4.6            # the clock's Metal3 run to the tap driver
+RING_DROP_Y = 5.2           # en and en_sync turn to Metal2, above that run
 
 
 def ring_strip_centre(x0, strip):
@@ -357,7 +366,79 @@ def ring_rails(block, vss_y, vdd_y):
         block.pin(name, "Metal3", box.left + 0.5, y)
 
 
-def draw_ring_alln():
+def draw_ring_clock():
+    """ring_alln's clock for stop_sync, the inverse of the tap, as a row of its own."""
+    block = Block("ring_alln_clock")
+    columns = [
+        ("lane", None, "tap"),
+        (("xsn", 0.15, "VSS", "tap", "tap_b"), ("xsp", 0.3, "VDD", "tap", "tap_b")),
+        ("lane", None, "tap_b"),
+    ]
+    draw_rows(block, columns, {"tap": 0, "tap_b": 1})
+    return block
+
+
+def ring_stop_sync(block, sync, clock, array_y, drops, hop_y, vdd_rail_y):
+    """The stop_sync row above the load array, with its VSS rail on the array's top VSS shield, and
+    ring_alln's clock inverter at its left with the two VDD rails in line. drops gives the Metal3 path
+    of en, en_sync and tap down from the top. Each ends on a turned via, where the ring takes it on
+    in Metal2."""
+    row = ports(sync)
+    shield_y = array_y + 72.28 + 0.75 + RING_LINK_PITCH * 6
+    y0 = shield_y - row["VSS"][1]
+    block.place(sync, RING_SYNC_X, y0)
+    vdd = y0 + row["VDD"][1]
+    starts = {net: RING_SYNC_X + row[net][0] for net in ("en", "en_sync")}
+
+    # The nets leave the row on Metal3 between its rails, each higher than those that come down left
+    # of it, so that none crosses another. The clock comes down furthest right.
+    lower, upper = sorted(("en", "en_sync"), key=lambda net: drops[net][0][0])
+    exits = {lower: vdd - 3.3, upper: vdd - 2.55, "tap": vdd - 1.25}
+
+    if clock:
+        inverter = ports(clock)
+        clock_x = RING_SYNC_X - RING_CLOCK_GAP - clock.cell.dbbox().width()
+        clock_y = vdd - inverter["VDD"][1]
+        block.place(clock, clock_x, clock_y)
+        starts["tap"] = clock_x + inverter["tap"][0]
+
+        # its VSS rail down its left end to the row's
+        block.rect("Metal3", clock_x, y0, clock_x + 1.0, clock_y + inverter["VSS"][1] + 0.5)
+        block.rect("Metal3", clock_x, y0, RING_SYNC_X + 0.5, y0 + 1.0)
+
+        # tap_b into the row's ring lane
+        tap_b_y = vdd - 1.75
+        ends = (clock_x + inverter["tap_b"][0], RING_SYNC_X + row["ring"][0])
+        block.wire("Metal3", RING_WIRE, (ends[0], tap_b_y), (ends[1], tap_b_y))
+        for x in ends:
+            ring_via_turned(block, x, tap_b_y, "Metal2", "Metal3")
+    else:
+        starts["tap"] = RING_SYNC_X + row["ring"][0]
+
+    for net, x in starts.items():
+        path = [(x, exits[net]), (drops[net][0][0], exits[net])] + drops[net]
+        block.wire("Metal3", RING_WIRE, *path)
+        ring_via_turned(block, x, exits[net], "Metal2", "Metal3")
+        ring_via_turned(block, *path[-1], "Metal2", "Metal3")
+
+    # A VSS wire runs between each two drops, from the top VSS shield to above their turns. en falls
+    # while en_sync must hold until the next clock edge, and the clock never rests while the ring runs.
+    xs = sorted(path[0][0] for path in drops.values())
+    end = max(y for path in drops.values() for _, y in path) + 0.6
+    for x in [(a + b) / 2 for a, b in zip(xs, xs[1:])]:
+        block.wire("Metal3", RING_WIRE, (x, shield_y), (x, end))
+        block.via(x, shield_y, "Metal2", "Metal3")
+
+    # VDD down the left of the array. It reaches the ring's rail in Metal2, so that the rail's Metal3,
+    # which homtrap_core finds under the VDD label, keeps its own outline.
+    block.rect("Metal3", RING_SUPPLY_X - 0.15, vdd - 0.5, RING_SYNC_X + 0.5, vdd + 0.5)
+    block.wire("Metal3", 0.3, (RING_SUPPLY_X, vdd), (RING_SUPPLY_X, hop_y))
+    ring_via_turned(block, RING_SUPPLY_X, hop_y, "Metal2", "Metal3")
+    block.wire("Metal2", RING_WIRE, (RING_SUPPLY_X, hop_y), (RING_SUPPLY_X, vdd_rail_y))
+    block.via(RING_SUPPLY_X, vdd_rail_y, "Metal2", "Metal3")
+
+
+def draw_ring_alln(sync):
     block = Block("ring_alln")
     stage_x, stage_y = 5.2, 2.4
     array_x, array_y = stage_x + RING_ARRAY_X, stage_y + RING_ARRAY_Y
@@ -401,17 +482,23 @@ def draw_ring_alln():
     drains, gates = ring_stage_row(block, "nmos", stage_x, stage_y, en_buf)
     ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, (tap_x - 0.6, gate_y, tap_x + 0.37), vss_x)
 
-    # ports
+    # ports, with tap and en also up to stop_sync, and en_sync down from it into the enable buffer
+    run_y, drop_y = stage_y + RING_RUN_Y, stage_y + RING_DROP_Y
     block.via(tap, stage_y + 1.1, "Metal1", "Metal2")
-    ring_pad(block, "tap", tap, stage_y + 1.1)
+    ring_pad(block, "tap", tap, run_y)
+    ring_pad(block, "en", inverter_x + 1.05, drop_y)
     block.via(inverter_x + 0.24, gate_y, "Metal1", "Metal2")
-    ring_pad(block, "en", inverter_x + 1.05, gate_y)
-    block.wire("Metal2", RING_WIRE, (inverter_x + 1.05, gate_y), (inverter_x + 0.24, gate_y))
+    en_sync_x = inverter_x + 0.62
+    block.wire("Metal2", RING_WIRE, (inverter_x + 0.24, gate_y), (en_sync_x, gate_y), (en_sync_x, drop_y))
+    # en comes down midway between en_sync and the clock, then turns back left to its pad
+    drops = {"en": [(RING_CLOCK_X - 1.6, drop_y), (inverter_x + 1.05, drop_y)],
+             "en_sync": [(en_sync_x, drop_y)], "tap": [(RING_CLOCK_X, run_y), (tap, run_y)]}
+    ring_stop_sync(block, sync, draw_ring_clock(), array_y, drops, stage_y + RING_HOP_Y, vdd_y)
     ring_rails(block, vss_y, vdd_y)
     return block
 
 
-def draw_ring_allp():
+def draw_ring_allp(sync):
     block = Block("ring_allp")
     stage_x, stage_y = 5.2, 2.4
     array_x, array_y = stage_x + RING_ARRAY_X, stage_y + RING_ARRAY_Y
@@ -454,12 +541,17 @@ def draw_ring_allp():
     drains, gates = ring_stage_row(block, "pmos", stage_x, stage_y, en_b)
     ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, (tap_x - 0.6, gate_y, tap_x + 0.37), vss_x)
 
-    # ports
+    # ports, with tap and en also up to stop_sync, and en_sync down from it into the enable buffer
+    run_y, drop_y = stage_y + RING_RUN_Y, stage_y + RING_DROP_Y
     block.via(tap, stage_y + 1.8, "Metal1", "Metal2")
-    ring_pad(block, "tap", tap, stage_y + 1.8)
+    ring_pad(block, "tap", tap, run_y)
+    ring_pad(block, "en", buffer_x - 0.6, drop_y)
     block.via(buffer_x + 0.24, gate_y, "Metal1", "Metal2")
-    ring_pad(block, "en", buffer_x - 0.6, gate_y)
-    block.wire("Metal2", RING_WIRE, (buffer_x - 0.6, gate_y), (buffer_x + 0.24, gate_y))
+    en_sync_x = buffer_x + 0.65
+    block.wire("Metal2", RING_WIRE, (buffer_x + 0.24, gate_y), (en_sync_x, gate_y), (en_sync_x, drop_y))
+    drops = {"en": [(buffer_x - 0.6, drop_y)], "en_sync": [(en_sync_x, drop_y)],
+             "tap": [(RING_CLOCK_X, run_y), (tap, run_y)]}
+    ring_stop_sync(block, sync, None, array_y, drops, stage_y + RING_HOP_Y, vdd_y)
     ring_rails(block, vss_y, vdd_y)
     return block
 
