@@ -24,7 +24,7 @@ options = "reltol=1e-4 method=gear"
 
 [[cell]]
 name = "{ring}_gates"
-schematic = "{folder}/{ring}_gates.spice"
+schematic = ["{folder}/{ring}_gates.spice", "analog/stop_sync.spice"]
 bench = "cmos_traps"
 reason = "a test copy of {ring} with a source on every gate"
 

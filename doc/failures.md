@@ -381,3 +381,21 @@ three benches, and array_startup prints the selection edge so that the logic kee
 146 CPU seconds at tt alone, most of it in the idle rows' trees. Each row now sits in an `.if` on the
 deck's row parameter, and each run stops at its first slicer edge, which brought it to 28 CPU seconds at
 tt with the same figures within 0.04 ns.
+
+## Stopping a ring
+
+**Runt at the stop.** The enable acted on each ring at whatever phase it fell. Falling while the edge that
+makes the tap's next transition was under way, it cut that edge in flight, the tap stopped part way, and
+the Schmitt trigger put a pulse of any width from zero up on sliced. The edges bench held en high for its
+whole run and the counting bench stopped each ring once, at an arbitrary phase, so neither saw it. The stop
+bench drops en at eight steps across one tap period and bisects to 0.01 ps where the count of sliced
+crossings changes. On the extracted core at tt it gave 25.6 ps on ring_alln, 3.9 ps on ring_allp and 24.7 ps
+on ring_single (`signoff sim signoff/homtrap.toml stop --corner tt` on commit b739262, 732 CPU seconds).
+Each ring now takes en through stop_sync, a flip-flop that sets at once and clears only at the ring's next
+edge after which the enable gate is held at rest, so the ring ends the half cycle under way.
+
+**en coupled into en_sync.** In the first drawing of ring_alln, en and en_sync ran about 90 um side by side
+0.23 um apart, 19 fF of coupling (extracted). en_sync must hold high until the next clock edge after en
+falls, so the coupling could flip the slave keeper and clear it early. The two wires are spread apart with a
+VSS wire between them, which brings the coupling to 1.3 fF in ring_alln and 0.6 fF in ring_allp.
+

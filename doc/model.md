@@ -9,7 +9,9 @@ count_clk. The selected ring runs at
 where f0 is the ring's free-running frequency, s a trap's sensitivity in percent per mV at the stage that
 holds it, dV its step and x its state (1 while captured). count_clk toggles once per ring period, as the
 toggle flip-flop does, so the counter sees f / 2. A ring that is enabled and selected reaches its first
-count_clk edge after its start delay.
+count_clk edge after its start delay. The model stops the ring the moment en falls. The circuit lets the
+ring finish its cycle and stops it at the next edge of its stop flip-flop, up to about one period later,
+so at the end of a window the transistors can count one edge more than the model at the same phase.
 
 The model is event-driven. It keeps the phase of the running ring (the share of a period since the last
 edge) and schedules the next edge at (1 - phase) / f from now. When a trap switches or a control moves,

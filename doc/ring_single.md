@@ -5,6 +5,13 @@ under test (DUT, 0.15/0.13 um), and four CMOS stages: the tap inverter, a second
 and the DUT gate driver. The NAND is one inversion before the DUT gate, so a disabled ring holds the DUT
 off, X at VDD and no current in the resistor, and enabling launches one edge.
 
+The NAND takes en through stop_sync, a master-slave flip-flop with en as both its data and an
+asynchronous set. en high sets the NAND's input at once, so the ring starts as it did without it. en low
+reaches the NAND only at the next rise of n4, when n3 is low and holds n4 high for about half a period, so
+the ring finishes the cycle under way and stops at rest with no edge in flight. Every ring stops this
+way: ring_single_p clocks its flip-flop on the fall of n4, ring_alln on the fall of its tap and ring_allp
+on the rise of its tap.
+
 ## Where the sensitivity comes from
 
 A captured electron raises the DUT threshold by dV, which delays the DUT's turn-on by dV over the slope of
