@@ -1,7 +1,9 @@
 # ring_alln, ring_allp, ring_single and ring_single_p
+import functools
+
 import pya
 
-from shared import Block, layout
+from shared import COLUMN, EDGE, LANE, Block, draw_rows, layer, layout
 
 
 # ring_alln and ring_allp
@@ -470,6 +472,13 @@ SINGLE_WIDTH = 7.0
 SINGLE_PITCH = 0.9
 SINGLE_ARRAY_X = 0.25
 
+# The stop flip-flop stands over the load array. Its nets and supply straps keep to a band at the right
+# edge, so that homtrap_core's Metal4 straps find the rest of the width free.
+SYNC_GAP = 0.6
+SYNC_SLOT = {"en_sync": 5.15, "ring": 5.7, "en": 6.2}     # Metal4 risers
+SYNC_VDD_X = 6.75                                          # Metal3 riser
+SYNC_STRAP = {"VSS": (4.95, 5.34), "VDD": (6.56, 6.95)}
+
 
 class SingleArray:
     """Four 72 um rppd segments in series from strip 1 (the supply end) to strip 4 (x), and a
@@ -506,17 +515,203 @@ class SingleArray:
         block.wire("Metal2", 0.3, (self.head(5), self.high), (self.head(5), vss_y))
 
 
+def lane_ports(columns):
+    """(x, bottom port, top port) of each lane of a placer row."""
+    x, lanes = EDGE, []
+    for column in columns:
+        if column[0] == "lane":
+            lanes.append((round(x + 0.25, 3), column[1], column[2]))
+            x += LANE
+        else:
+            x += COLUMN
+    return lanes
+
+
+@functools.cache
+def draw_stop_sync_column():
+    """stop_sync as four placer rows of 6.8 um, stacked as in tile_gate, with their rails and wells drawn on
+    to the ring's width so that they join the next ring's. Returns the block and where the ring's nets
+    meet it: en and en_sync at the bottom edge, ring over the first row, en again at the top edge, and
+    the first row's VSS pad and VDD rail."""
+    rows = [
+        ("stop_sync_column_output", [
+            ("lane", "en", "slave_keep"),
+            (("xskn", 0.15, "VSS", "en_sync", "slave_keep"), ("xskp", 0.3, "VDD", "en_sync", "slave_keep")),
+            (("xen", 0.15, "VSS", "en", "en_b"), ("xep", 0.3, "VDD", "en", "en_b")),
+            (("xs2n", 0.6, "VSS", "en_b", "sync_x"), ("xs2p", 0.6, "VDD", "en_b", "en_sync")),
+            (("xs1n", 0.6, "sync_x", "slave_b", "en_sync"), ("xs1p", 0.6, "VDD", "slave_b", "en_sync")),
+            ("lane", "en_sync", "slave_b"),
+        ], {"en": 0, "sync_x": 0, "slave_keep": 1, "en_b": 1, "en_sync": 2, "slave_b": 3}),
+        ("stop_sync_column_clock", [
+            ("lane", "slave_keep", "clock"),
+            (("xsfn", 0.15, "slave_b", "clock_b", "slave_keep"), ("xsfp", 0.15, "slave_b", "clock", "slave_keep")),
+            ("lane", "ring", "clock_b"),
+            (("xc1n", 0.15, "VSS", "ring", "clock_b"), ("xc1p", 0.3, "VDD", "ring", "clock_b")),
+            ("lane", None, "slave_b"),
+            (("xc2n", 0.15, "VSS", "clock_b", "clock"), ("xc2p", 0.3, "VDD", "clock_b", "clock")),
+            ("lane", "slave_b", None),
+        ], {"slave_keep": 0, "ring": 0, "slave_b": 1, "clock_b": 2, "clock": 3}),
+        ("stop_sync_column_keep", [
+            ("lane", "clock", "clock"),
+            (("xmfn", 0.15, "master", "clock", "master_keep"), ("xmfp", 0.15, "master", "clock_b", "master_keep")),
+            ("lane", "clock_b", "clock_b"),
+            (("xmkn", 0.15, "VSS", "master_b", "master_keep"), ("xmkp", 0.3, "VDD", "master_b", "master_keep")),
+            ("lane", "slave_b", "master"),
+            (("xsln", 0.15, "slave_b", "clock", "master_b"), ("xslp", 0.3, "slave_b", "clock_b", "master_b")),
+            ("lane", None, "master_b"),
+        ], {"master_keep": 0, "slave_b": 0, "master": 1, "master_b": 2, "clock": 3, "clock_b": 4}),
+        ("stop_sync_column_master", [
+            ("lane", "clock", None),
+            (("xman", 0.15, "en", "clock_b", "master"), ("xmap", 0.3, "en", "clock", "master")),
+            ("lane", "clock_b", None),
+            (("xm1n", 0.15, "VSS", "master", "master_b"), ("xm2p", 0.3, "master_x", "master", "master_b")),
+            ("lane", "master", None),
+            (("xm2n", 0.15, "VSS", "en", "master_b"), ("xm1p", 0.3, "VDD", "en", "master_x")),
+            ("lane", "master_b", "en"),
+        ], {"clock_b": 0, "master_b": 0, "clock": 1, "master_x": 1, "master": 2, "en": 3}),
+    ]
+    block = Block("stop_sync_column")
+    y = 0.0
+    rails = {"VSS": [], "VDD": []}
+    stack = []
+    for name, columns, tracks in rows:
+        row = Block(name)
+        draw_rows(row, columns, tracks)
+        box = row.cell.dbbox()
+        well = pya.Region(row.cell.begin_shapes_rec(layer("NWell"))).bbox().to_dtype(layout.dbu)
+        block.place(row, 0, y)
+        block.rect("NWell", box.right, y + well.bottom, SINGLE_WIDTH, y + well.top)
+        for net, rail in (("VSS", y + 0.5), ("VDD", y + box.top - 0.8)):
+            block.rect("Metal3", 0, rail - 0.5, SINGLE_WIDTH, rail + 0.5)
+            rails[net].append(rail)
+        stack.append((y, y + box.top, lane_ports(columns)))
+        y += box.top + SYNC_GAP
+
+    # lanes joined across the gaps
+    for (_, top, lower), (bottom, _, upper) in zip(stack, stack[1:]):
+        entering = {x: net for x, net, _ in upper}
+        for x, _, net in lower:
+            if net and entering.get(x) == net:
+                block.rect("Metal2", x - 0.25, top - 0.5, x + 0.25, bottom + 0.5)
+
+    # supply straps
+    for net, (left, right) in SYNC_STRAP.items():
+        block.rect("Metal4", left, min(rails[net]) - 0.3, right, max(rails[net]) + 0.3)
+        for rail in rails[net]:
+            block.via((left + right) / 2, rail, "Metal3", "Metal4")
+
+    def lane(number, net, side):
+        bottom, top, lanes = stack[number]
+        for x, entering, leaving in lanes:
+            if (entering, leaving)[side == "top"] == net:
+                return x, (bottom, top)[side == "top"]
+        raise RuntimeError(f"stop_sync_column: no {side} lane for {net} in row {number}")
+
+    attach = {
+        "en": lane(0, "en", "bottom"), "en_sync": lane(0, "en_sync", "bottom"), "ring": lane(1, "ring", "bottom"),
+        "en_top": lane(3, "en", "top"),
+        "VSS": (EDGE + LANE + 0.4, 0.5), "VDD": (sum(SYNC_STRAP["VDD"]) / 2, rails["VDD"][0]),
+    }
+    return block, attach
+
+
+def sync_drop(block, net, y, lane_x, lane_y):
+    """From the net's Metal4 riser at y along Metal3 to lane_x, and on Metal2 to a lane pad at lane_y."""
+    slot = SYNC_SLOT[net]
+    block.via(slot, y, "Metal3", "Metal4")
+    left, right = sorted((slot, lane_x))
+    block.wire("Metal3", 0.2, (left, y), (max(right, left + 0.6), y))
+    block.via(lane_x, y, "Metal2", "Metal3")
+    block.rect("Metal2", lane_x - 0.145, y, lane_x + 0.145, lane_y)
+
+
+def sync_lift(block, x, y, net):
+    """From Metal2 at x, y along Metal3 to the net's riser, grown to the minimum areas."""
+    slot = SYNC_SLOT[net]
+    block.rect("Metal2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    block.via(x, y, "Metal2", "Metal3")
+    block.rect("Metal3", min(x, slot) - 0.145, y - 0.25, max(x, slot) + 0.145, y + 0.25)
+    block.via(slot, y, "Metal3", "Metal4")
+
+
+def single_clock_row():
+    """ring_single_p's minimum inverter from n4 to the sync's clock, n4_b. Returns the block and the x of
+    its two lanes."""
+    row = Block("ring_single_p_clock")
+    columns = [
+        ("lane", "n4", None),
+        (("xsn", 0.15, "VSS", "n4", "n4_b"), ("xsp", 0.3, "VDD", "n4", "n4_b")),
+        ("lane", None, "n4_b"),
+    ]
+    draw_rows(row, columns, {"n4": 0, "n4_b": 1})
+    return row, [x for x, _, _ in lane_ports(columns)]
+
+
+def single_sync(block, array, starts, inverted):
+    """stop_sync over the load array. en, en_sync and the ring node rise from starts on Metal4, VDD on
+    Metal3, and VSS comes from the dummies' top wire. Where inverted, n4 passes ring_single_p's clock
+    inverter on the way."""
+    column, attach = draw_stop_sync_column()
+    levels = {"en": array.high + 0.6, "en_sync": array.high + 1.1}
+    base = array.high + 1.7
+
+    # clock inverter between the array and the column
+    ring_from = starts["ring"]
+    riser_top = levels["en_sync"]
+    if inverted:
+        row, (n4_x, n4_b_x) = single_clock_row()
+        row_x, row_y = 2.0, array.high + 2.2
+        row_box = block.place(row, row_x, row_y)
+        block.wire("Metal4", 0.2, (SYNC_SLOT["ring"], ring_from), (SYNC_SLOT["ring"], array.high + 1.6))
+        sync_drop(block, "ring", array.high + 1.6, row_x + n4_x, row_y + 0.25)
+        ring_from = row_box.top + 0.15
+        sync_drop(block, "ring", ring_from, row_x + n4_b_x, row_box.top - 0.25)
+
+        # supplies: VDD along its rail to the riser, VSS from the dummies' wire
+        riser_top = row_box.top - 0.8
+        block.rect("Metal3", row_box.right, riser_top - 0.5, SYNC_VDD_X + 0.1, riser_top + 0.5)
+        block.wire("Metal2", 0.2, (row_x + EDGE + LANE + 0.4, array.high), (row_x + EDGE + LANE + 0.4, row_y + 0.5))
+        base = row_box.top + SYNC_GAP
+    block.place(column, 0, base)
+    attach = {net: (x, base + y) for net, (x, y) in attach.items()}
+
+    # en into the first row, and on up past the last
+    en_x, _ = attach["en_top"]
+    top = attach["en_top"][1] + 0.35
+    block.wire("Metal4", 0.2, (SYNC_SLOT["en"], starts["en"]), (SYNC_SLOT["en"], top))
+    sync_drop(block, "en", levels["en"], attach["en"][0], attach["en"][1] + 0.25)
+    sync_drop(block, "en", top, en_x, attach["en_top"][1] - 0.25)
+
+    # en_sync down from the first row
+    block.wire("Metal4", 0.2, (SYNC_SLOT["en_sync"], starts["en_sync"]), (SYNC_SLOT["en_sync"], levels["en_sync"]))
+    sync_drop(block, "en_sync", levels["en_sync"], attach["en_sync"][0], attach["en_sync"][1] + 0.25)
+
+    # ring node into the second row, through the gap over the first
+    x, y = attach["ring"]
+    block.wire("Metal4", 0.2, (SYNC_SLOT["ring"], ring_from), (SYNC_SLOT["ring"], y - 0.45))
+    sync_drop(block, "ring", y - 0.45, x, y + 0.25)
+
+    # VDD up to the column's strap, VSS from the dummies' wire to the first row's rail
+    _, vdd_y = attach["VDD"]
+    block.wire("Metal3", 0.2, (SYNC_VDD_X, starts["VDD"]), (SYNC_VDD_X, riser_top))
+    block.via(SYNC_VDD_X, riser_top, "Metal3", "Metal4")
+    block.rect("Metal4", SYNC_STRAP["VDD"][0], riser_top - 0.2, SYNC_STRAP["VDD"][1], vdd_y)
+    vss_x, vss_y = attach["VSS"]
+    block.wire("Metal2", 0.2, (vss_x, array.high), (vss_x, vss_y))
+
+
 def draw_ring_single(polarity="n"):
     """ring_single with an nMOS DUT, or ring_single_p with a pMOS DUT: the same load array,
-    dummies, pads and rails, and each its own five stages below the array."""
+    dummies, pads, rails and stop flip-flop, and each its own five stages below the array."""
     block = Block("ring_single" if polarity == "n" else "ring_single_p")
     if polarity == "n":
         array = SingleArray(block, 14.0)
-        vss_y, pads, rails = single_stages_n(block, array)
+        vss_y, pads, rails, starts = single_stages_n(block, array)
     else:
         array = SingleArray(block, 14.2)
-        vss_y, pads, rails = single_stages_p(block, array)
+        vss_y, pads, rails, starts = single_stages_p(block, array)
     array.dummies(block, vss_y)
+    single_sync(block, array, starts, polarity == "p")
 
     # ports
     for name, x in pads.items():
@@ -530,7 +725,7 @@ def draw_ring_single(polarity="n"):
 
 def single_stages_n(block, array):
     """nMOS DUT stage, tap inverter, second inverter, enable NAND and gate driver. Returns the VSS
-    rail's y, the pads' x and the rails."""
+    rail's y, the pads' x, the rails and the heights at which the stop flip-flop's nets leave for it."""
     width = SINGLE_WIDTH
     # rows, bottom to top: NAND nMOS, NAND pMOS, VDD bus, stage pMOS, stage nMOS
     nand_n = 2.0
@@ -543,6 +738,8 @@ def single_stages_n(block, array):
     gate_track = 9.9
     vss_via = 10.9
     pad_jog = 1.0
+    sync_clock = 8.5
+    vdd_riser = 12.0
 
     # columns
     driver = 0.45
@@ -651,7 +848,7 @@ def single_stages_n(block, array):
     block.via(n4_x, n4_track, "Metal1", "Metal2")
     block.wire("Metal2", 0.2, (n4_x, n4_track), (n4_x, gate_track))
 
-    # en gate below the NAND
+    # en_sync gate below the NAND
     en_gate = xnn1.gates[0].center().x
     en_wire = nand_n - 0.45
     block.rect("GatPoly", xnn1.gates[0].left, en_wire, xnn1.gates[0].right, nand_n - 0.1)
@@ -688,9 +885,17 @@ def single_stages_n(block, array):
     block.wire("Metal2", 0.2, (drive_x, gate_track), (drive_x, 0.3))
     block.wire("Metal2", 0.2, (gate_x, gate_track), (gate_x, pad_jog), (pads["trap_gate"], pad_jog), (pads["trap_gate"], 0.3))
     block.wire("Metal2", 0.2, (tap_column, stage_p - 0.25), (tap_column, 0.3))
-    block.wire("Metal2", 0.2, (en_x, en_wire), (en_x, 0.3))
 
-    return vss_via, pads, [("VSS", vss_via), ("VDD", bus)]
+    # en, en_sync and n4 over to their risers, VDD under the VSS rail to its riser
+    sync_lift(block, en_x, 0.3, "en")
+    sync_lift(block, en_x, en_wire, "en_sync")
+    sync_lift(block, n4_x, sync_clock, "ring")
+    block.rect("Metal2", vdd_columns[-1] - 0.15, bus - 0.25, SYNC_VDD_X + 0.1, bus + 0.25)
+    block.wire("Metal2", 0.2, (SYNC_VDD_X, bus), (SYNC_VDD_X, vdd_riser))
+    block.via(SYNC_VDD_X, vdd_riser, "Metal2", "Metal3")
+    starts = {"en": 0.3, "en_sync": en_wire, "ring": sync_clock, "VDD": vdd_riser}
+
+    return vss_via, pads, [("VSS", vss_via), ("VDD", bus)], starts
 
 
 def single_landing(block, x, y, gate=False):
@@ -726,6 +931,8 @@ def single_stages_p(block, array):
     gate_contact = 12.0
     x_wire = 12.55
     well_high = 13.1
+    sync_clock = 8.6
+    vdd_riser = 12.0
 
     # columns
     drive_x = 0.6
@@ -784,20 +991,19 @@ def single_stages_p(block, array):
     single_landing(block, tap_x, tap_contact, gate=True)
     block.wire("Metal2", 0.2, (4.45, tap_join), (tap_x, tap_join), (tap_x, 0.3))
 
-    # en, from the right of its gate bridge
+    # en_sync, from the right of its gate bridge
     en_gate = xen.gates[0]
     block.rect("GatPoly", en_gate.left, en_contact - 0.15, 5.45, en_contact + 0.15)
     block.via(5.3, en_contact, "GatPoly", "Metal1")
     block.wire("Metal1", 0.2, (5.3, en_contact), (en_x, en_contact))
     block.via(en_x, en_contact)
-    block.wire("Metal2", 0.2, (en_x, en_contact), (en_x, 0.3))
 
     # n4: third inverter drains up to the driver's gate, on the pull-down's long poly
     block.via(n4_x, low_p + 0.75)
     block.via(n4_x, low_n + 0.75)
     block.rect("GatPoly", n4_x - 0.15, n4_contact - 0.15, n4_x + 0.15, xgn.gates[0].bottom)
     single_landing(block, n4_x, n4_contact, gate=True)
-    block.wire("Metal2", 0.2, (n4_x, low_p + 0.75), (n4_x, n4_contact))
+    block.wire("Metal2", 0.2, (n4_x, low_p + 0.75), (n4_x, sync_clock))
 
     # trap_drive: driver drains to the pad
     single_landing(block, drive_x, driver_n + 0.15)
@@ -826,7 +1032,7 @@ def single_stages_p(block, array):
         block.rect("Metal1", column.left, vdd_low, column.right, low_p + 0.1)
     block.rect("Metal1", 6.0, vdd_low, 6.4, low_p + 0.1)
     block.via(spine, vdd_low)
-    block.wire("Metal2", 0.2, (spine, vdd_low), (spine, vdd))
+    block.wire("Metal2", 0.2, (spine, vdd_low), (spine, vdd_riser))
     block.via(spine, vdd, "Metal2", "Metal3")
     block.rect("Metal1", xgp.metal[1].left, dut_y + 0.05, dut.metal[0].right, dut_y + 0.25)
     for x in (xgp.metal[1].center().x, xtp.metal[0].center().x, 5.9):
@@ -844,5 +1050,12 @@ def single_stages_p(block, array):
     block.via(array.head(5), bus, "Metal2", "Metal3")
     block.rect("Metal1", array.strip(0) + 0.02, array.low - 0.15, array.strip(1) + 0.48, array.low + 0.15)
 
+    # en, en_sync and n4 over to their risers, VDD up the spine past its rail
+    sync_lift(block, en_x, 0.3, "en")
+    sync_lift(block, en_x, en_contact, "en_sync")
+    sync_lift(block, n4_x, sync_clock, "ring")
+    block.via(spine, vdd_riser, "Metal2", "Metal3")
+    starts = {"en": 0.3, "en_sync": en_contact, "ring": sync_clock, "VDD": vdd_riser}
+
     pads = {"trap_drive": drive_x, "trap_gate": gate_x, "tap": tap_x, "en": en_x}
-    return bus, pads, [("VSS", bus), ("VDD", vdd)]
+    return bus, pads, [("VSS", bus), ("VDD", vdd)], starts
