@@ -69,10 +69,16 @@ def main():
     except (OSError, ValueError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
+    # A wire of a micron or two can come out a little below zero, because a leaf's edge sees other
+    # shapes beside it in the array than alone. Within 1% of its net it is taken as no wire.
     for net, farads in wire.items():
-        if farads <= 0:
+        if farads < -0.01 * array[net] or farads == 0 and array[net] <= 0:
             print(f"error: {net} has {farads * 1e15:.3f} fF of wire, not a load", file=sys.stderr)
             return 1
+        if farads <= 0:
+            print(f"note: {net} has {farads * 1e15:.3f} fF of wire against {array[net] * 1e15:.2f} fF on the net, "
+                  "taken as none")
+            wire[net] = 0.0
 
     lines = [
         "* capacitances that the extracted array puts on the leaves a bench composes",

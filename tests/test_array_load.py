@@ -74,6 +74,14 @@ def test_leaf_larger_than_its_net_fails(tmp_path):
     assert "not a load" in error
 
 
+def test_slightly_short_net_is_no_wire(tmp_path):
+    # a gated net holds 7 fF, so 7.03 fF of leaves is 0.4% over it
+    write(tmp_path, leaf_gated=6.03e-15)
+    code, text, _ = run(tmp_path)
+    assert code == 0
+    assert ".param w_tap40 = 5.00f w_en40 = 5.00f w_gated40 = 0.00f" in text
+
+
 def test_missing_leaf_port_fails(tmp_path):
     write(tmp_path)
     tree = tmp_path / "row_tree_24.spice"
