@@ -472,12 +472,13 @@ SINGLE_WIDTH = 7.0
 SINGLE_PITCH = 0.9
 SINGLE_ARRAY_X = 0.25
 
-# The stop flip-flop stands over the load array. Its nets and supply straps keep to a band at the right
-# edge, so that homtrap_core's Metal4 straps find the rest of the width free.
+# The stop flip-flop stands over the load array. Its risers and supply straps keep to a 2 um band of
+# Metal4 at the right edge, so that homtrap_core's Metal4 straps find the rest of the width free. The ring
+# node's riser has VDD for its only near neighbour, so that it couples into neither enable net, and en
+# rises over the array on Metal3 above the left dummy strip.
 SYNC_GAP = 0.6
-SYNC_SLOT = {"en_sync": 5.15, "ring": 5.7, "en": 6.2}     # Metal4 risers
-SYNC_VDD_X = 6.75                                          # Metal3 riser
-SYNC_STRAP = {"VSS": (4.95, 5.34), "VDD": (6.56, 6.95)}
+SYNC_SLOT = {"ring": 5.1, "VDD": 5.89, "en": 6.35, "en_sync": 6.81}
+SYNC_STRAP = {"VDD": (5.79, 5.99), "VSS": (6.665, 6.955)}
 
 
 class SingleArray:
@@ -648,39 +649,46 @@ def single_clock_row():
 
 
 def single_sync(block, array, starts, inverted):
-    """stop_sync over the load array. en, en_sync and the ring node rise from starts on Metal4, VDD on
-    Metal3, and VSS comes from the dummies' top wire. Where inverted, n4 passes ring_single_p's clock
-    inverter on the way."""
+    """stop_sync over the load array. en, en_sync, the ring node and VDD rise from starts in the band, and
+    VSS comes from the dummies' top wire. Where inverted, n4 passes ring_single_p's clock inverter on the
+    way."""
     column, attach = draw_stop_sync_column()
-    levels = {"en": array.high + 0.6, "en_sync": array.high + 1.1}
+    levels = {"en_sync": array.high + 0.6, "en": array.high + 1.1}
     base = array.high + 1.7
+    ring_x = SYNC_SLOT["ring"]
+    vdd_x = SYNC_SLOT["VDD"]
 
     # clock inverter between the array and the column
     ring_from = starts["ring"]
-    riser_top = levels["en_sync"]
     if inverted:
         row, (n4_x, n4_b_x) = single_clock_row()
         row_x, row_y = 2.0, array.high + 2.2
         row_box = block.place(row, row_x, row_y)
-        block.wire("Metal4", 0.2, (SYNC_SLOT["ring"], ring_from), (SYNC_SLOT["ring"], array.high + 1.6))
+        block.wire("Metal4", 0.2, (ring_x, ring_from), (ring_x, array.high + 1.6))
         sync_drop(block, "ring", array.high + 1.6, row_x + n4_x, row_y + 0.25)
         ring_from = row_box.top + 0.15
         sync_drop(block, "ring", ring_from, row_x + n4_b_x, row_box.top - 0.25)
 
-        # supplies: VDD along its rail to the riser, VSS from the dummies' wire
-        riser_top = row_box.top - 0.8
-        block.rect("Metal3", row_box.right, riser_top - 0.5, SYNC_VDD_X + 0.1, riser_top + 0.5)
-        block.wire("Metal2", 0.2, (row_x + EDGE + LANE + 0.4, array.high), (row_x + EDGE + LANE + 0.4, row_y + 0.5))
+        # VDD along its rail to the riser, VSS from the dummies' wire
+        vdd_rail = row_box.top - 0.8
+        block.rect("Metal3", row_box.right, vdd_rail - 0.5, vdd_x + 0.2, vdd_rail + 0.5)
+        block.via(vdd_x, vdd_rail, "Metal3", "Metal4")
+        tie_x = row_x + EDGE + LANE + 0.4
+        block.wire("Metal2", 0.2, (tie_x, array.high), (tie_x, row_y + 0.5))
         base = row_box.top + SYNC_GAP
     block.place(column, 0, base)
     attach = {net: (x, base + y) for net, (x, y) in attach.items()}
 
-    # en into the first row, and on up past the last
-    en_x, _ = attach["en_top"]
-    top = attach["en_top"][1] + 0.35
-    block.wire("Metal4", 0.2, (SYNC_SLOT["en"], starts["en"]), (SYNC_SLOT["en"], top))
-    sync_drop(block, "en", levels["en"], attach["en"][0], attach["en"][1] + 0.25)
-    sync_drop(block, "en", top, en_x, attach["en_top"][1] - 0.25)
+    # en past the stages, over the array above the left dummy, into the first row and up to the last
+    en_x, en_y = attach["en"]
+    over = array.low - 1.4
+    block.wire("Metal4", 0.2, (SYNC_SLOT["en"], starts["en"]), (SYNC_SLOT["en"], over))
+    block.via(SYNC_SLOT["en"], over, "Metal3", "Metal4")
+    block.wire("Metal3", 0.2, (SYNC_SLOT["en"], over), (en_x, over), (en_x, levels["en"]))
+    sync_drop(block, "en", levels["en"], en_x, en_y + 0.25)
+    top_x, top_y = attach["en_top"]
+    block.wire("Metal4", 0.2, (SYNC_SLOT["en"], levels["en"]), (SYNC_SLOT["en"], top_y + 0.35))
+    sync_drop(block, "en", top_y + 0.35, top_x, top_y - 0.25)
 
     # en_sync down from the first row
     block.wire("Metal4", 0.2, (SYNC_SLOT["en_sync"], starts["en_sync"]), (SYNC_SLOT["en_sync"], levels["en_sync"]))
@@ -688,14 +696,11 @@ def single_sync(block, array, starts, inverted):
 
     # ring node into the second row, through the gap over the first
     x, y = attach["ring"]
-    block.wire("Metal4", 0.2, (SYNC_SLOT["ring"], ring_from), (SYNC_SLOT["ring"], y - 0.45))
+    block.wire("Metal4", 0.2, (ring_x, ring_from), (ring_x, y - 0.45))
     sync_drop(block, "ring", y - 0.45, x, y + 0.25)
 
     # VDD up to the column's strap, VSS from the dummies' wire to the first row's rail
-    _, vdd_y = attach["VDD"]
-    block.wire("Metal3", 0.2, (SYNC_VDD_X, starts["VDD"]), (SYNC_VDD_X, riser_top))
-    block.via(SYNC_VDD_X, riser_top, "Metal3", "Metal4")
-    block.rect("Metal4", SYNC_STRAP["VDD"][0], riser_top - 0.2, SYNC_STRAP["VDD"][1], vdd_y)
+    block.wire("Metal4", 0.2, (vdd_x, starts["VDD"]), (vdd_x, attach["VDD"][1]))
     vss_x, vss_y = attach["VSS"]
     block.wire("Metal2", 0.2, (vss_x, array.high), (vss_x, vss_y))
 
@@ -739,7 +744,6 @@ def single_stages_n(block, array):
     vss_via = 10.9
     pad_jog = 1.0
     sync_clock = 8.5
-    vdd_riser = 12.0
 
     # columns
     driver = 0.45
@@ -886,14 +890,12 @@ def single_stages_n(block, array):
     block.wire("Metal2", 0.2, (gate_x, gate_track), (gate_x, pad_jog), (pads["trap_gate"], pad_jog), (pads["trap_gate"], 0.3))
     block.wire("Metal2", 0.2, (tap_column, stage_p - 0.25), (tap_column, 0.3))
 
-    # en, en_sync and n4 over to their risers, VDD under the VSS rail to its riser
+    # en, en_sync and n4 over to their risers, VDD's from its rail
     sync_lift(block, en_x, 0.3, "en")
     sync_lift(block, en_x, en_wire, "en_sync")
     sync_lift(block, n4_x, sync_clock, "ring")
-    block.rect("Metal2", vdd_columns[-1] - 0.15, bus - 0.25, SYNC_VDD_X + 0.1, bus + 0.25)
-    block.wire("Metal2", 0.2, (SYNC_VDD_X, bus), (SYNC_VDD_X, vdd_riser))
-    block.via(SYNC_VDD_X, vdd_riser, "Metal2", "Metal3")
-    starts = {"en": 0.3, "en_sync": en_wire, "ring": sync_clock, "VDD": vdd_riser}
+    block.via(SYNC_SLOT["VDD"], bus, "Metal3", "Metal4")
+    starts = {"en": 0.3, "en_sync": en_wire, "ring": sync_clock, "VDD": bus}
 
     return vss_via, pads, [("VSS", vss_via), ("VDD", bus)], starts
 
@@ -932,7 +934,6 @@ def single_stages_p(block, array):
     x_wire = 12.55
     well_high = 13.1
     sync_clock = 8.6
-    vdd_riser = 12.0
 
     # columns
     drive_x = 0.6
@@ -1032,7 +1033,7 @@ def single_stages_p(block, array):
         block.rect("Metal1", column.left, vdd_low, column.right, low_p + 0.1)
     block.rect("Metal1", 6.0, vdd_low, 6.4, low_p + 0.1)
     block.via(spine, vdd_low)
-    block.wire("Metal2", 0.2, (spine, vdd_low), (spine, vdd_riser))
+    block.wire("Metal2", 0.2, (spine, vdd_low), (spine, vdd))
     block.via(spine, vdd, "Metal2", "Metal3")
     block.rect("Metal1", xgp.metal[1].left, dut_y + 0.05, dut.metal[0].right, dut_y + 0.25)
     for x in (xgp.metal[1].center().x, xtp.metal[0].center().x, 5.9):
@@ -1050,12 +1051,12 @@ def single_stages_p(block, array):
     block.via(array.head(5), bus, "Metal2", "Metal3")
     block.rect("Metal1", array.strip(0) + 0.02, array.low - 0.15, array.strip(1) + 0.48, array.low + 0.15)
 
-    # en, en_sync and n4 over to their risers, VDD up the spine past its rail
+    # en, en_sync and n4 over to their risers, VDD's from its rail
     sync_lift(block, en_x, 0.3, "en")
     sync_lift(block, en_x, en_contact, "en_sync")
     sync_lift(block, n4_x, sync_clock, "ring")
-    block.via(spine, vdd_riser, "Metal2", "Metal3")
-    starts = {"en": 0.3, "en_sync": en_contact, "ring": sync_clock, "VDD": vdd_riser}
+    block.via(SYNC_SLOT["VDD"], vdd, "Metal3", "Metal4")
+    starts = {"en": 0.3, "en_sync": en_contact, "ring": sync_clock, "VDD": vdd}
 
     pads = {"trap_drive": drive_x, "trap_gate": gate_x, "tap": tap_x, "en": en_x}
     return bus, pads, [("VSS", bus), ("VDD", vdd)], starts
