@@ -528,12 +528,11 @@ def lane_ports(columns):
     return lanes
 
 
+# Both single rings place this one cell.
 @functools.cache
 def draw_stop_sync_column():
-    """stop_sync as four placer rows of 6.8 um, stacked as in tile_gate, with their rails and wells drawn on
-    to the ring's width so that they join the next ring's. Returns the block and where the ring's nets
-    meet it: en and en_sync at the bottom edge, ring over the first row, en again at the top edge, and
-    the first row's VSS pad and VDD rail."""
+    """stop_sync as four placer rows stacked as in tile_gate, their rails and wells drawn on to the ring's
+    width so that they join the next ring's. Returns the block and where the ring's nets meet it."""
     rows = [
         ("stop_sync_column_output", [
             ("lane", "en", "slave_keep"),
@@ -620,6 +619,7 @@ def sync_drop(block, net, y, lane_x, lane_y):
     """From the net's Metal4 riser at y along Metal3 to lane_x, and on Metal2 to a lane pad at lane_y."""
     slot = SYNC_SLOT[net]
     block.via(slot, y, "Metal3", "Metal4")
+    # A jog under 0.6 um is drawn 0.6 um long, for the Metal3 minimum area.
     left, right = sorted((slot, lane_x))
     block.wire("Metal3", 0.2, (left, y), (max(right, left + 0.6), y))
     block.via(lane_x, y, "Metal2", "Metal3")
