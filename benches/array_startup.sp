@@ -6,11 +6,13 @@ array_startup: power from low, then the farthest tile of each row to its first s
 .include $ROOT/benches/array_rows.inc
 
 * controls in the order of the array's logic
-* power rises at 2 ns onto a discharged array. The settle wait is 10 ns, so row and column rise at
-* 12 ns, clear is released at 17 ns and run rises at 18 ns. ring_allp and ring_single_p idle with the tap
-* high, so selecting their row sends an edge to the slicer, which arrives up to 2.9 ns later at ss_cold.
-* clear is released well after it, so that the counter does not take it.
-.param settle_wait=10n
+* power rises at 2 ns onto a discharged array. The settle wait is 50 ns, so row and column rise at
+* 52 ns, clear is released at 57 ns and run rises at 58 ns. The wait covers VDDA's settling and one
+* cycle of any ring whose stop flip-flop comes up set, which runs once and stops at its own next edge.
+* ring_allp and ring_single_p idle with the tap high, so selecting their row sends an edge to the
+* slicer, which arrives up to 2.9 ns later at ss_cold. clear is released well after it, so that the
+* counter does not take it.
+.param settle_wait=50n
 vpower power_src 0 pwl(0 0 2n 0 2.05n {vdd})
 vrow0 row0_src 0 pwl(0 0 {2n+settle_wait} 0 {2.05n+settle_wait} {row==0 ? vdd : 0})
 vrow1 row1_src 0 pwl(0 0 {2n+settle_wait} 0 {2.05n+settle_wait} {row==1 ? vdd : 0})
@@ -24,7 +26,7 @@ vmid mid 0 {vdd/2}
 
 * The run ends 50 ns after the settle wait, at the limit, so a later first edge is not found and fails.
 * Each run is stopped at its first slicer edge after run rises.
-.tran 20p 62n
+.tran 20p 102n
 
 .control
 save v(vdd) v(mid) v(power) v(vdda) v(row0) v(row1) v(row2) v(row3) v(run) v(sliced)
@@ -34,7 +36,7 @@ foreach index 0 1 2 3
 
   * pause as run starts to rise, to read which way sliced idles, then stop at its first edge after
   delete all
-  stop when time > 18n
+  stop when time > 58n
   run
   let points = length(time)
   let idle_high = v(sliced)[points - 1] gt v(mid)[points - 1]
@@ -84,7 +86,7 @@ foreach index 0 1 2 3
   let after_run_ns = (first_edge - run_rise) * 1e9
   let vdda_settle_ns = (vdda_up - power_rise) * 1e9
   if $index = 0
-    let settle_wait_ns = 10
+    let settle_wait_ns = 50
     echo "settle_wait_ns = $&settle_wait_ns"
     echo "vdda_settle_ns = $&vdda_settle_ns"
   end

@@ -397,3 +397,22 @@ built yet.
        the idle leakage row and the recorded `make array-startup-flat`, whose first edges agree
        with the composed bench within 0.1 ns. The two configurations took 1,075 and 72 CPU
        seconds on commit f69b216, and the closing figures of CI are in the README
+
+Review of the stop
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ST-1
+     - en falling mid-edge cuts the tap, leaving 4 to 26 ps runts on sliced.
+     - breaks edge integrity
+     - stop_sync clears each ring's enable only at a ring edge.
+     - stop_integrity rows, make stop-corners
+

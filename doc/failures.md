@@ -399,3 +399,18 @@ edge after which the enable gate is held at rest, so the ring ends the half cycl
 falls, so the coupling could flip the slave keeper and clear it early. The two wires are spread apart with a
 VSS wire between them, which brings the coupling to 1.3 fF in ring_alln and 0.6 fF in ring_allp.
 
+**Lane joins lost to rounding in stop_sync_column.** The single rings' flip-flop is four stacked rows, and
+each row's lane positions were sums of column widths. Different sums of the same position differed in the
+last bits, so three of five joins between rows were not drawn, and LVS split master and slave_b. Lane
+positions are now rounded to 1 nm.
+
+**Ring node beside the enable wires.** The first drawing ran n4's Metal4 riser 0.3 um from en and en_sync
+for 88 um. Extracted, n4 carried 34 fF, 14 fF of it to en and 11 fF to en_sync, which slowed ring_single by
+6% and its trap sensitivity by 6% at tt and put every n4 edge onto both enable nets. n4 now has only VDD
+beside it and en runs over the load array's first dummy strip, so n4 carries 16.7 fF, and the ring runs 3.0%
+slower and its sensitivity 2.0% lower than with no flip-flop drawn.
+
+**Notches at the via stacks of the single rings' Metal4 band.** A via pad stopped 0.005 um short of a lane
+pad and a supply pad jog left a 0.1 um notch (M2.b), and a 0.15 um Metal3 jog missed the minimum area
+(M3.d). Drops are now Metal2 at the via pad's width, and jogs are at least 0.6 um long.
+
