@@ -2,7 +2,7 @@
 .subckt ring_alln en tap trap_drive trap_gate VDD VSS
 
 * enable, cleared only at a fall of the tap, when n3 is low and stays low as the ring stops
-xsync en tap_b en_sync VDD VSS stop_sync
+xsync en tap_b en_sync sync_master VDD VSS stop_sync
 xsp tap_b tap VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; minimum, the sync's clock
 xsn tap_b tap VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 

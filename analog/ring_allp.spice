@@ -2,7 +2,7 @@
 .subckt ring_allp en tap trap_drive trap_gate VDD VSS
 
 * enable, cleared only at a rise of the tap, when n3 is high and stays high as the ring stops
-xsync en tap en_sync VDD VSS stop_sync
+xsync en tap en_sync sync_master VDD VSS stop_sync
 
 * enable buffer, active-low enable for the pMOS switches
 xenp en_b en_sync VDD VDD sg13_lv_pmos w=2.4u l=0.13u ; drives 10 um of enable gate and two loads

@@ -22,7 +22,7 @@ xap n3 tap VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 xan n3 tap VSS VSS sg13_lv_nmos w=0.4u l=0.9u
 
 * enable, cleared only at a rise of n4, when n3 is low and holds n4 high
-xsync en n4 en_sync VDD VSS stop_sync
+xsync en n4 en_sync sync_master VDD VSS stop_sync
 
 * enable NAND, 10x DUT area each
 xnp1 n4 en_sync VDD VDD sg13_lv_pmos w=1.5u l=0.13u

@@ -25,7 +25,7 @@ xen nm en_sync VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 xep n3 en_sync VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 
 * enable, cleared only at a fall of n4, when the tap is low and holds n3 high
-xsync en n4_b en_sync VDD VSS stop_sync
+xsync en n4_b en_sync sync_master VDD VSS stop_sync
 xsp n4_b n4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; minimum, the sync's clock
 xsn n4_b n4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 

@@ -2,7 +2,9 @@
 * en high sets en_sync at once, so a ring at rest starts as before. en low is taken by a
 * master-slave flip-flop on the next rising edge of ring, the edge after which the ring's enable
 * gate is held at rest by its other input, so the ring stops with no edge in flight.
-.subckt stop_sync en ring en_sync VDD VSS
+* master is a port, so that benches can set the flip-flop at rest by one name in a ring's schematic
+* and in its extraction.
+.subckt stop_sync en ring en_sync master VDD VSS
 
 * clock phases, the first inverter the only load on the ring node
 xc1p clock_b ring VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; minimum, a tenth of the ring node's gate load

@@ -14,9 +14,12 @@ vheader VDD VDD_HEADER 0
 xheader power VDD_HEADER VDDA VSS header
 cvdda VDDA VSS {c_vdda}
 
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+
 * row 0, ALLN
 .if (row == 0)
 xring0 en0 tap0 gate0 gate0 VDDA VSS ring_alln
+.ic v(xring0.sync_master)=0 v(xring0.en_sync)=0
 xtile0 row0 column0 run tap0 en0 gated0 VDDA VSS tile_gate
 xtree0 gated0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA row_out0 VDDA VSS row_tree_8
 ctap0 tap0 VSS {w_tap0}
@@ -30,6 +33,7 @@ vidle0 row_out0 VSS 0
 * row 1, ALLP
 .if (row == 1)
 xring8 en8 tap8 gate8 gate8 VDDA VSS ring_allp
+.ic v(xring8.sync_master)=0 v(xring8.en_sync)=0
 xtile8 row1 column0 run tap8 en8 gated8 VDDA VSS tile_gate
 xtree1 gated8 VDDA VDDA VDDA VDDA VDDA VDDA VDDA row_out1 VDDA VSS row_tree_8
 ctap8 tap8 VSS {w_tap8}
@@ -43,6 +47,7 @@ vidle1 row_out1 VSS 0
 * row 2, 1N4C
 .if (row == 2)
 xring16 en16 tap16 gate16 gate16 VDDA VSS ring_single
+.ic v(xring16.sync_master)=0 v(xring16.en_sync)=0
 xtile16 row2 column0 run tap16 en16 gated16 VDDA VSS tile_gate
 xtree2 gated16 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + VDDA VDDA VDDA VDDA VDDA row_out2 VDDA VSS row_tree_24
@@ -57,6 +62,7 @@ vidle2 row_out2 VSS 0
 * row 3, 1P4C
 .if (row == 3)
 xring40 en40 tap40 gate40 gate40 VDDA VSS ring_single_p
+.ic v(xring40.sync_master)=0 v(xring40.en_sync)=0
 xtile40 row3 column0 run tap40 en40 gated40 VDDA VSS tile_gate
 xtree3 gated40 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + VDDA VDDA VDDA VDDA VDDA row_out3 VDDA VSS row_tree_24

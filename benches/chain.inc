@@ -9,6 +9,8 @@ vtrap_alln drive_alln gate_alln {ring==0 ? dv : 0}
 xallp en1 tap_allp drive_allp gate_allp VDD VSS ring_allp
 vtrap_allp gate_allp drive_allp {ring==1 ? dv : 0}
 xsingle en2 tap_single drive_single gate_single VDD VSS ring_single
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xalln.sync_master)=0 v(xalln.en_sync)=0 v(xallp.sync_master)=0 v(xallp.en_sync)=0 v(xsingle.sync_master)=0 v(xsingle.en_sync)=0
 vtrap_single drive_single gate_single {ring==2 ? dv : 0}
 
 * selector and slicer

@@ -2,6 +2,8 @@ core: the drawn homtrap_core, each ring from enable to the slicer, no wire load 
 
 .include $ROOT/analog/homtrap_core.spice
 .include $ROOT/benches/one_ring.inc
+* stop flip-flops and rings at rest, by the names of the core extracted whole
+.ic v(xcore.xalln_sync_master)=0 v(xcore.xalln_en_sync)=0 v(xcore.xallp_sync_master)=0 v(xcore.xallp_en_sync)=0 v(xcore.xsingle_sync_master)=0 v(xcore.xsingle_en_sync)=0
 
 .tran 20p 160n ; seven rises of ring_allp at ss_cold, its slowest over corners and crossings, end near 148 ns
 

@@ -7,6 +7,8 @@ edges: each ring through the selector, slicer and toggle
 xalln en0 tap_alln trap_alln trap_alln VDD VSS ring_alln
 xallp en1 tap_allp trap_allp trap_allp VDD VSS ring_allp
 xsingle en2 tap_single trap_single trap_single VDD VSS ring_single
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xalln.sync_master)=0 v(xalln.en_sync)=0 v(xallp.sync_master)=0 v(xallp.en_sync)=0 v(xsingle.sync_master)=0 v(xsingle.en_sync)=0
 
 * selector and slicer
 xselector tap_alln tap_allp tap_single sel0 sel1 sel2 slicer_in VDD VSS selector

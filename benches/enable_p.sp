@@ -2,6 +2,8 @@
 
 * ring on a supply of its own, so that its current is read alone
 xring en tap drive drive VDDR VSS ring_single_p
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xring.sync_master)=0 v(xring.en_sync)=0
 vring VDDR 0 {vdd}
 
 * selector on the single ring, then the slicer, as in the trap bench

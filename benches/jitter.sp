@@ -7,6 +7,8 @@ jitter: timing jitter of each ring from .noise at its switching points, and the 
 xalln en0 tap_alln drive_alln drive_alln VDD VSS ring_alln
 xallp en1 tap_allp drive_allp drive_allp VDD VSS ring_allp
 xsingle en2 tap_single drive_single drive_single VDD VSS ring_single
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xalln.sync_master)=0 v(xalln.en_sync)=0 v(xallp.sync_master)=0 v(xallp.en_sync)=0 v(xsingle.sync_master)=0 v(xsingle.en_sync)=0
 
 * selector and slicer
 xselector tap_alln tap_allp tap_single sel0 sel1 sel2 slicer_in VDD VSS selector

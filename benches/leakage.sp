@@ -7,6 +7,8 @@ leakage: homtrap_core disabled, supply current from a settled transient
 
 xcore en0 en1 en2 sel0 sel1 sel2 clear count_clk tap_alln tap_allp tap_single selected sliced
 + VDD_CORE VSS homtrap_core
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xcore.xalln.sync_master)=0 v(xcore.xalln.en_sync)=0 v(xcore.xallp.sync_master)=0 v(xcore.xallp.en_sync)=0 v(xcore.xsingle.sync_master)=0 v(xcore.xsingle.en_sync)=0
 .include $ROOT/benches/wire_load.inc
 xwires tap_alln tap_allp tap_single selected sliced VSS wire_load
 

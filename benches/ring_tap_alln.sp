@@ -5,6 +5,8 @@ ring_tap_alln: ring_alln enabled from the disabled state, tap pulses into the se
 
 * ring, trap pair joined as in the core
 xring en tap trap trap VDD VSS ring_alln
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xring.sync_master)=0 v(xring.en_sync)=0
 
 * selector on this ring, the other inputs where idle rings leave them
 xselector tap VDD VSS sel0 sel1 sel2 selected VDD VSS selector

@@ -3,6 +3,8 @@ stages: every stage delay of the ALL rings, each ring loaded as in the core
 * rings, each trap pair joined as in the core
 xalln en_alln tap_alln trap_alln trap_alln VDD VSS ring_alln
 xallp en_allp tap_allp trap_allp trap_allp VDD VSS ring_allp
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xalln.sync_master)=0 v(xalln.en_sync)=0 v(xallp.sync_master)=0 v(xallp.en_sync)=0
 
 * each tap into a selector of its own that selects it, the other inputs where idle rings leave them
 .include $ROOT/analog/selector.spice

@@ -2,6 +2,8 @@ startup: enable to first slicer edge, each ring from the disabled state
 
 .include $ROOT/analog/homtrap_core.spice
 .include $ROOT/benches/one_ring.inc
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xcore.xalln.sync_master)=0 v(xcore.xalln.en_sync)=0 v(xcore.xallp.sync_master)=0 v(xcore.xallp.en_sync)=0 v(xcore.xsingle.sync_master)=0 v(xcore.xsingle.en_sync)=0
 
 * wires between the blocks
 .include $ROOT/benches/wire_load.inc

@@ -4,6 +4,8 @@
 
 * ring with the trap step between its trap ports
 xring en tap drive gate VDD VSS ring_single
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xring.sync_master)=0 v(xring.en_sync)=0
 vtrap drive gate {dv}
 
 * selector on the single ring, then the slicer

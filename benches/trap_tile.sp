@@ -9,6 +9,8 @@
 
 * ring with the trap step between its trap ports, and its wires to the tile
 xring en tap drive gate VDDA VSS ring_single
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xring.sync_master)=0 v(xring.en_sync)=0
 vtrap drive gate {dv}
 cw_tap tap VSS {w_tap16}
 cw_en en VSS {w_en16}

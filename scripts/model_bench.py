@@ -34,6 +34,8 @@ DECK = """model bench: ring_{name} chain at 0, 10 and 20 mV between its trap por
 .param dv=0
 
 xring en tap drive gate VDD VSS ring_{name}
+* the stop flip-flop and ring at rest, as the logic leaves them between windows
+.ic v(xring.sync_master)=0 v(xring.en_sync)=0
 vtrap {trap_nodes} {{dv}}
 
 xselector {selector_inputs} slicer_in VDD VSS selector

@@ -37,6 +37,8 @@ DECK = """stage_traps: trap weight of every stage of the ALL rings, one DUT gate
 * rings, each DUT gate behind its own step source, each trap pair joined as in the core
 xalln en_alln tap_alln trap_alln trap_alln VDD VSS ring_alln_gates
 xallp en_allp tap_allp trap_allp trap_allp VDD VSS ring_allp_gates
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xalln.sync_master)=0 v(xalln.en_sync)=0 v(xallp.sync_master)=0 v(xallp.en_sync)=0
 
 * each tap into a selector of its own that selects it, the other inputs where idle rings leave them
 xselector_alln tap_alln VDD VSS sel_on sel_off sel_off selected_alln VDD VSS selector
