@@ -146,7 +146,8 @@ while searching
   let later = time[1,points-1]
   let high = out gt half
   let kept = later gt 3.5e-9
-  let count = mean(kept * abs(high[1,points-1] - high[0,points-2])) * (points - 1)
+  * the mean of a 0/1 vector times its length, rounded, as the product can fall a hair above a whole count
+  let count = floor(mean(kept * abs(high[1,points-1] - high[0,points-2])) * (points - 1) + 0.5)
   let run_narrowest = 1e6
   let j = 1
   while j lt count
