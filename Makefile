@@ -106,14 +106,14 @@ crossings: layout
 	done
 
 # the stop search on every ring at ss_cold, ff_hot and fast devices at 1.32 V and -40 C, a recorded
-# run outside CI (some 25 runs of a few seconds for each ring and corner)
+# run outside CI (some 25 runs of 10 to 40 CPU seconds for each ring and corner, 106 CPU minutes in all)
 STOP_CORNERS := signoff/recorded/stop.toml
 STOP_DIR ?= build/stop_corners
 stop-corners: layout
 	$(SIGNOFF) sim $(STOP_CORNERS) stop --corner ss_cold,ff_hot,fast_cold --at ring=0,1,2,3 -j 4 --out $(STOP_DIR)
 
 # start-up of the flat extracted array, its farthest ALLN and 1P4C tiles, a recorded run outside CI
-# (about 3 CPU minutes a corner, KLU, extracted)
+# (about 12 CPU minutes a corner with the 50 ns wait, KLU, extracted)
 ARRAY_FLAT := signoff/recorded/array_flat.toml
 ARRAY_FLAT_DIR ?= build/array_startup_flat
 array-startup-flat: layout

@@ -396,7 +396,7 @@ built yet.
        `make array-load` takes from the extracted array, and the flat array runs only DRC, LVS,
        the idle leakage row and the recorded `make array-startup-flat`, whose first edges agree
        with the composed bench within 0.1 ns. The two configurations took 1,075 and 72 CPU
-       seconds on commit f69b216, and the closing figures of CI are in the README
+       seconds on commit f69b216, and the current figures are in the README
 
 Review of the stop
 ------------------

@@ -121,8 +121,9 @@ module homtrap_window #(
                     end
                 end
 
-                // Timing exception: by this edge the ring has been off for four cycles and the
-                // ripple has settled. The counter is taken into the clk domain without a synchroniser.
+                // Timing exception: by this edge en has been low for four cycles, the ring has stopped
+                // at its own next edge and the ripple has settled. The counter is taken into the clk
+                // domain without a synchroniser.
                 SETTLE: begin
                     if (cycles_left == 16'd0) begin
                         count       <= counter_value;

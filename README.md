@@ -24,42 +24,41 @@ the areas, the curves and the limitations.
 
 The core is drawn (below), and every locked transistor row runs on the extracted leaves with the wire load
 that the extracted core gives between them. The benches' kit buffers, flip-flop and inverter are extracted
-from the kit's layout too. Every figure here was printed by .ci/run in a fresh clone of commit 09ac8d7 with an
-empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml, on signoff/array.toml and on the
-twelve analog configurations side by side, four of them the ring array's leaf blocks and one the joined
-array), in 16.6 minutes of wall time and 107 CPU minutes on 8 cores. Every configuration ended SIGNOFF PASS.
-The core's figures are the same, to the digits of the tables here, as in the runs on commits 68025b1 and f4709a6 (17.9 minutes and 110 CPU
-minutes, and 13.0 minutes and 79 CPU minutes, before the array). This machine's speed varies from run to
-run by about a third, so the CPU time of the array alone is taken from its own runs (below). The corners are tt
-(1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C,
-best-case).
+from the kit's layout too. Every figure here was printed by `signoff run` on commit 8ec97f0, one configuration
+at a time; signoff/homtrap.toml took 39 minutes of wall time and 123 CPU minutes there, beside other runs on
+this 8-core machine.
+Every configuration ended SIGNOFF PASS but signoff/homtrap.toml, whose one failure was the pending row of the
+stop search with nothing left failing under it, since removed. The stop row's ss_cold and ff_hot figures come
+from `make stop-corners`, a recorded run outside CI. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C, worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C, best-case).
 
 | figure | limit | source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | count error in a 0.5 us window, worst ring | at most 1 count | extracted leaves | 0.5 | 0.5 | 0.5 |
-| enable to first slicer edge, worst ring | at most 50 ns | extracted leaves | 6.66 ns | 9.09 ns | 5.10 ns |
-| trap sensitivity of ring_single for 10 mV | at least 0.1% | extracted leaves | 0.393% | 0.512% | 0.358% |
-| the same, worst of 10 mismatch samples | at least 0.1% | extracted leaves | 0.362% | | |
-| narrowest slicer pulse, worst of 1.08 and 1.32 V at -40 and 105 C | at least 200 ps | extracted leaves | 1514 ps | 1809 ps | 1290 ps |
-| the same, worst of 10 mismatch samples | at least 200 ps | extracted leaves | 1574 ps | | |
-| active current, worst ring running | at most 250 uA | extracted leaves | 53.3 uA | | |
-| disabled leakage, worst of sel 000 and each ring | at most 500 nA | extracted leaves | | | 162 nA |
-| model frequency against the transistors at 20 mV, worst ring | at most 3% | model against extracted leaves | 0.006% | 0.017% | 0.007% |
-| model shift from 0 to 20 mV against the transistors', worst ring (own row) | at most 10% | model against extracted leaves | 1.03% | 1.68% | 0.98% |
-| every stage delay of the ALL rings from its ring's mean at nominal, worst stage (own row) | at most 5% | extracted leaves | 1.54% | 3.25% | 3.89% |
-| every stage's trap weight from its ring's mean, worst stage (own row) | at most 10% | extracted leaves | 4.52% | 5.87% | 5.88% |
+| enable to first slicer edge, worst ring | at most 50 ns | extracted leaves | 7.04 ns | 9.72 ns | 5.37 ns |
+| trap sensitivity of ring_single for 10 mV | at least 0.1% | extracted leaves | 0.380% | 0.499% | 0.347% |
+| the same, worst of 10 mismatch samples | at least 0.1% | extracted leaves | 0.373% | | |
+| narrowest slicer pulse, worst of 1.08 and 1.32 V at -40 and 105 C | at least 200 ps | extracted leaves | 1577 ps | 1880 ps | 1344 ps |
+| the same, worst of 10 mismatch samples | at least 200 ps | extracted leaves | 1664 ps | | |
+| narrowest slicer pulse, each ring stopped at every phase of its tap (own row) | at least 200 ps | extracted leaves | 1709 ps | 1474 ps | 1582 ps |
+| active current, worst ring running | at most 250 uA | extracted leaves | 60.9 uA | | |
+| disabled leakage, worst of sel 000 and each ring | at most 500 nA | extracted leaves | | | 231 nA |
+| model frequency against the transistors at 20 mV, worst ring | at most 3% | model against extracted leaves | 0.007% | 0.017% | 0.008% |
+| model shift from 0 to 20 mV against the transistors', worst ring (own row) | at most 10% | model against extracted leaves | 1.18% | 1.64% | 1.11% |
+| every stage delay of the ALL rings from its ring's mean at nominal, worst stage (own row) | at most 5% | extracted leaves | 1.45% | 2.83% | 3.76% |
+| every stage's trap weight from its ring's mean, worst stage (own row) | at most 10% | extracted leaves | 4.42% | 5.70% | 6.92% |
 | Delta F over Fmax from the registers, 10,000 windows of 50 us | within 1 count | model and logic | 0 counts | | |
 | self-check failures around the model | 0 | model and logic | 0 | | |
 | unknown logic outputs after reset (Icarus) | 0 | logic | 0 | | |
 | routing, DRC and antenna violations of homtrap_logic | 0 | stock OpenROAD flow | 0 | | |
 | worst setup and hold slack, slow and fast corners, 5% derate | at least 0 | stock OpenROAD flow | 0.154 ns | | |
-| jitter-limited resolution of Delta F over F, 50 us, worst ring (stretch) | at most 0.05% | estimate from .noise | 0.0049% | 0.0055% | 0.0043% |
+| jitter-limited resolution of Delta F over F, 50 us, worst ring (stretch) | at most 0.05% | estimate from .noise | 0.0050% | 0.0054% | 0.0043% |
 
 Every row that the specification names extracted reads "met" in signoff's table. The specification asks
 only for the schematic on the counting, start-up and current rows, and signoff labels them so, but they run
 on the extracted leaves as well, because the models configuration simulates a drawn block from its layout in every
 bench. The model bench now times the 0, 10 and 20 mV runs of a ring over the same count_clk periods, and its
-shift error is at most 1.68% (ring_allp at ss_cold). It read 7.66% at tt before, because ring_alln's 20 mV
+shift error is at most 1.64% (ring_allp at ss_cold). It read 7.66% at tt before, because ring_alln's 20 mV
 run held one edge fewer than its 0 mV run (doc/model.md).
 
 Ring frequencies at the tap and the ALL rings' trap sensitivity (10 mV on the pair at stage 1, signed,
@@ -67,72 +66,95 @@ positive for a slow-down), from the rings bench of the same run, gating nothing:
 
 | ring | tt | ss_cold | ff_hot | spread |
 |---|---|---|---|---|
-| ring_alln | 87.5 MHz, 0.398% | 58.2 MHz, 0.400% | 130.9 MHz, 0.409% | 2.25 |
-| ring_allp | 73.6 MHz, 0.339% | 51.4 MHz, 0.350% | 103.7 MHz, 0.317% | 2.02 |
-| ring_single | 239.8 MHz | 177.0 MHz | 294.8 MHz | 1.66 |
+| ring_alln | 87.3 MHz, 0.397% | 58.0 MHz, 0.400% | 130.7 MHz, 0.408% | 2.25 |
+| ring_allp | 73.4 MHz, 0.339% | 51.2 MHz, 0.349% | 103.5 MHz, 0.317% | 2.02 |
+| ring_single | 232.8 MHz | 171.4 MHz | 286.9 MHz | 1.67 |
 
 The ALL rings' spread misses the stretch factor of 2, and both spreads stand in signoff/pending. The
 resistive rise of each node to the next DUT's threshold sets it, and three schematic attempts did not bring
 it within 2 at a usable frequency (doc/failures.md, Corner spread of the ALL rings). Over the crossings of
-doc/crossings.md the ALL rings stay inside these ranges, while ring_single runs down to 156.8 MHz and
-ring_single_p to 98.3 MHz at slow_hot (ss, 1.08 V, 105 C). Their stages are drawn equal, with node wires of the
+doc/crossings.md (run before the rings' stop flip-flops) the ALL rings stay inside these ranges, while
+ring_single runs down to 156.8 MHz and ring_single_p to 98.3 MHz at slow_hot (ss, 1.08 V, 105 C). Their stages are drawn equal, with node wires of the
 same length between VSS shields, and that wire slowed them by 18% (ring_alln) and 19% (ring_allp) against the first drawing
-(doc/failures.md). A 50 us window holds f times 25 us counts after the toggle, so about 2,190 counts (0.046%
-a count) on ring_alln and 5,990 on ring_single at tt.
+(doc/failures.md). The stop flip-flop's clock input and wires slowed ring_single by 3% more. A 50 us window
+holds f times 25 us counts after the toggle, so about 2,180 counts (0.046% a count) on ring_alln and 5,820
+on ring_single at tt.
 
 The core's own configuration runs the extracted core with no wire load added. Its frequencies agree with
-the chain's above within 0.2% on the ALL rings and 1.4% on ring_single:
+the chain's above within 0.2% on the ALL rings and 1.5% on ring_single:
 
 | ring | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ring_alln | 87.3 MHz | 58.1 MHz | 130.7 MHz |
-| ring_allp | 73.5 MHz | 51.3 MHz | 103.5 MHz |
-| ring_single | 240.6 MHz | 176.5 MHz | 298.8 MHz |
+| ring_alln | 87.1 MHz | 57.9 MHz | 130.5 MHz |
+| ring_allp | 73.3 MHz | 51.2 MHz | 103.3 MHz |
+| ring_single | 234.0 MHz | 171.1 MHz | 291.3 MHz |
 
 Each drawn block passes DRC and LVS in its own analog configuration, with its rows on the block alone at all
 three corners (same run, extracted). ring_single_p is a block of the ring array, not of homtrap_core:
 
 | block | area | row | worst figure |
 |---|---|---|---|
-| ring_alln | 2,583 um2 | narrowest tap pulse over 100 ns, selector as the load (at least 200 ps) | 3779 ps |
-| ring_allp | 2,583 um2 | narrowest tap pulse over 100 ns, selector as the load (at least 200 ps) | 4582 ps |
-| ring_single | 606 um2 | trap sensitivity, selector and slicer as the load (at least 0.1%) | 0.375% |
-| ring_single_p | 608 um2 | trap sensitivity, selector and slicer as the load (at least 0.1%) | 0.436% |
-| | | enable to first tap edge from rest (at most 50 ns) | 3.78 ns |
-| | | disable to last tap edge (at most 10.2 ns, one period at slow_hot) | 2.16 ns |
-| | | supply current at rest (at most 500 nA) | 44.8 nA |
+| ring_alln | 2,774 um2 | narrowest tap pulse over 100 ns, selector as the load (at least 200 ps) | 3785 ps |
+| ring_allp | 2,774 um2 | narrowest tap pulse over 100 ns, selector as the load (at least 200 ps) | 4580 ps |
+| ring_single | 807 um2 | trap sensitivity, selector and slicer as the load (at least 0.1%) | 0.364% |
+| ring_single_p | 851 um2 | trap sensitivity, selector and slicer as the load (at least 0.1%) | 0.433% |
+| | | enable to first tap edge from rest (at most 50 ns) | 4.33 ns |
+| | | disable to last tap edge (at most 10.2 ns, one period at slow_hot) | 5.54 ns |
+| | | supply current at rest (at most 500 nA) | 68.8 nA |
 | | | DUT gate and tap at rest, fraction of VDD (at least 0.95) | 0.9999 |
+| | | narrowest slicer pulse, stopped at every phase of its tap, tt (at least 200 ps) | 2741 ps |
 | selector | 116 um2 | narrowest output pulse at 350 MHz, slicer as the load (at least 200 ps) | 1409 ps |
 | slicer | 216 um2 | narrowest pulse at sliced at 350 MHz (at least 200 ps) | 1399 ps |
-| homtrap_core | 9,478 um2 | enable to first slicer edge, every ring (at most 50 ns) | 9.11 ns |
+| homtrap_core | 11,129 um2 | enable to first slicer edge, every ring (at most 50 ns) | 9.73 ns |
 
-Six planted faults are caught: a gate driver of ring_single with its pull-up the size of its pull-down
+Six planted faults are caught (the figures in parentheses from the runs that added each fault): a gate driver of ring_single with its pull-up the size of its pull-down
 (trap sensitivity 0.054% at ff_hot), a missing series enable in ring_alln's stage 5 (9.8 uA disabled),
 ring_single's trap pair left unjoined in the core (the core's LVS), a readout that sends each list of
 extremes out from its fifth place (the extremes bench's self-checks), and the slicer's output driver fed
 from the clock phase instead of the toggle flip-flop, which doubles count_clk and puts the model 49.6% to
-51.0% off the transistors, and ring_single_p's enable NAND with its enable pair gated from VDD instead of en,
-so the ring never stops (33.8 uA at rest at ff_hot against 500 nA). The model fault reruns the model bench at three
+51.0% off the transistors, and ring_single_p's enable NAND with its enable pair gated from VDD instead of
+its enable, so the ring never stops (33.8 uA at rest at ff_hot against 500 nA). The model fault reruns the model bench at three
 corners, about 9 CPU minutes.
 `scripts/metal_rules.py` measures LU.b and the wide-metal spacing rules on every GDS and finds no
 violation, and the layout script stops when a DUT's channel lies within 3 um of a well (1.5 um inside one
 for a pMOS DUT) or farther than 5 um from a ptap1.
 
+Each ring takes its enable through stop_sync, a flip-flop that is set at once when en rises and cleared
+only at the ring's next edge after which its enable gate is held at rest, so a disabled ring ends the cycle
+under way and stops with no edge in flight (doc/datasheet.md, Stopping a ring). The stop bench drops en at
+eight steps across one tap period and bisects, down to 0.01 ps, to where the count of sliced crossings
+changes, which is where a stop would cut an edge. Its narrowest pulse, every ring, extracted:
+
+| ring | tt (CI) | ss_cold | ff_hot | fast devices, 1.32 V, -40 C | latest last edge after en falls |
+|---|---|---|---|---|---|
+| ring_alln | 5709 ps | 1641 ps | 3785 ps | 3893 ps | 17.97 ns (ss_cold) |
+| ring_allp | 6749 ps | 1890 ps | 4570 ps | 4363 ps | 20.52 ns (ss_cold) |
+| ring_single | 1709 ps | 1474 ps | 1582 ps | 1348 ps | 9.23 ns (ss_cold) |
+| ring_single_p, a block of the array (its own configuration) | 2741 ps | 4021 ps | 2309 ps | 1501 ps | 13.24 ns (ss_cold) |
+
+Before the flip-flop the same search gave 25.6 ps on ring_alln, 3.9 ps on ring_allp and 24.7 ps on
+ring_single at tt. The corners come from `make stop-corners` on commit 8ec97f0 (106 CPU minutes, outside CI),
+the ALL rings at ff_hot and fast devices from the same search on commit 801fd1b, after a fix to its crossing
+count that left the figures the same. At ss_cold the flip-flop resolves slowly near its sampling point, so there the search finds a
+last pulse shortened to 1.6 ns on ring_alln and 1.5 ns on ring_single, though not to a runt (Limitations in the datasheet).
+
 The crossings of process, passives, supply and temperature are recorded in doc/crossings.md, on the
 schematic and on the extracted leaves, last with the steps of `make crossings` on commit 28e0cae (edges on
-f4709a6) with slow_hot added. Every block works there and meets every limit.
+f4709a6) with slow_hot added, before the rings' stop flip-flops. Every block worked there and met every
+limit.
 
 The plot below shows each ring's resistor-loaded node and its tap at tt. The resistive node rises slowly
 through the 150 kOhm load and stops short of the rail when the edge comes back round, and the tap inverter,
 which trips near the DUT's own switching point, turns it into a sharp edge. ring_single's tap peaks near
 1.0 V, because x rises again before its weak pull-up reaches the rail, which still clears the slicer's upper
 threshold (about 0.65 VDD) by about 0.2 V. The PNG was drawn by `make plots` (scripts/plot_rings.py on a
-fresh `signoff sim` of the rings bench at tt) on commit 3179934, whose circuits are those of the CI run.
+fresh `signoff sim` of the rings bench at tt) on commit 3179934, before the rings' stop flip-flops.
 
 ![Rings at tt](doc/rings_tt.png)
 
 The drawn core, from `make layout-plot` (scripts/plot_layout.py on build/gds/homtrap_core.gds): the three
-rings with their resistor arrays, the selector and the slicer below them, the channel of Metal3 tracks
+rings with their resistor arrays and, above each array, its stop flip-flop (one row in the ALL rings, four
+stacked rows in ring_single), the selector and the slicer below them, the channel of Metal3 tracks
 between, and the VDD and VSS rails round the whole, on Metal3 across and Metal4 up the sides, with each
 block's own Metal4 straps down to the bottom rails. Every port of the core is a label on its outline.
 
@@ -165,7 +187,7 @@ only while it is on.
 
 homtrap_array joins 64 rings (8 ring_alln, 8 ring_allp, 24 ring_single, 24 ring_single_p), each with its
 tile_gate, into four rows, each row's tree into array_mux, and array_mux into one slicer. The header switches
-VDDA, the supply of every ring, tile gate and tree. The array is drawn (286.2 by 640.8 um, 183,390 um2) and
+VDDA, the supply of every ring, tile gate and tree. The array is drawn (286.2 by 718.3 um, 205,547 um2) and
 passes DRC and LVS flat. doc/datasheet.md (section Ring array) has its pins, the control sequence its logic
 must keep, and its figures; doc/array_layout.md, doc/array_rings.md and doc/array_supply.md have the
 details.
@@ -194,29 +216,29 @@ extracted array. signoff/array.toml holds the rows with a ring running. The flat
 the core a simulated nanosecond, so those benches compose the extracted leaves of one ring (ring, tile_gate,
 row tree, array_mux, header, slicer) with the rest of the array as capacitors that `make array-load` takes
 from the extracted array into benches/array_load.inc. Worst figures over tt, ss_cold and ff_hot, from
-`signoff run` on commit f69b216 (both SIGNOFF PASS, and the CI run on 09ac8d7 printed the same figures), and
-each bench's CPU time:
+`signoff run` on commit 8ec97f0 (both SIGNOFF PASS), and each bench's CPU time:
 
 | row | limit | worst | bench CPU |
 |---|---|---|---|
-| array_idle_leakage, power low, ff_hot, flat extracted array | at most 500 nA | 115.07 nA | 28 s (91 s at three corners) |
-| trap_tile and trap_tile_mismatch, ring_single in a tile, 10 mV | at least 0.1% | 0.357% (ff_hot), 0.365% over 10 samples | 7.0 min |
-| trap_tile_p and trap_tile_p_mismatch, ring_single_p in a tile | at least 0.1% | 0.424% (ff_hot), 0.426% over 10 samples | 7.2 min |
-| array_startup, first slicer edge after the 10 ns settle wait, farthest tile of each row | at most 50 ns | 19.78 ns (ss_cold) | 74 s |
-| array_edges, narrowest slicer pulse, fastest ring, 1.08 and 1.32 V | at least 200 ps | 1635.0 ps (ff_hot, 1.32 V) | 73 s |
-| array_active_current, one ring running, tt | at most 250 uA | 73.9 uA | 153.5 s at three corners (CI runs two) |
-| array_header_drop, ss_cold | at most 10.8 mV | 4.01 mV | (the same bench) |
-| array_tiles, nearest against farthest tile, tt | at most 1% | 0.48% | 36 s |
+| array_idle_leakage, power low, ff_hot, flat extracted array | at most 500 nA | 115.08 nA | 28 s (91 s at three corners) |
+| trap_tile and trap_tile_mismatch, ring_single in a tile, 10 mV | at least 0.1% | 0.342% (ff_hot), 0.374% over 10 samples | 7.0 min |
+| trap_tile_p and trap_tile_p_mismatch, ring_single_p in a tile | at least 0.1% | 0.421% (ff_hot), 0.411% over 10 samples | 7.2 min |
+| array_startup, first slicer edge after the 50 ns settle wait, farthest tile of each row | at most 50 ns | 20.84 ns (ss_cold) | 162 s |
+| array_edges, narrowest slicer pulse, fastest ring, 1.08 and 1.32 V | at least 200 ps | 1688.4 ps (ff_hot, 1.32 V) | 73 s |
+| array_active_current, one ring running, tt | at most 250 uA | 80.5 uA | 153.5 s at three corners (CI runs two) |
+| array_header_drop, ss_cold | at most 10.8 mV | 4.66 mV | (the same bench) |
+| array_tiles, nearest against farthest tile, tt | at most 1% | 0.46% | 36 s |
 
-The whole of signoff/array.toml took 1,075 CPU seconds and signoff/homtrap_array.toml 72 CPU seconds in those
-runs, so the array adds about 19 CPU minutes to CI. The bench figures are from `/usr/bin/time signoff sim`,
-one bench at a time, on the commits that doc/array_rings.md and doc/array_supply.md name. At the five
-crossings the start-up, edges, current and drop rows hold too (doc/array_supply.md). Idle, the array draws
+The whole of signoff/array.toml took 1,191 CPU seconds in that run (signoff/homtrap_array.toml took 72 on
+commit f69b216), so the array adds about 21 CPU minutes to CI. The bench figures are from `/usr/bin/time
+signoff sim`, one bench at a time, on the commits that doc/array_rings.md and doc/array_supply.md name, and
+array_startup's on commit 694cbda. At the five crossings the start-up, edges, current and drop rows held too
+on commit f69b216, before the rings' stop flip-flops (doc/array_supply.md). Idle, the array draws
 115 nA from VDD at ff_hot, about what the header, array_mux and the slicer draw alone. The array's logic
 (the ring-number table, power sequencing, the scan and an APB3 interface) is not built yet.
 
 What is not yet met is listed in signoff/pending, which CI prints. It holds the ALL rings' corner spreads,
-2.25 (ring_alln) and 2.02 (ring_allp) against the stretch factor of 2, from the CI run above. The stage trap
+2.25 (ring_alln) and 2.02 (ring_allp) against the stretch factor of 2, from the run above. The stage trap
 weights, pending before on schematic figures, are now measured on the extracted rings and meet their row.
 
 ## Running it
@@ -267,7 +289,8 @@ bench and the array leaves' benches at the five crossings of process, passives, 
 the wires between the blocks from the extracted core into benches/wire_load.inc, `make cmos-traps` steps one gate at a time in ring_single,
 `make stage-spread` runs the ALL rings' stage weights over 10 mismatch samples, `make wire-cap` scales every
 extracted capacitor by 0.9 and 1.1, `make array-load` takes the capacitances of the extracted array into
-benches/array_load.inc, `make array-startup-flat` starts the whole extracted array from power low, and `make plots`,
+benches/array_load.inc, `make array-startup-flat` starts the whole extracted array from power low, `make stop-corners`
+runs the stop search at ss_cold, ff_hot and fast devices at 1.32 V and -40 C, and `make plots`,
 `make datasheet-plots` and `make layout-plot` draw the PNGs in doc/.
 
 ## Tools

@@ -44,6 +44,10 @@ rings, which fill 6.8 um of each 28.4 um pitch, from the single rows' empty righ
 length, and from the control bus. Figures from `make layout` on commit d906c4a; signoff gives the same
 outline (`homtrap_array.area_um2 = 1.8339e+05`).
 
+The rings' stop flip-flops, drawn above their load arrays, made the ALL rings 6.95 um taller and ring_single
+and ring_single_p 28.7 and 34.8 um taller, so the outline is now 286.17 by 718.28 um, 205,547 um2 (signoff's
+`homtrap_array.area_um2` on commit 8ec97f0). The regions above are those of commit d906c4a, before them.
+
 The upside-down rows keep every row output within about one row's height of array_mux. With the end blocks
 at the bottom edge, row_out2 and row_out3 ran the whole height of the array and carried 84 and 80 fF
 (`signoff extract` on commit 298ed20), against the 3.2 fF that the trees' output gate was sized for (Design failures, section Array layout).

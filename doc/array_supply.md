@@ -35,11 +35,13 @@ only the array. They follow the order of the array's logic.
 | event | array_startup | array_edges, array_current |
 |---|---|---|
 | power rises | 2 ns, onto a discharged array | high from the start |
-| row and column rise (end of the settle wait) | 12 ns | 1 ns |
-| clear is released | 17 ns | 6 ns |
-| run rises | 18 ns | 7 ns |
+| row and column rise (end of the settle wait) | 52 ns | 1 ns |
+| clear is released | 57 ns | 6 ns |
+| run rises | 58 ns | 7 ns |
 
-The settle wait in array_startup is 10 ns. ring_allp and ring_single_p idle with the tap high, so
+The settle wait in array_startup is 50 ns. It covers VDDA's settling and one cycle of the slowest ring,
+because a ring's stop flip-flop has no reset and can come up set as VDDA rises. That ring then runs once and
+stops at its own next edge, with clear still high. ring_allp and ring_single_p idle with the tap high, so
 selecting their row sends a rising edge through the tree and array_mux to the slicer before the ring
 starts. That edge reaches sliced 0.8 to 3.0 ns after row rises (slowest at ss_cold), so clear is released
 5 ns after the selection, so that the counter does not take it. The logic must keep the same order with at least
@@ -50,18 +52,18 @@ this margin.
 array_startup raises power with VDDA held at VSS by `.ic`, and then runs each row in turn. The figure is the
 time from row rising (the end of the settle wait) to the first edge at sliced after run rises, which is a
 rise for rows 0 and 2 and a fall for rows 1 and 3. Each run pauses as run starts to rise to read which way
-sliced idles, and stops at that first edge. A run that reaches 62 ns (50 ns after the settle wait) without
+sliced idles, and stops at that first edge. A run that reaches 102 ns (50 ns after the settle wait) without
 it fails. The bench also prints how long VDDA takes to come within 1% of VDD after power rises, and the
 selection edge of the rows that idle high.
 
-Figures from `signoff run signoff/array.toml -j 4` on commit f69b216, leaves and kit buffers extracted,
+Figures from `signoff run signoff/array.toml -j 2` on commit 8ec97f0, leaves and kit buffers extracted,
 which ended in SIGNOFF PASS:
 
 | corner | VDDA within 1% | row 0 | row 1 | row 2 | row 3 | selection edge, rows 1 and 3 |
 |---|---|---|---|---|---|---|
-| tt | 4.29 ns | 14.80 ns | 15.31 ns | 11.29 ns | 12.19 ns | 1.25, 1.66 ns |
-| ss_cold | 5.47 ns | 19.53 ns | 19.78 ns | 14.34 ns | 15.71 ns | 2.18, 2.96 ns |
-| ff_hot | 3.55 ns | 12.29 ns | 12.91 ns | 9.94 ns | 10.82 ns | 0.83, 1.08 ns |
+| tt | 6.18 ns | 15.48 ns | 15.91 ns | 11.92 ns | 12.86 ns | 1.26, 1.69 ns |
+| ss_cold | 7.79 ns | 20.71 ns | 20.84 ns | 15.45 ns | 16.91 ns | 2.20, 3.01 ns |
+| ff_hot | 5.13 ns | 12.74 ns | 13.31 ns | 10.35 ns | 11.28 ns | 0.84, 1.10 ns |
 
 The row array_startup asks for at most 50 ns. The ALL rings are the slowest to start, because their first
 edge travels once round five resistor-loaded stages. Each first edge includes the 6 ns from row to run.
@@ -73,16 +75,16 @@ periods and hands sliced to `scripts/waveform.py pulses` from 7 ns on. The row a
 narrowest high or low pulse at 1.08 and 1.32 V at each corner, and asks for at least 200 ps. The
 architecture aims at 600 ps.
 
-Figures from the same run (commit f69b216, extracted):
+Figures from the same run (commit 8ec97f0, extracted):
 
 | corner | ring at 1.08 V | narrowest pulse | ring at 1.32 V | narrowest pulse |
 |---|---|---|---|---|
-| tt | 199.8 MHz | 2226.0 ps | 271.4 MHz | 1816.0 ps |
-| ss_cold | 173.6 MHz | 2718.1 ps | 250.6 MHz | 1861.0 ps |
-| ff_hot | 228.0 MHz | 2037.5 ps | 290.9 MHz | 1635.0 ps |
+| tt | 193.7 MHz | 2310.3 ps | 263.8 MHz | 1865.7 ps |
+| ss_cold | 168.1 MHz | 2820.4 ps | 243.5 MHz | 1912.9 ps |
+| ff_hot | 221.2 MHz | 2104.3 ps | 283.0 MHz | 1688.4 ps |
 
-At ff_hot and 1.32 V the half period is 1.72 ns and the narrower phase is 1635.0 ps, so the ring's own tap,
-the tile, the tree, array_mux and the slicer together make the two phases differ by about 170 ps, inside the
+At ff_hot and 1.32 V the half period is 1.77 ns and the narrower phase is 1688.4 ps, so the ring's own tap,
+the tile, the tree, array_mux and the slicer together make the two phases differ by about 160 ps, inside the
 0.4 ns that the tree alone is budgeted.
 
 ## Current and header drop
@@ -95,25 +97,28 @@ every corner. ring_single's tile, tree, array_mux and slicer switch at its frequ
 than the resistor-loaded ALL rings.
 
 Figures at tt and ss_cold from the same run, at ff_hot from `signoff sim signoff/array.toml array_current
---corner ff_hot -j 1` on commit f69b216, extracted. Each entry is the VDD current, the header current and
+--corner ff_hot -j 1` on commit 8ec97f0, extracted. Each entry is the VDD current, the header current and
 the drop.
 
 | corner | ring 0 | ring 8 | ring 16 | ring 40 |
 |---|---|---|---|---|
-| tt | 43.9 uA, 35.4 uA, 4.14 mV | 38.2 uA, 30.8 uA, 3.61 mV | 73.9 uA, 50.0 uA, 5.86 mV | 52.7 uA, 36.9 uA, 4.32 mV |
-| ss_cold | 29.2 uA, 24.2 uA, 3.17 mV | 25.5 uA, 21.0 uA, 2.75 mV | 46.1 uA, 30.5 uA, 4.01 mV | 34.3 uA, 23.7 uA, 3.11 mV |
-| ff_hot | 67.7 uA, 52.7 uA, 5.43 mV | 58.8 uA, 46.6 uA, 4.80 mV | 116.7 uA, 82.2 uA, 8.48 mV | 82.1 uA, 59.7 uA, 6.15 mV |
+| tt | 48.1 uA, 39.5 uA, 4.63 mV | 40.8 uA, 33.4 uA, 3.91 mV | 80.5 uA, 57.3 uA, 6.71 mV | 58.3 uA, 42.9 uA, 5.02 mV |
+| ss_cold | 31.7 uA, 26.7 uA, 3.50 mV | 27.2 uA, 22.7 uA, 2.97 mV | 50.5 uA, 35.5 uA, 4.66 mV | 38.3 uA, 28.0 uA, 3.68 mV |
+| ff_hot | 74.7 uA, 59.7 uA, 6.15 mV | 62.9 uA, 50.8 uA, 5.23 mV | 125.1 uA, 91.5 uA, 9.44 mV | 89.2 uA, 67.2 uA, 6.93 mV |
 
 The row array_active_current asks for at most 250 uA at tt, and array_header_drop for at most 10.8 mV at
-ss_cold. The largest header current is at ff_hot (82.2 uA), above the 60 uA the header was sized for, and
-its drop of 8.48 mV there is 0.64% of 1.32 V. The drop leaves out the straps, about 2 mV more for the
-farthest ring by hand (Array layout, section Supplies).
+ss_cold. The largest header current is at ff_hot (91.5 uA), above the 60 uA the header was sized for, and
+its drop of 9.44 mV there is 0.72% of 1.32 V. The stop flip-flop's clock inverters and wires switch with
+the ring, which raised ring 16's current and drop from 73.9 uA (tt) and 8.48 mV (ff_hot) before the
+flip-flop was added. The drop leaves out the straps, about 2 mV more for the farthest ring by hand (Array layout, section Supplies).
 
 ## Crossings
 
 `make crossings` runs the three benches with signoff/crossings/array.toml at the crossings of
 signoff/crossings/corners.toml. The figures below are from its loop, run by hand with `-j 4` and a run
-folder of its own for each bench, on commit f69b216, extracted (467 CPU seconds for the three benches). The
+folder of its own for each bench, on commit f69b216, extracted (467 CPU seconds for the three benches).
+That commit is older than the rings' stop flip-flops and the 50 ns settle wait, and the loop has not been
+run since. The
 edges bench sets 1.08 and 1.32 V at each crossing, so its slow_cold_high and slow_hot entries at 1.08 V are
 those of ss_cold and of slow_hot.
 
@@ -134,24 +139,25 @@ takes at most 2.96 ns (slow_fast_passives).
 `make array-startup-flat` runs benches/array_startup_flat.sp with signoff/recorded/array_flat.toml, outside
 CI, at tt, ss_cold and ff_hot. The deck instances homtrap_array whole, with its ports as in
 analog/homtrap_array.spice, and runs ring 0 (ALLN) and ring 40 (1P4C) in turn with the control sequence of
-array_startup. Column lines 1 to 23 are tied to VSS. Figures from `signoff sim
-signoff/recorded/array_flat.toml array_startup_flat --corner tt,ss_cold,ff_hot -j 3` on commit 79aac6a,
-the whole array extracted flat (578 CPU seconds), next to the composed bench's rows 0 and 3 from the run on
-f69b216:
+array_startup. Column lines 1 to 23 are tied to VSS. Figures from `make array-startup-flat` (`signoff sim
+signoff/recorded/array_flat.toml array_startup_flat --corner tt,ss_cold,ff_hot -j 1`) on commit 8ec97f0, the
+whole array extracted flat (2,075 CPU seconds), next to the composed bench's rows 0 and 3 from the run on the
+same commit:
 
 | corner | VDDA within 1%, flat / composed | ring 0, flat / composed | ring 40, flat / composed |
 |---|---|---|---|
-| tt | 8.75 / 4.29 ns | 14.80 / 14.80 ns | 12.26 / 12.19 ns |
-| ss_cold | 9.78 / 5.47 ns | 19.52 / 19.53 ns | 15.80 / 15.71 ns |
-| ff_hot | 8.04 / 3.55 ns | 12.29 / 12.29 ns | 10.89 / 10.82 ns |
+| tt | 13.01 / 6.18 ns | 15.48 / 15.48 ns | 12.92 / 12.86 ns |
+| ss_cold | 17.64 / 7.79 ns | 20.69 / 20.71 ns | 16.97 / 16.91 ns |
+| ff_hot | 12.57 / 5.13 ns | 12.74 / 12.74 ns | 11.34 / 11.28 ns |
 
 The first edges agree within 0.1 ns. VDDA takes about twice as long to come within 1% in the flat array,
-because the rings' internal nodes charge through their load resistors, which a lumped c_vdda does not hold.
-It still comes within 1% before the 10 ns wait ends at every corner, by 0.2 ns at ss_cold, so the logic's
-settle wait should be counted from the flat figure with its own margin. ngspice prints "Too many
-iterations without convergence" at each run's first pause, in the composed benches too; the runs then go
-on from the pause with the operating point that gmin stepping found, and their figures agree, so we read
-it as the message of the operating point's first Newton attempt (not traced in ngspice itself).
+because the rings' internal nodes charge through their load resistors, which a lumped c_vdda does not hold,
+and the stop flip-flops added 2.56 pF to it. It comes within 1% well inside the 50 ns wait at every corner,
+so the logic's wait after power should be counted from the flat figure and one cycle of the slowest ring.
+ngspice prints "Too many iterations without convergence" at each run's first pause, in the composed benches
+too; the runs then go on from the pause with the operating point that gmin stepping found, and their figures
+agree, so we read it as the message of the operating point's first Newton attempt (not traced in ngspice
+itself).
 
 ## Bench cost
 
@@ -160,10 +166,10 @@ extracted:
 
 | bench | runs | CPU seconds | commit |
 |---|---|---|---|
-| array_startup | 3 corners, 4 rows each | 73.5 | 3e4511d |
+| array_startup | 3 corners, 4 rows each, 50 ns wait | 161.6 | 694cbda |
 | array_edges | 3 corners at 2 supplies | 73.1 | 3e4511d |
 | array_current | 3 corners, 4 rings each | 153.5 | bfc3474 |
 
 In CI the current bench runs at tt and ss_cold only, the corners of its rows. The whole configuration, with
-the trap and tile benches of Rings in the array, took 1,075 CPU seconds (`signoff run signoff/array.toml -j 4`
-on commit f69b216, SIGNOFF PASS, with the figures of the tables above).
+the trap and tile benches of Rings in the array, took 1,191 CPU seconds (`signoff run signoff/array.toml -j 2`
+on commit 8ec97f0, SIGNOFF PASS, with the figures of the tables above).

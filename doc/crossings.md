@@ -5,7 +5,10 @@ The specification's ranges also allow the crossings below, so each block's short
 each of them, outside CI: the startup bench for the rings, the trap bench for ring_single, the trap_p and
 enable_p benches for ring_single_p, the edges bench for the selector and slicer, and the leakage bench for
 the disabled core. The rings bench gives the frequency ranges. `make crossings` runs them with the corners of
-signoff/crossings/crossings.toml and no mismatch samples. The first tables below predate slow_hot.
+signoff/crossings/crossings.toml and no mismatch samples. The first tables below predate slow_hot, and every
+table here predates the rings' stop flip-flops, which slowed ring_single by about 3% and the ALL rings by
+0.3% at the corners. The stop search runs at fast devices, 1.32 V and -40 C instead (`make stop-corners`,
+README).
 
 | crossing | process | resistors and capacitors | supply | temperature |
 |---|---|---|---|---|

@@ -20,15 +20,14 @@ on sg13_lv devices, with no trim.
 
 Every figure below names its source: extracted (the drawn leaves, extracted capacitance, with the wire load
 that the extracted core puts between them), schematic, model (the real-number model of the analog core) or
-logic. Unless a row says otherwise, the figures come from .ci/run in a fresh clone of commit 09ac8d7 with an
-empty HOME (`make test`, which runs `signoff run` on signoff/homtrap.toml, signoff/array.toml and the twelve
-analog configurations side by side), in 16.6 minutes of wall time and 107 CPU minutes on 8 cores, where every
-configuration ended SIGNOFF PASS. The core's figures are the same as in the runs on commits 68025b1 and
-f4709a6. The benches' kit cells are extracted from the kit's layout as well. The
-corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot
-(1.32 V, 105 C, best-case). Minimum and maximum are taken over the three corners, and typical is tt, except
-where a row names the crossings of doc/crossings.md (supply, temperature, process and passives crossed, with
-slow_hot at ss, 1.08 V and 105 C), which come from the steps of `make crossings` on commit 28e0cae.
+logic. Unless a row says otherwise, the figures come from `signoff run` on each configuration on commit
+8ec97f0, where every configuration ended SIGNOFF PASS but for a pending row with nothing left failing under
+it, since removed. The benches' kit cells are extracted from the kit's layout as well. The corners are tt
+(1.2 V, 27 C), ss_cold (1.08 V, -40 C, worst-case resistors and capacitors) and ff_hot (1.32 V, 105 C,
+best-case). Minimum and maximum are taken over the three corners, and typical is tt, except where a row
+names the crossings of doc/crossings.md (supply, temperature, process and passives crossed, with slow_hot at
+ss, 1.08 V and 105 C), which come from the steps of `make crossings` on commit 28e0cae, before the rings'
+stop flip-flops, whose clock load slowed ring_single by about 3% and the ALL rings by 0.3%.
 
 ## Pins
 
@@ -65,6 +64,25 @@ left out for overflow and the number of windows sampled, 16 bits each. Only an a
 them, the highs to 0 and the lows to FFFF, so places that a short run did not fill keep those values.
 doc/logic.md has the window sequence and the register table.
 
+## Stopping a ring
+
+A ring stops at one point of its cycle only. Each ring takes its enable through stop_sync, a master-slave
+flip-flop whose output is set at once when en rises and cleared only at the ring edge after which the ring's
+enable gate is held at rest by its other input. A disabled ring therefore finishes the cycle under way and
+comes to rest with no edge in flight, and the slicer never sees a cut edge. The last edge at sliced comes
+within about one and a half ring periods of en falling, well inside the logic's four settle cycles.
+
+| ring | flip-flop clocked on | at the stop |
+|---|---|---|
+| ring_alln | the fall of the tap (through an inverter) | n3 is low and stays low as the stages come to rest |
+| ring_allp | the rise of the tap | n3 is high and stays high |
+| ring_single | the rise of n4, the enable NAND's output | n3 is low and holds n4 high |
+| ring_single_p | the fall of n4 (through an inverter) | the tap is low and holds the NAND's output high |
+
+The flip-flop has no reset, so it can come up set at power-up. Its ring then runs once and stops at its own
+next edge, while clear holds the counter. The logic must wait out that cycle after power before a window,
+and the array's benches wait 50 ns.
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
@@ -72,43 +90,46 @@ doc/logic.md has the window sequence and the register table.
 | supply VDD | 1.08 | 1.2 | 1.32 | V |
 | temperature | -40 | 27 | 105 | C |
 | clk | | 50 | | MHz |
-| window, ring_single at ff_hot, before the counter overflows | | | 440 | us |
+| window, ring_single at ff_hot, before the counter overflows | | | 450 | us |
 
 ## Characteristics
 
 | figure | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|
-| ring_alln frequency at the tap | 58.2 | 87.5 | 130.9 | MHz | | extracted, the same over corners and crossings |
-| ring_allp frequency at the tap | 51.4 | 73.6 | 103.7 | MHz | | extracted, the same over corners and crossings |
-| ring_single frequency at the tap | 177.0 | 239.8 | 294.8 | MHz | | extracted |
-| the same, over corners and crossings | 156.8 | | 294.8 | MHz | | extracted, slowest at slow_hot |
-| counts in a 50 us window, ring_alln | 1,454 | 2,187 | 3,273 | count | | extracted, f times 25 us |
-| counts in a 50 us window, ring_single, corners and crossings | 3,920 | 5,994 | 7,369 | count | | extracted, f times 25 us |
-| ring_single slow-down for 10 mV on the DUT gate | 0.358 | 0.393 | 0.512 | % | at least 0.1 | extracted |
-| the same, over corners and crossings | 0.311 | | 0.571 | % | at least 0.1 | extracted |
-| the same, 10 mismatch samples at tt | 0.362 | | 0.408 | % | at least 0.1 | extracted |
-| ring_single_p frequency at the tap, a block of the ring array, not of homtrap_core | 124.7 | 163.7 | 197.8 | MHz | | extracted, below |
-| the same, over corners and crossings | 98.3 | | 197.8 | MHz | | extracted, slowest at slow_hot |
-| ring_single_p slow-down for 10 mV on the DUT gate, the same | 0.436 | 0.446 | 0.597 | % | at least 0.1 | extracted, below |
-| the same, over corners and crossings | 0.349 | | 0.681 | % | at least 0.1 | extracted |
-| ring_single_p disable to its last tap edge | 0.15 | 2.16 | 2.16 | ns | at most 10.2 | extracted, below |
-| ring_single_p supply current at rest | 0.32 | 0.81 | 44.8 | nA | at most 500 | extracted, below |
+| ring_alln frequency at the tap | 58.0 | 87.3 | 130.7 | MHz | | extracted, the same over corners and crossings |
+| ring_allp frequency at the tap | 51.2 | 73.4 | 103.5 | MHz | | extracted, the same over corners and crossings |
+| ring_single frequency at the tap | 171.4 | 232.8 | 286.9 | MHz | | extracted |
+| the same, over corners and crossings | 156.8 | | 294.8 | MHz | | extracted, slowest at slow_hot, before the stop flip-flop |
+| counts in a 50 us window, ring_alln | 1,450 | 2,182 | 3,267 | count | | extracted, f times 25 us |
+| counts in a 50 us window, ring_single, corners and crossings | 3,920 | 5,820 | 7,369 | count | | extracted, f times 25 us, the crossings before the stop flip-flop |
+| ring_single slow-down for 10 mV on the DUT gate | 0.347 | 0.380 | 0.499 | % | at least 0.1 | extracted |
+| the same, over corners and crossings | 0.311 | | 0.571 | % | at least 0.1 | extracted, before the stop flip-flop |
+| the same, 10 mismatch samples at tt | 0.373 | | 0.421 | % | at least 0.1 | extracted |
+| ring_single_p frequency at the tap, a block of the ring array, not of homtrap_core | 121.4 | 159.7 | 193.5 | MHz | | extracted, below |
+| the same, over corners and crossings | 98.3 | | 197.8 | MHz | | extracted, slowest at slow_hot, before the stop flip-flop |
+| ring_single_p slow-down for 10 mV on the DUT gate, the same | 0.433 | 0.444 | 0.590 | % | at least 0.1 | extracted, below |
+| the same, over corners and crossings | 0.349 | | 0.681 | % | at least 0.1 | extracted, before the stop flip-flop |
+| ring_single_p disable to its last tap edge | 3.87 | 5.54 | 5.54 | ns | at most 10.2 | extracted, below |
+| ring_single_p supply current at rest | 0.33 | 0.99 | 68.8 | nA | at most 500 | extracted, below |
 | the same, 20 mismatch samples at tt | 0.424 | | 0.485 | % | at least 0.1 | extracted, below |
-| ring_alln slow-down for 10 mV at stage 1 | 0.398 | 0.398 | 0.409 | % | | extracted |
-| the same, over corners and crossings | 0.364 | | 0.437 | % | | extracted |
-| ring_allp slow-down for 10 mV at stage 1 | 0.317 | 0.339 | 0.350 | % | | extracted |
-| the same, over corners and crossings | 0.317 | | 0.350 | % | | extracted |
-| enable to first slicer edge, worst ring | 5.10 | 6.66 | 9.09 | ns | at most 50 | extracted |
-| narrowest slicer pulse, 1.08 and 1.32 V at -40 and 105 C | 1,290 | 1,514 | 1,809 | ps | at least 200 | extracted |
-| the same, 10 mismatch samples at tt | 1,574 | | | ps | at least 200 | extracted |
+| ring_alln slow-down for 10 mV at stage 1 | 0.397 | 0.397 | 0.408 | % | | extracted |
+| the same, over corners and crossings | 0.364 | | 0.437 | % | | extracted, before the stop flip-flop |
+| ring_allp slow-down for 10 mV at stage 1 | 0.317 | 0.339 | 0.349 | % | | extracted |
+| the same, over corners and crossings | 0.317 | | 0.350 | % | | extracted, before the stop flip-flop |
+| enable to first slicer edge, worst ring | 5.37 | 7.04 | 9.72 | ns | at most 50 | extracted |
+| narrowest slicer pulse, 1.08 and 1.32 V at -40 and 105 C | 1,344 | 1,577 | 1,880 | ps | at least 200 | extracted |
+| the same, 10 mismatch samples at tt | 1,664 | | | ps | at least 200 | extracted |
+| narrowest slicer pulse, each ring stopped at every phase of its tap, bisected to 0.01 ps | 1,474 | 1,709 | 1,709 | ps | at least 200 | extracted, ss_cold and ff_hot from make stop-corners |
+| the same, fast devices at 1.32 V and -40 C, worst ring | 1,348 | | | ps | at least 200 | extracted, make stop-corners |
+| last edge at sliced after en falls, worst ring | | 14.2 | 20.5 | ns | | extracted, the stop search |
 | count against the tap's edges, 0.5 us window, every ring | 0 | | 0.5 | count | at most 1 | extracted, counter in d_cosim |
-| supply current, one ring running, tt | 31.9 | | 53.3 | uA | at most 250 | extracted |
-| disabled leakage, ff_hot, sel 000 and each ring selected | 159 | | 162 | nA | at most 500 | extracted |
-| jitter-limited resolution, 50 us window, worst ring | 0.0043 | 0.0049 | 0.0055 | % | at most 0.05 (stretch) | estimate from .noise |
-| model against transistors at 20 mV, worst ring | 0.006 | 0.006 | 0.017 | % | at most 3 | model against extracted |
-| model shift 0 to 20 mV against the transistors', worst ring | 0.98 | 1.03 | 1.68 | % | at most 10 | model against extracted |
-| every ALL-ring stage delay from its ring's mean at nominal, worst stage | 1.54 | 1.54 | 3.89 | % | at most 5 | extracted |
-| every ALL-ring stage's trap weight from its ring's mean, worst stage | 4.52 | 4.52 | 5.88 | % | at most 10 | extracted |
+| supply current, one ring running, tt | 34.7 | | 60.9 | uA | at most 250 | extracted |
+| disabled leakage, ff_hot, sel 000 and each ring selected | 229 | | 231 | nA | at most 500 | extracted |
+| jitter-limited resolution, 50 us window, worst ring | 0.0043 | 0.0050 | 0.0054 | % | at most 0.05 (stretch) | estimate from .noise |
+| model against transistors at 20 mV, worst ring | 0.007 | 0.007 | 0.017 | % | at most 3 | model against extracted |
+| model shift 0 to 20 mV against the transistors', worst ring | 1.11 | 1.18 | 1.64 | % | at most 10 | model against extracted |
+| every ALL-ring stage delay from its ring's mean at nominal, worst stage | 1.45 | 1.45 | 3.76 | % | at most 5 | extracted |
+| every ALL-ring stage's trap weight from its ring's mean, worst stage | 4.42 | 4.42 | 6.92 | % | at most 10 | extracted |
 | Delta F over Fmax from the registers against the model's edges | | 0 | | count | at most 1 | model |
 | self-check failures around the model | | 0 | | | 0 | model |
 | unknown logic outputs after reset, Icarus | | 0 | | | 0 | logic |
@@ -117,8 +138,8 @@ doc/logic.md has the window sequence and the register table.
 
 The ring_single_p rows are not from CI's run of the core. ring_single_p is a block of the ring array, and its
 figures come from its own configuration with the core's selector, slicer and wire load on its tap (the
-selector, slicer and kit buffers from their netlists): the CI run above for the corners, and `signoff sim signoff/ring_single_p.toml trap_p --corner tt --samples
-20 --seed 1 -j 2` on commit b2a08ff, outside CI, for the samples.
+selector, slicer and kit buffers from their netlists): the run above for the corners, and `signoff sim signoff/ring_single_p.toml trap_p --corner tt --samples
+20 --seed 1 -j 2` on commit b2a08ff, outside CI and before the stop flip-flop, for the samples.
 The ring_single document, under ring_single_p, has its design and the schematic figures.
 
 The current and leakage rows spread over the rings and the selector settings at their one corner rather
@@ -127,13 +148,14 @@ than over corners. The ALL rings' frequency spread across the corners is 2.25 (r
 equal slowed them by 18% and 19%, from 106.9 and 91.1 MHz at tt.
 
 One count of a 50 us window is 0.046% of ring_alln's frequency at tt and 0.017% of ring_single's, so a
-single 10 mV trap on ring_single moves its count by about 24 counts and one on ring_alln's stage 1 by
+single 10 mV trap on ring_single moves its count by about 22 counts and one on ring_alln's stage 1 by
 about 9.
 
 Extracted wire capacitance is nominal at every corner. The kit's capacitor corners (wcs and bcs) scale only
 its MIM capacitor model, so the capacitors that extraction finds between the wires stay as drawn at ss_cold
 and ff_hot. `make wire-cap` scales all 815 extracted capacitors of the leaves and kit cells, and the five of
-the wire load between the blocks, by 0.9 and by 1.1 at tt (commit 98dda87, 6.7 CPU minutes, extracted):
+the wire load between the blocks, by 0.9 and by 1.1 at tt (commit 98dda87, before the stop flip-flop, 6.7 CPU
+minutes, extracted):
 
 | ring | capacitors times 0.9 | as extracted | times 1.1 |
 |---|---|---|---|
@@ -149,17 +171,17 @@ From the drawn GDS (`make layout`), the bounding box of each top cell:
 
 | block | area |
 |---|---|
-| ring_alln | 2,583 um2 |
-| ring_allp | 2,583 um2 |
-| ring_single | 606 um2 |
-| ring_single_p, a block of the ring array, not of homtrap_core | 608 um2 |
+| ring_alln, with its stop flip-flop | 2,774 um2 |
+| ring_allp, the same | 2,774 um2 |
+| ring_single, the same | 807 um2 |
+| ring_single_p, a block of the ring array, not of homtrap_core | 851 um2 |
 | selector | 116 um2 |
 | slicer with toggle | 216 um2 |
-| homtrap_core | 9,478 um2 |
+| homtrap_core | 11,129 um2 |
 | tile_gate, a block of the ring array | 233 um2 |
 | row_tree_8 and row_tree_24, blocks of the ring array | 164 and 416 um2 |
 | array_mux and header, blocks of the ring array | 145 and 69 um2 |
-| homtrap_array, 64 rings and their tile gates, row trees, array_mux, header and slicer (286.2 by 640.8 um) | 183,390 um2 |
+| homtrap_array, 64 rings and their tile gates, row trees, array_mux, header and slicer (286.2 by 718.3 um) | 205,547 um2 |
 | homtrap_logic, standard cells (3,580 cells, flow core 144,426 um2) | 56,566 um2 |
 
 ![homtrap_core layout](layout_core.png)
@@ -167,13 +189,13 @@ From the drawn GDS (`make layout`), the bounding box of each top cell:
 ## Curves
 
 Ring frequency over supply at 27 C and over temperature at 1.2 V, tt process, extracted leaves, from
-`make datasheet-plots` (the rings bench with `--at vdd` and `--at temp`, commit 3179934, whose circuits
-are those of the CI run):
+`make datasheet-plots` (the rings bench with `--at vdd` and `--at temp`, commit 3179934, before the rings'
+stop flip-flops, which slowed ring_single by about 3% and the ALL rings by 0.3%):
 
 ![ring frequency](ring_frequency.png)
 
 Trap sensitivity at each corner, extracted leaves: ring_single from the trap bench, and the ALL rings'
-stage 1 from the model bench's 10 mV runs (scripts/plot_datasheet.py on the run folders of the CI run on commit 8159a50, before the model bench timed its runs over equal periods):
+stage 1 from the model bench's 10 mV runs (scripts/plot_datasheet.py on the run folders of the CI run on commit 8159a50, before the model bench timed its runs over equal periods and before the stop flip-flops):
 
 ![trap sensitivity](trap_sensitivity.png)
 
@@ -187,7 +209,7 @@ registers give Nmax 2184, Nmin 2170 and Delta F over Fmax 0.641%, exactly what t
 ## Stage delays of the ALL rings
 
 Each stage delay is the sum of the stage's rise and fall delays at VDD/2, from the stages bench on the
-extracted rings, each loaded as in the core, in the CI run above (row stage_balance). The limit is every
+extracted rings, each loaded as in the core, in the run on commit 09ac8d7, before the stop flip-flops (row stage_balance). The limit is every
 stage within 5% of its ring's mean.
 
 | stage | ring_alln tt | ss_cold | ff_hot | ring_allp tt | ss_cold | ff_hot |
@@ -307,10 +329,11 @@ A run raises power first and waits for VDDA, then sets row and column, releases 
 benches wait 10 ns after power, release clear 5 ns after the selection and raise run 1 ns later. A ring
 whose tap idles high (ring_allp, ring_single_p) sends one edge to the slicer when its row is selected,
 0.8 to 3.0 ns later over the corners and crossings, and clear must outlast it. In the flat extracted array
-VDDA comes within 1% of VDD 8.0 to 9.8 ns after power rises (doc/array_supply.md, section Start-up of the
-flat array). Between runs, run falls first and power last, with row and column low while power is low.
+VDDA comes within 1% of VDD 12.6 to 17.6 ns after power rises (doc/array_supply.md, section Start-up of the
+flat array), and a ring whose stop flip-flop comes up set runs one cycle after that, so the logic waits at
+least 50 ns after power before a window. Between runs, run falls first and power last, with row and column low while power is low.
 
-Drawn, the array is 286.2 by 640.8 um (183,390 um2). The leaves take 47% of it, and the rest is the channels
+Drawn, the array is 286.2 by 718.3 um (205,547 um2). The leaves take about half of it, and the rest is the channels
 under the tiles, the control bus at the left edge and the supply margin at the right (doc/array_layout.md).
 
 ![homtrap_array layout](layout_array.png)
@@ -318,34 +341,36 @@ under the tiles, the control bus at the left edge and the supply margin at the r
 The benches with a running ring do not simulate the flat array. Each composes the leaves that one ring
 exercises, from their extracted layouts (the ring, its tile_gate, the row tree, array_mux, the header, the
 slicer, and the kit buffers), with the rest of the array as capacitors that `make array-load` takes from the
-extracted array: VDDA's capacitance (4.71 pF), each control line whole, and each wire between leaves
+extracted array: VDDA's capacitance (7.26 pF), each control line whole, and each wire between leaves
 (benches/array_load.inc). They leave out the strap resistance, which capacitance-only extraction does not
 give, and the other rings' leakage, which the flat array's own row takes. The idle leakage row runs the
-whole array extracted flat. Figures from `signoff run signoff/array.toml -j 4` and `signoff run
-signoff/homtrap_array.toml -j 2` on commit f69b216, both SIGNOFF PASS (the CI run on 09ac8d7 printed the
-same figures), and the crossings from the loop of `make crossings` run by hand on the same commit:
+whole array extracted flat. Figures from `signoff run signoff/array.toml -j 2` and `signoff run
+signoff/homtrap_array.toml -j 2` on commit 8ec97f0, both SIGNOFF PASS, and the crossings from the loop of
+`make crossings` run by hand on commit f69b216, before the rings' stop flip-flops and with a 10 ns wait:
 
 | row | limit | tt | ss_cold | ff_hot | worst at the crossings |
 |---|---|---|---|---|---|
-| array_idle_leakage, current from VDD with power and every line low, flat array | at most 500 nA | 0.86 nA | 0.08 nA | 115.07 nA | |
-| trap_tile, ring_single's slow-down for 10 mV at tile 0 of row 2 | at least 0.1% | 0.391% | 0.507% | 0.357% | |
-| trap_tile_mismatch, the same over 10 samples at tt | at least 0.1% | 0.365% to 0.410% | | | |
-| trap_tile_p, ring_single_p's slow-down for 10 mV at tile 0 of row 3 | at least 0.1% | 0.434% | 0.590% | 0.424% | |
-| trap_tile_p_mismatch, the same over 10 samples at tt | at least 0.1% | 0.426% to 0.474% | | | |
-| array_startup, power from low, then the first slicer edge after the 10 ns wait, farthest tile, worst row | at most 50 ns | 15.31 ns | 19.78 ns | 12.91 ns | 19.05 ns (slow_hot) |
-| array_edges, narrowest slicer pulse, ring_single at the farthest tile, 1.08 / 1.32 V | at least 200 ps | 2226.0 / 1816.0 ps | 2718.1 / 1861.0 ps | 2037.5 / 1635.0 ps | 1558.5 ps (fast_slow_passives, 1.32 V) |
-| array_active_current, from VDD with one ring running, worst ring (ring_single) | at most 250 uA | 73.9 uA | | | 112.7 uA (fast_slow_passives) |
-| array_header_drop, VDD minus VDDA over a ring period, worst ring (ring_single) | at most 10.8 mV | | 4.01 mV | | 8.21 mV (fast_slow_passives) |
-| array_tiles, ring_single at the nearest against the farthest tile of row 2 | at most 1% | 0.48% | | | |
+| array_idle_leakage, current from VDD with power and every line low, flat array | at most 500 nA | 0.86 nA | 0.08 nA | 115.08 nA | |
+| trap_tile, ring_single's slow-down for 10 mV at tile 0 of row 2 | at least 0.1% | 0.382% | 0.494% | 0.342% | |
+| trap_tile_mismatch, the same over 10 samples at tt | at least 0.1% | 0.374% to 0.417% | | | |
+| trap_tile_p, ring_single_p's slow-down for 10 mV at tile 0 of row 3 | at least 0.1% | 0.430% | 0.580% | 0.421% | |
+| trap_tile_p_mismatch, the same over 10 samples at tt | at least 0.1% | 0.411% to 0.451% | | | |
+| array_startup, power from low, then the first slicer edge after the 50 ns wait, farthest tile, worst row | at most 50 ns | 15.91 ns | 20.84 ns | 13.31 ns | 19.05 ns (slow_hot) |
+| array_edges, narrowest slicer pulse, ring_single at the farthest tile, 1.08 / 1.32 V | at least 200 ps | 2310.3 / 1865.7 ps | 2820.4 / 1912.9 ps | 2104.3 / 1688.4 ps | 1558.5 ps (fast_slow_passives, 1.32 V) |
+| array_active_current, from VDD with one ring running, worst ring (ring_single) | at most 250 uA | 80.5 uA | | | 112.7 uA (fast_slow_passives) |
+| array_header_drop, VDD minus VDDA over a ring period, worst ring (ring_single) | at most 10.8 mV | | 4.66 mV | | 8.21 mV (fast_slow_passives) |
+| array_tiles, ring_single at the nearest against the farthest tile of row 2 | at most 1% | 0.46% | | | |
 
 The tt and ss_cold leakage figures are from `signoff sim signoff/homtrap_array.toml array_leakage` on commit
-b2c1154, whose array differs only in the placement of its rows and spines. The active current and the drop
-at ff_hot, printed but not judged there, are 116.7 uA and 8.48 mV, with 82.2 uA through the header, above the
-60 uA it was sized for (doc/array_supply.md). In a tile, ring_single runs at 236.49 MHz and ring_single_p at
-155.51 MHz at tt, 1.2% to 2.0% slower than on the core's selector path, with the same trap sensitivity within
-0.005% (doc/array_rings.md), so the array's model takes its ring frequencies from these benches.
+b2c1154, before the stop flip-flops, whose array differs in the placement of its rows and spines. With power
+low the flip-flops sit behind the header, and the ff_hot figure is the same as before them. The active
+current and the drop at ff_hot, printed but not judged there, are 125.1 uA and 9.44 mV, with 91.5 uA through
+the header, above the 60 uA it was sized for (doc/array_supply.md). In a tile, ring_single runs at
+229.59 MHz and ring_single_p at 151.69 MHz at tt (168.07 and 115.74 MHz at ss_cold, 282.51 and 182.25 MHz
+at ff_hot), slower than on the core's selector path, so the array's model takes its ring frequencies from
+these benches (doc/array_rings.md has the comparison, from before the stop flip-flops).
 
-Idle, with power low, the array draws 115.07 nA from VDD at ff_hot, about what its leaves draw alone
+Idle, with power low, the array draws 115.08 nA from VDD at ff_hot, about what its leaves draw alone
 (header 48.4 nA, array_mux 13.7 nA and the slicer about 52 nA). With power high and no ring running, the
 tile gates and row trees add their own current behind the header (below).
 
@@ -424,6 +449,14 @@ than on the core's path (above).
   those corners, not at slow_hot, where it runs near 98 MHz.
 - The array has no logic yet. Its benches drive the control lines from sources, so the control sequence
   above is what the logic must keep.
+- At ss_cold a stop flip-flop that samples en within picoseconds of its clock edge resolves slowly (a time
+  constant of about 0.9 ns, against 65 ps at tt, schematic). The stop search, bisected to 0.01 ps, then finds
+  a last pulse shortened to 1.6 ns at ss_cold (ring_alln), never under 200 ps, but an en that falls still closer to
+  the edge can leave a narrower one. A second flip-flop stage would give it a whole ring period more.
+- The stop flip-flops have no reset. One can come up set at power-up and run its ring once, and the
+  simulator's operating point does not settle their state either, so every bench sets them at rest.
+- The model stops a ring at once when en falls, while the circuit finishes the cycle under way, so the
+  transistors can count one edge more than the model at the end of a window.
 
 ## Pending
 

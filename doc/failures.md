@@ -414,3 +414,28 @@ slower and its sensitivity 2.0% lower than with no flip-flop drawn.
 pad and a supply pad jog left a 0.1 um notch (M2.b), and a 0.15 um Metal3 jog missed the minimum area
 (M3.d). Drops are now Metal2 at the via pad's width, and jogs are at least 0.6 um long.
 
+**Flip-flops that come up set.** stop_sync has no reset. When the array's VDDA rose in array_startup at
+ss_cold, ring 40's flip-flop came up set, so the ring ran from 6 ns and stopped at its own next edge at
+14 ns, and that edge reached sliced after the row was selected and before run rose, where the bench reads
+the idle level, so the run failed. The syncs also put 2.56 pF more on VDDA, which then came within 1% only
+after the 10 ns wait. The wait is now 50 ns, VDDA's settling and one cycle of the slowest ring, and the
+array's logic must keep at least that much after power.
+
+**Operating point with a ring enabled.** In the same way the simulator's operating point can leave a
+flip-flop set. At tt the startup bench's operating point held ring_allp's flip-flop set with the ring at its
+unstable equilibrium, so ring_allp was already enabled when en rose and its first slicer edge came at
+12.65 ns in place of 7.04 ns. Setting the master alone low was not enough, because the slave, closed while
+the equilibrium held the tap low, kept en_sync high. Every bench now sets each flip-flop's master
+(sync_master, a port of stop_sync for this) and en_sync low by .ic, the state that the logic leaves between
+windows.
+
+**Slow resolution at ss_cold.** The stop search bisects the drop of en down to 0.01 ps around the flip-flop's
+sampling point, where the master is left near mid-supply. At ss_cold both devices of each loop inverter are
+then near threshold, so the master regenerates with a time constant of about 0.9 ns (schematic, stop_sync
+alone, against 65 ps at tt). On ring_alln (extracted, `make stop-corners` on commit 694cbda) it took 7.5 ns
+to decide for the stop, 0.4 ns before the end of the half cycle in which the enable gate is held, so the
+ring's last pulse was cut to 2.5 ns though not to a runt. On commit 8ec97f0 the same search gave 1.6 ns on
+ring_alln and 1.5 ns on ring_single at ss_cold. The search found no pulse under 200 ps, but a drop
+still closer to the sampling point than the search reaches would leave a narrower one. A second flip-flop
+stage would give the master a whole period more.
+

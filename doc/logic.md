@@ -21,8 +21,9 @@ while busy is ignored. start is expected to be synchronous to clk.
 | sample | 1 | 000 | selected ring | 0 |
 | idle | | 000 | 000 | 1 |
 
-count and overflow are loaded on the edge that ends settle, 80 ns after en falls. The ring stops within
-20 ns and the ripple settles within a few nanoseconds after that, so the counter is static when it is
+count and overflow are loaded on the edge that ends settle, 80 ns after en falls. The ring finishes the
+cycle under way and stops at its own next edge, at most 20.5 ns after en falls (ring_allp at ss_cold, the
+stop search), and the ripple settles within a few nanoseconds after that, so the counter is static when it is
 taken into the clk domain without a synchroniser. count_valid is high for the one sample cycle, and count
 and overflow hold until the next sample. With ring_select = 2 and window_cycles = 25, the d_cosim smoke test in `make test-logic` (RTL, no corner) measures en[2] high for
 exactly 500 ns and the next window's en rises 7 cycles after this one's falls.
