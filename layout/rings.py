@@ -1,7 +1,9 @@
 # ring_alln, ring_allp, ring_single and ring_single_p
+import functools
+
 import pya
 
-from shared import Block, layout
+from shared import COLUMN, EDGE, LANE, Block, draw_rows, layer, layout, ports
 
 
 # ring_alln and ring_allp
@@ -43,6 +45,15 @@ RING_TAP_SHIFT = 2.3        # past 3 um from the last DUT to the CMOS well
 # 3's delay is not the one apart. Node 3's slower edge also shortens stage 4 as measured at VDD/2, most at
 # ff_hot, so ring_alln's node 4 gets a little more.
 RING_TAP_WIRE = {"ring_alln": {1: 4.7, 2: 4.7, 4: 5.7, 5: 4.7}, "ring_allp": {1: 5.7, 2: 5.7, 4: 5.7, 5: 5.7}}
+
+# stop_sync above the load array, um
+RING_SUPPLY_X = 1.15        # its VDD drop, left of the array
+RING_CLOCK_GAP = 0.7        # ring_alln's clock inverter to the flop row, past NW.b
+RING_SYNC_X = 5.45          # the flop row's left edge
+RING_CLOCK_X = 27.2         # the clock drop, over the right dummy strip and its VSS wire
+RING_HOP_Y = 4.5            # above stage_y: the VDD drop turns to Metal2, clear of ring_allp's VSS rail
+RING_RUN_Y = 4.6            # the clock's Metal3 run to the tap driver
+RING_DROP_Y = 5.2           # en and en_sync turn to Metal2, above that run
 
 
 def ring_strip_centre(x0, strip):
@@ -357,7 +368,79 @@ def ring_rails(block, vss_y, vdd_y):
         block.pin(name, "Metal3", box.left + 0.5, y)
 
 
-def draw_ring_alln():
+def draw_ring_clock():
+    """ring_alln's clock for stop_sync, the inverse of the tap, as a row of its own."""
+    block = Block("ring_alln_clock")
+    columns = [
+        ("lane", None, "tap"),
+        (("xsn", 0.15, "VSS", "tap", "tap_b"), ("xsp", 0.3, "VDD", "tap", "tap_b")),
+        ("lane", None, "tap_b"),
+    ]
+    draw_rows(block, columns, {"tap": 0, "tap_b": 1})
+    return block
+
+
+def ring_stop_sync(block, sync, clock, array_y, drops, hop_y, vdd_rail_y):
+    """The stop_sync row above the load array, with its VSS rail on the array's top VSS shield, and
+    ring_alln's clock inverter at its left with the two VDD rails in line. drops gives the Metal3 path
+    of en, en_sync and tap down from the top. Each ends on a turned via, where the ring takes it on
+    in Metal2."""
+    row = ports(sync)
+    shield_y = array_y + 72.28 + 0.75 + RING_LINK_PITCH * 6
+    y0 = shield_y - row["VSS"][1]
+    block.place(sync, RING_SYNC_X, y0)
+    vdd = y0 + row["VDD"][1]
+    starts = {net: RING_SYNC_X + row[net][0] for net in ("en", "en_sync")}
+
+    # The nets leave the row on Metal3 between its rails, each higher than those that come down left
+    # of it, so that none crosses another. The clock comes down furthest right.
+    lower, upper = sorted(("en", "en_sync"), key=lambda net: drops[net][0][0])
+    exits = {lower: vdd - 3.3, upper: vdd - 2.55, "tap": vdd - 1.25}
+
+    if clock:
+        inverter = ports(clock)
+        clock_x = RING_SYNC_X - RING_CLOCK_GAP - clock.cell.dbbox().width()
+        clock_y = vdd - inverter["VDD"][1]
+        block.place(clock, clock_x, clock_y)
+        starts["tap"] = clock_x + inverter["tap"][0]
+
+        # its VSS rail down its left end to the row's
+        block.rect("Metal3", clock_x, y0, clock_x + 1.0, clock_y + inverter["VSS"][1] + 0.5)
+        block.rect("Metal3", clock_x, y0, RING_SYNC_X + 0.5, y0 + 1.0)
+
+        # tap_b into the row's ring lane
+        tap_b_y = vdd - 1.75
+        ends = (clock_x + inverter["tap_b"][0], RING_SYNC_X + row["ring"][0])
+        block.wire("Metal3", RING_WIRE, (ends[0], tap_b_y), (ends[1], tap_b_y))
+        for x in ends:
+            ring_via_turned(block, x, tap_b_y, "Metal2", "Metal3")
+    else:
+        starts["tap"] = RING_SYNC_X + row["ring"][0]
+
+    for net, x in starts.items():
+        path = [(x, exits[net]), (drops[net][0][0], exits[net])] + drops[net]
+        block.wire("Metal3", RING_WIRE, *path)
+        ring_via_turned(block, x, exits[net], "Metal2", "Metal3")
+        ring_via_turned(block, *path[-1], "Metal2", "Metal3")
+
+    # A VSS wire runs between each two drops, from the top VSS shield to above their turns. en falls
+    # while en_sync must hold until the next clock edge, and the clock never rests while the ring runs.
+    xs = sorted(path[0][0] for path in drops.values())
+    end = max(y for path in drops.values() for _, y in path) + 0.6
+    for x in [(a + b) / 2 for a, b in zip(xs, xs[1:])]:
+        block.wire("Metal3", RING_WIRE, (x, shield_y), (x, end))
+        block.via(x, shield_y, "Metal2", "Metal3")
+
+    # VDD down the left of the array. It reaches the ring's rail in Metal2, so that the rail's Metal3,
+    # which homtrap_core finds under the VDD label, keeps its own outline.
+    block.rect("Metal3", RING_SUPPLY_X - 0.15, vdd - 0.5, RING_SYNC_X + 0.5, vdd + 0.5)
+    block.wire("Metal3", 0.3, (RING_SUPPLY_X, vdd), (RING_SUPPLY_X, hop_y))
+    ring_via_turned(block, RING_SUPPLY_X, hop_y, "Metal2", "Metal3")
+    block.wire("Metal2", RING_WIRE, (RING_SUPPLY_X, hop_y), (RING_SUPPLY_X, vdd_rail_y))
+    block.via(RING_SUPPLY_X, vdd_rail_y, "Metal2", "Metal3")
+
+
+def draw_ring_alln(sync):
     block = Block("ring_alln")
     stage_x, stage_y = 5.2, 2.4
     array_x, array_y = stage_x + RING_ARRAY_X, stage_y + RING_ARRAY_Y
@@ -401,17 +484,23 @@ def draw_ring_alln():
     drains, gates = ring_stage_row(block, "nmos", stage_x, stage_y, en_buf)
     ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, (tap_x - 0.6, gate_y, tap_x + 0.37), vss_x)
 
-    # ports
+    # ports, with tap and en also up to stop_sync, and en_sync down from it into the enable buffer
+    run_y, drop_y = stage_y + RING_RUN_Y, stage_y + RING_DROP_Y
     block.via(tap, stage_y + 1.1, "Metal1", "Metal2")
-    ring_pad(block, "tap", tap, stage_y + 1.1)
+    ring_pad(block, "tap", tap, run_y)
+    ring_pad(block, "en", inverter_x + 1.05, drop_y)
     block.via(inverter_x + 0.24, gate_y, "Metal1", "Metal2")
-    ring_pad(block, "en", inverter_x + 1.05, gate_y)
-    block.wire("Metal2", RING_WIRE, (inverter_x + 1.05, gate_y), (inverter_x + 0.24, gate_y))
+    en_sync_x = inverter_x + 0.62
+    block.wire("Metal2", RING_WIRE, (inverter_x + 0.24, gate_y), (en_sync_x, gate_y), (en_sync_x, drop_y))
+    # en comes down midway between en_sync and the clock, then turns back left to its pad
+    drops = {"en": [(RING_CLOCK_X - 1.6, drop_y), (inverter_x + 1.05, drop_y)],
+             "en_sync": [(en_sync_x, drop_y)], "tap": [(RING_CLOCK_X, run_y), (tap, run_y)]}
+    ring_stop_sync(block, sync, draw_ring_clock(), array_y, drops, stage_y + RING_HOP_Y, vdd_y)
     ring_rails(block, vss_y, vdd_y)
     return block
 
 
-def draw_ring_allp():
+def draw_ring_allp(sync):
     block = Block("ring_allp")
     stage_x, stage_y = 5.2, 2.4
     array_x, array_y = stage_x + RING_ARRAY_X, stage_y + RING_ARRAY_Y
@@ -454,12 +543,17 @@ def draw_ring_allp():
     drains, gates = ring_stage_row(block, "pmos", stage_x, stage_y, en_b)
     ring_nodes(block, array_x, array_y, stage_x, stage_y, drains, gates, (tap_x - 0.6, gate_y, tap_x + 0.37), vss_x)
 
-    # ports
+    # ports, with tap and en also up to stop_sync, and en_sync down from it into the enable buffer
+    run_y, drop_y = stage_y + RING_RUN_Y, stage_y + RING_DROP_Y
     block.via(tap, stage_y + 1.8, "Metal1", "Metal2")
-    ring_pad(block, "tap", tap, stage_y + 1.8)
+    ring_pad(block, "tap", tap, run_y)
+    ring_pad(block, "en", buffer_x - 0.6, drop_y)
     block.via(buffer_x + 0.24, gate_y, "Metal1", "Metal2")
-    ring_pad(block, "en", buffer_x - 0.6, gate_y)
-    block.wire("Metal2", RING_WIRE, (buffer_x - 0.6, gate_y), (buffer_x + 0.24, gate_y))
+    en_sync_x = buffer_x + 0.65
+    block.wire("Metal2", RING_WIRE, (buffer_x + 0.24, gate_y), (en_sync_x, gate_y), (en_sync_x, drop_y))
+    drops = {"en": [(buffer_x - 0.6, drop_y)], "en_sync": [(en_sync_x, drop_y)],
+             "tap": [(RING_CLOCK_X, run_y), (tap, run_y)]}
+    ring_stop_sync(block, sync, None, array_y, drops, stage_y + RING_HOP_Y, vdd_y)
     ring_rails(block, vss_y, vdd_y)
     return block
 
@@ -469,6 +563,14 @@ def draw_ring_allp():
 SINGLE_WIDTH = 7.0
 SINGLE_PITCH = 0.9
 SINGLE_ARRAY_X = 0.25
+
+# The stop flip-flop stands over the load array. Its risers and supply straps keep to a 2 um band of
+# Metal4 at the right edge, so that homtrap_core's Metal4 straps find the rest of the width free. The ring
+# node's riser has VDD for its only near neighbour, so that it couples into neither enable net, and en
+# rises over the array on Metal3 above the left dummy strip.
+SYNC_GAP = 0.6
+SYNC_SLOT = {"ring": 5.1, "VDD": 5.89, "en": 6.35, "en_sync": 6.81}
+SYNC_STRAP = {"VDD": (5.79, 5.99), "VSS": (6.665, 6.955)}
 
 
 class SingleArray:
@@ -506,17 +608,207 @@ class SingleArray:
         block.wire("Metal2", 0.3, (self.head(5), self.high), (self.head(5), vss_y))
 
 
+def lane_ports(columns):
+    """(x, bottom port, top port) of each lane of a placer row."""
+    x, lanes = EDGE, []
+    for column in columns:
+        if column[0] == "lane":
+            lanes.append((round(x + 0.25, 3), column[1], column[2]))
+            x += LANE
+        else:
+            x += COLUMN
+    return lanes
+
+
+# Both single rings place this one cell.
+@functools.cache
+def draw_stop_sync_column():
+    """stop_sync as four placer rows stacked as in tile_gate, their rails and wells drawn on to the ring's
+    width so that they join the next ring's. Returns the block and where the ring's nets meet it."""
+    rows = [
+        ("stop_sync_column_output", [
+            ("lane", "en", "slave_keep"),
+            (("xskn", 0.15, "VSS", "en_sync", "slave_keep"), ("xskp", 0.3, "VDD", "en_sync", "slave_keep")),
+            (("xen", 0.15, "VSS", "en", "en_b"), ("xep", 0.3, "VDD", "en", "en_b")),
+            (("xs2n", 0.6, "VSS", "en_b", "sync_x"), ("xs2p", 0.6, "VDD", "en_b", "en_sync")),
+            (("xs1n", 0.6, "sync_x", "slave_b", "en_sync"), ("xs1p", 0.6, "VDD", "slave_b", "en_sync")),
+            ("lane", "en_sync", "slave_b"),
+        ], {"en": 0, "sync_x": 0, "slave_keep": 1, "en_b": 1, "en_sync": 2, "slave_b": 3}),
+        ("stop_sync_column_clock", [
+            ("lane", "slave_keep", "clock"),
+            (("xsfn", 0.15, "slave_b", "clock_b", "slave_keep"), ("xsfp", 0.15, "slave_b", "clock", "slave_keep")),
+            ("lane", "ring", "clock_b"),
+            (("xc1n", 0.15, "VSS", "ring", "clock_b"), ("xc1p", 0.3, "VDD", "ring", "clock_b")),
+            ("lane", None, "slave_b"),
+            (("xc2n", 0.15, "VSS", "clock_b", "clock"), ("xc2p", 0.3, "VDD", "clock_b", "clock")),
+            ("lane", "slave_b", None),
+        ], {"slave_keep": 0, "ring": 0, "slave_b": 1, "clock_b": 2, "clock": 3}),
+        ("stop_sync_column_keep", [
+            ("lane", "clock", "clock"),
+            (("xmfn", 0.15, "master", "clock", "master_keep"), ("xmfp", 0.15, "master", "clock_b", "master_keep")),
+            ("lane", "clock_b", "clock_b"),
+            (("xmkn", 0.15, "VSS", "master_b", "master_keep"), ("xmkp", 0.3, "VDD", "master_b", "master_keep")),
+            ("lane", "slave_b", "master"),
+            (("xsln", 0.15, "slave_b", "clock", "master_b"), ("xslp", 0.3, "slave_b", "clock_b", "master_b")),
+            ("lane", None, "master_b"),
+        ], {"master_keep": 0, "slave_b": 0, "master": 1, "master_b": 2, "clock": 3, "clock_b": 4}),
+        ("stop_sync_column_master", [
+            ("lane", "clock", None),
+            (("xman", 0.15, "en", "clock_b", "master"), ("xmap", 0.3, "en", "clock", "master")),
+            ("lane", "clock_b", None),
+            (("xm1n", 0.15, "VSS", "master", "master_b"), ("xm2p", 0.3, "master_x", "master", "master_b")),
+            ("lane", "master", None),
+            (("xm2n", 0.15, "VSS", "en", "master_b"), ("xm1p", 0.3, "VDD", "en", "master_x")),
+            ("lane", "master_b", "en"),
+        ], {"clock_b": 0, "master_b": 0, "clock": 1, "master_x": 1, "master": 2, "en": 3}),
+    ]
+    block = Block("stop_sync_column")
+    y = 0.0
+    rails = {"VSS": [], "VDD": []}
+    stack = []
+    for name, columns, tracks in rows:
+        row = Block(name)
+        draw_rows(row, columns, tracks)
+        box = row.cell.dbbox()
+        well = pya.Region(row.cell.begin_shapes_rec(layer("NWell"))).bbox().to_dtype(layout.dbu)
+        block.place(row, 0, y)
+        block.rect("NWell", box.right, y + well.bottom, SINGLE_WIDTH, y + well.top)
+        for net, rail in (("VSS", y + 0.5), ("VDD", y + box.top - 0.8)):
+            block.rect("Metal3", 0, rail - 0.5, SINGLE_WIDTH, rail + 0.5)
+            rails[net].append(rail)
+        stack.append((y, y + box.top, lane_ports(columns)))
+        y += box.top + SYNC_GAP
+
+    # lanes joined across the gaps
+    for (_, top, lower), (bottom, _, upper) in zip(stack, stack[1:]):
+        entering = {x: net for x, net, _ in upper}
+        for x, _, net in lower:
+            if net and entering.get(x) == net:
+                block.rect("Metal2", x - 0.25, top - 0.5, x + 0.25, bottom + 0.5)
+
+    # supply straps
+    for net, (left, right) in SYNC_STRAP.items():
+        block.rect("Metal4", left, min(rails[net]) - 0.3, right, max(rails[net]) + 0.3)
+        for rail in rails[net]:
+            block.via((left + right) / 2, rail, "Metal3", "Metal4")
+
+    def lane(number, net, side):
+        bottom, top, lanes = stack[number]
+        for x, entering, leaving in lanes:
+            if (entering, leaving)[side == "top"] == net:
+                return x, (bottom, top)[side == "top"]
+        raise RuntimeError(f"stop_sync_column: no {side} lane for {net} in row {number}")
+
+    attach = {
+        "en": lane(0, "en", "bottom"), "en_sync": lane(0, "en_sync", "bottom"), "ring": lane(1, "ring", "bottom"),
+        "en_top": lane(3, "en", "top"),
+        "VSS": (EDGE + LANE + 0.4, 0.5), "VDD": (sum(SYNC_STRAP["VDD"]) / 2, rails["VDD"][0]),
+    }
+    return block, attach
+
+
+def sync_drop(block, net, y, lane_x, lane_y):
+    """From the net's Metal4 riser at y along Metal3 to lane_x, and on Metal2 to a lane pad at lane_y."""
+    slot = SYNC_SLOT[net]
+    block.via(slot, y, "Metal3", "Metal4")
+    # A jog under 0.6 um is drawn 0.6 um long, for the Metal3 minimum area.
+    left, right = sorted((slot, lane_x))
+    block.wire("Metal3", 0.2, (left, y), (max(right, left + 0.6), y))
+    block.via(lane_x, y, "Metal2", "Metal3")
+    block.rect("Metal2", lane_x - 0.145, y, lane_x + 0.145, lane_y)
+
+
+def sync_lift(block, x, y, net):
+    """From Metal2 at x, y along Metal3 to the net's riser, grown to the minimum areas."""
+    slot = SYNC_SLOT[net]
+    block.rect("Metal2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    block.via(x, y, "Metal2", "Metal3")
+    block.rect("Metal3", min(x, slot) - 0.145, y - 0.25, max(x, slot) + 0.145, y + 0.25)
+    block.via(slot, y, "Metal3", "Metal4")
+
+
+def single_clock_row():
+    """ring_single_p's minimum inverter from n4 to the sync's clock, n4_b. Returns the block and the x of
+    its two lanes."""
+    row = Block("ring_single_p_clock")
+    columns = [
+        ("lane", "n4", None),
+        (("xsn", 0.15, "VSS", "n4", "n4_b"), ("xsp", 0.3, "VDD", "n4", "n4_b")),
+        ("lane", None, "n4_b"),
+    ]
+    draw_rows(row, columns, {"n4": 0, "n4_b": 1})
+    return row, [x for x, _, _ in lane_ports(columns)]
+
+
+def single_sync(block, array, starts, inverted):
+    """stop_sync over the load array. en, en_sync, the ring node and VDD rise from starts in the band, and
+    VSS comes from the dummies' top wire. Where inverted, n4 passes ring_single_p's clock inverter on the
+    way."""
+    column, attach = draw_stop_sync_column()
+    levels = {"en_sync": array.high + 0.6, "en": array.high + 1.1}
+    base = array.high + 1.7
+    ring_x = SYNC_SLOT["ring"]
+    vdd_x = SYNC_SLOT["VDD"]
+
+    # clock inverter between the array and the column
+    ring_from = starts["ring"]
+    if inverted:
+        row, (n4_x, n4_b_x) = single_clock_row()
+        row_x, row_y = 2.0, array.high + 2.2
+        row_box = block.place(row, row_x, row_y)
+        block.wire("Metal4", 0.2, (ring_x, ring_from), (ring_x, array.high + 1.6))
+        sync_drop(block, "ring", array.high + 1.6, row_x + n4_x, row_y + 0.25)
+        ring_from = row_box.top + 0.15
+        sync_drop(block, "ring", ring_from, row_x + n4_b_x, row_box.top - 0.25)
+
+        # VDD along its rail to the riser, VSS from the dummies' wire
+        vdd_rail = row_box.top - 0.8
+        block.rect("Metal3", row_box.right, vdd_rail - 0.5, vdd_x + 0.2, vdd_rail + 0.5)
+        block.via(vdd_x, vdd_rail, "Metal3", "Metal4")
+        tie_x = row_x + EDGE + LANE + 0.4
+        block.wire("Metal2", 0.2, (tie_x, array.high), (tie_x, row_y + 0.5))
+        base = row_box.top + SYNC_GAP
+    block.place(column, 0, base)
+    attach = {net: (x, base + y) for net, (x, y) in attach.items()}
+
+    # en past the stages, over the array above the left dummy, into the first row and up to the last
+    en_x, en_y = attach["en"]
+    over = array.low - 1.4
+    block.wire("Metal4", 0.2, (SYNC_SLOT["en"], starts["en"]), (SYNC_SLOT["en"], over))
+    block.via(SYNC_SLOT["en"], over, "Metal3", "Metal4")
+    block.wire("Metal3", 0.2, (SYNC_SLOT["en"], over), (en_x, over), (en_x, levels["en"]))
+    sync_drop(block, "en", levels["en"], en_x, en_y + 0.25)
+    top_x, top_y = attach["en_top"]
+    block.wire("Metal4", 0.2, (SYNC_SLOT["en"], levels["en"]), (SYNC_SLOT["en"], top_y + 0.35))
+    sync_drop(block, "en", top_y + 0.35, top_x, top_y - 0.25)
+
+    # en_sync down from the first row
+    block.wire("Metal4", 0.2, (SYNC_SLOT["en_sync"], starts["en_sync"]), (SYNC_SLOT["en_sync"], levels["en_sync"]))
+    sync_drop(block, "en_sync", levels["en_sync"], attach["en_sync"][0], attach["en_sync"][1] + 0.25)
+
+    # ring node into the second row, through the gap over the first
+    x, y = attach["ring"]
+    block.wire("Metal4", 0.2, (ring_x, ring_from), (ring_x, y - 0.45))
+    sync_drop(block, "ring", y - 0.45, x, y + 0.25)
+
+    # VDD up to the column's strap, VSS from the dummies' wire to the first row's rail
+    block.wire("Metal4", 0.2, (vdd_x, starts["VDD"]), (vdd_x, attach["VDD"][1]))
+    vss_x, vss_y = attach["VSS"]
+    block.wire("Metal2", 0.2, (vss_x, array.high), (vss_x, vss_y))
+
+
 def draw_ring_single(polarity="n"):
     """ring_single with an nMOS DUT, or ring_single_p with a pMOS DUT: the same load array,
-    dummies, pads and rails, and each its own five stages below the array."""
+    dummies, pads, rails and stop flip-flop, and each its own five stages below the array."""
     block = Block("ring_single" if polarity == "n" else "ring_single_p")
     if polarity == "n":
         array = SingleArray(block, 14.0)
-        vss_y, pads, rails = single_stages_n(block, array)
+        vss_y, pads, rails, starts = single_stages_n(block, array)
     else:
         array = SingleArray(block, 14.2)
-        vss_y, pads, rails = single_stages_p(block, array)
+        vss_y, pads, rails, starts = single_stages_p(block, array)
     array.dummies(block, vss_y)
+    single_sync(block, array, starts, polarity == "p")
 
     # ports
     for name, x in pads.items():
@@ -530,7 +822,7 @@ def draw_ring_single(polarity="n"):
 
 def single_stages_n(block, array):
     """nMOS DUT stage, tap inverter, second inverter, enable NAND and gate driver. Returns the VSS
-    rail's y, the pads' x and the rails."""
+    rail's y, the pads' x, the rails and the heights at which the stop flip-flop's nets leave for it."""
     width = SINGLE_WIDTH
     # rows, bottom to top: NAND nMOS, NAND pMOS, VDD bus, stage pMOS, stage nMOS
     nand_n = 2.0
@@ -543,6 +835,7 @@ def single_stages_n(block, array):
     gate_track = 9.9
     vss_via = 10.9
     pad_jog = 1.0
+    sync_clock = 8.5
 
     # columns
     driver = 0.45
@@ -651,7 +944,7 @@ def single_stages_n(block, array):
     block.via(n4_x, n4_track, "Metal1", "Metal2")
     block.wire("Metal2", 0.2, (n4_x, n4_track), (n4_x, gate_track))
 
-    # en gate below the NAND
+    # en_sync gate below the NAND
     en_gate = xnn1.gates[0].center().x
     en_wire = nand_n - 0.45
     block.rect("GatPoly", xnn1.gates[0].left, en_wire, xnn1.gates[0].right, nand_n - 0.1)
@@ -688,9 +981,15 @@ def single_stages_n(block, array):
     block.wire("Metal2", 0.2, (drive_x, gate_track), (drive_x, 0.3))
     block.wire("Metal2", 0.2, (gate_x, gate_track), (gate_x, pad_jog), (pads["trap_gate"], pad_jog), (pads["trap_gate"], 0.3))
     block.wire("Metal2", 0.2, (tap_column, stage_p - 0.25), (tap_column, 0.3))
-    block.wire("Metal2", 0.2, (en_x, en_wire), (en_x, 0.3))
 
-    return vss_via, pads, [("VSS", vss_via), ("VDD", bus)]
+    # en, en_sync and n4 over to their risers, VDD's from its rail
+    sync_lift(block, en_x, 0.3, "en")
+    sync_lift(block, en_x, en_wire, "en_sync")
+    sync_lift(block, n4_x, sync_clock, "ring")
+    block.via(SYNC_SLOT["VDD"], bus, "Metal3", "Metal4")
+    starts = {"en": 0.3, "en_sync": en_wire, "ring": sync_clock, "VDD": bus}
+
+    return vss_via, pads, [("VSS", vss_via), ("VDD", bus)], starts
 
 
 def single_landing(block, x, y, gate=False):
@@ -726,6 +1025,7 @@ def single_stages_p(block, array):
     gate_contact = 12.0
     x_wire = 12.55
     well_high = 13.1
+    sync_clock = 8.6
 
     # columns
     drive_x = 0.6
@@ -784,20 +1084,19 @@ def single_stages_p(block, array):
     single_landing(block, tap_x, tap_contact, gate=True)
     block.wire("Metal2", 0.2, (4.45, tap_join), (tap_x, tap_join), (tap_x, 0.3))
 
-    # en, from the right of its gate bridge
+    # en_sync, from the right of its gate bridge
     en_gate = xen.gates[0]
     block.rect("GatPoly", en_gate.left, en_contact - 0.15, 5.45, en_contact + 0.15)
     block.via(5.3, en_contact, "GatPoly", "Metal1")
     block.wire("Metal1", 0.2, (5.3, en_contact), (en_x, en_contact))
     block.via(en_x, en_contact)
-    block.wire("Metal2", 0.2, (en_x, en_contact), (en_x, 0.3))
 
     # n4: third inverter drains up to the driver's gate, on the pull-down's long poly
     block.via(n4_x, low_p + 0.75)
     block.via(n4_x, low_n + 0.75)
     block.rect("GatPoly", n4_x - 0.15, n4_contact - 0.15, n4_x + 0.15, xgn.gates[0].bottom)
     single_landing(block, n4_x, n4_contact, gate=True)
-    block.wire("Metal2", 0.2, (n4_x, low_p + 0.75), (n4_x, n4_contact))
+    block.wire("Metal2", 0.2, (n4_x, low_p + 0.75), (n4_x, sync_clock))
 
     # trap_drive: driver drains to the pad
     single_landing(block, drive_x, driver_n + 0.15)
@@ -844,5 +1143,12 @@ def single_stages_p(block, array):
     block.via(array.head(5), bus, "Metal2", "Metal3")
     block.rect("Metal1", array.strip(0) + 0.02, array.low - 0.15, array.strip(1) + 0.48, array.low + 0.15)
 
+    # en, en_sync and n4 over to their risers, VDD's from its rail
+    sync_lift(block, en_x, 0.3, "en")
+    sync_lift(block, en_x, en_contact, "en_sync")
+    sync_lift(block, n4_x, sync_clock, "ring")
+    block.via(SYNC_SLOT["VDD"], vdd, "Metal3", "Metal4")
+    starts = {"en": 0.3, "en_sync": en_contact, "ring": sync_clock, "VDD": vdd}
+
     pads = {"trap_drive": drive_x, "trap_gate": gate_x, "tap": tap_x, "en": en_x}
-    return bus, pads, [("VSS", bus), ("VDD", vdd)]
+    return bus, pads, [("VSS", bus), ("VDD", vdd)], starts

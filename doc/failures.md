@@ -381,3 +381,61 @@ three benches, and array_startup prints the selection edge so that the logic kee
 146 CPU seconds at tt alone, most of it in the idle rows' trees. Each row now sits in an `.if` on the
 deck's row parameter, and each run stops at its first slicer edge, which brought it to 28 CPU seconds at
 tt with the same figures within 0.04 ns.
+
+## Stopping a ring
+
+**Runt at the stop.** The enable acted on each ring at whatever phase it fell. Falling while the edge that
+makes the tap's next transition was under way, it cut that edge in flight, the tap stopped part way, and
+the Schmitt trigger put a pulse of any width from zero up on sliced. The edges bench held en high for its
+whole run and the counting bench stopped each ring once, at an arbitrary phase, so neither saw it. The stop
+bench drops en at eight steps across one tap period and bisects to 0.01 ps where the count of sliced
+crossings changes. On the extracted core at tt it gave 25.6 ps on ring_alln, 3.9 ps on ring_allp and 24.7 ps
+on ring_single (`signoff sim signoff/homtrap.toml stop --corner tt` on commit b739262, 732 CPU seconds).
+Each ring now takes en through stop_sync, a flip-flop that sets at once and clears only at the ring's next
+edge after which the enable gate is held at rest, so the ring ends the half cycle under way.
+
+**en coupled into en_sync.** In the first drawing of ring_alln, en and en_sync ran about 90 um side by side
+0.23 um apart, 19 fF of coupling (extracted). en_sync must hold high until the next clock edge after en
+falls, so the coupling could flip the slave keeper and clear it early. The two wires are spread apart with a
+VSS wire between them, which brings the coupling to 1.3 fF in ring_alln and 0.6 fF in ring_allp.
+
+**Lane joins lost to rounding in stop_sync_column.** The single rings' flip-flop is four stacked rows, and
+each row's lane positions were sums of column widths. Different sums of the same position differed in the
+last bits, so three of five joins between rows were not drawn, and LVS split master and slave_b. Lane
+positions are now rounded to 1 nm.
+
+**Ring node beside the enable wires.** The first drawing ran n4's Metal4 riser 0.3 um from en and en_sync
+for 88 um. Extracted, n4 carried 34 fF, 14 fF of it to en and 11 fF to en_sync, which slowed ring_single by
+6% and its trap sensitivity by 6% at tt and put every n4 edge onto both enable nets. n4 now has only VDD
+beside it and en runs over the load array's first dummy strip, so n4 carries 16.7 fF, and the ring runs 3.0%
+slower and its sensitivity 2.0% lower than with no flip-flop drawn.
+
+**Notches at the via stacks of the single rings' Metal4 band.** A via pad stopped 0.005 um short of a lane
+pad and a supply pad jog left a 0.1 um notch (M2.b), and a 0.15 um Metal3 jog missed the minimum area
+(M3.d). Drops are now Metal2 at the via pad's width, and jogs are at least 0.6 um long.
+
+**Flip-flops that come up set.** stop_sync has no reset. When the array's VDDA rose in array_startup at
+ss_cold, ring 40's flip-flop came up set, so the ring ran from 6 ns and stopped at its own next edge at
+14 ns, and that edge reached sliced after the row was selected and before run rose, where the bench reads
+the idle level, so the run failed. The syncs also put 2.56 pF more on VDDA, which then came within 1% only
+after the 10 ns wait. The wait is now 50 ns, VDDA's settling and one cycle of the slowest ring, and the
+array's logic must keep at least that much after power.
+
+**Operating point with a ring enabled.** In the same way the simulator's operating point can leave a
+flip-flop set. At tt the startup bench's operating point held ring_allp's flip-flop set with the ring at its
+unstable equilibrium, so ring_allp was already enabled when en rose and its first slicer edge came at
+12.65 ns in place of 7.04 ns. Setting the master alone low was not enough, because the slave, closed while
+the equilibrium held the tap low, kept en_sync high. Every bench now sets each flip-flop's master
+(sync_master, a port of stop_sync for this) and en_sync low by .ic, the state that the logic leaves between
+windows.
+
+**Slow resolution at ss_cold.** The stop search bisects the drop of en down to 0.01 ps around the flip-flop's
+sampling point, where the master is left near mid-supply. At ss_cold both devices of each loop inverter are
+then near threshold, so the master regenerates with a time constant of about 0.9 ns (schematic, stop_sync
+alone, against 65 ps at tt). On ring_alln (extracted, `make stop-corners` on commit 694cbda) it took 7.5 ns
+to decide for the stop, 0.4 ns before the end of the half cycle in which the enable gate is held, so the
+ring's last pulse was cut to 2.5 ns though not to a runt. On commit 8ec97f0 the same search gave 1.6 ns on
+ring_alln and 1.5 ns on ring_single at ss_cold. The search found no pulse under 200 ps, but a drop
+still closer to the sampling point than the search reaches would leave a narrower one. A second flip-flop
+stage would give the master a whole period more.
+
