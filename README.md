@@ -121,7 +121,8 @@ for a pMOS DUT) or farther than 5 um from a ptap1.
 
 Each ring takes its enable through stop_sync, a flip-flop that is set at once when en rises and cleared
 only at the ring's next edge after which its enable gate is held at rest, so a disabled ring ends the cycle
-under way and stops with no edge in flight (doc/datasheet.md, Stopping a ring). The stop bench drops en at
+under way and stops with no edge in flight (doc/datasheet.md, Stopping a ring). The stop bench (signoff/stop.toml,
+a configuration of its own so that this longest bench starts as CI starts) drops en at
 eight steps across one tap period and bisects, down to 0.01 ps, to where the count of sliced crossings
 changes, which is where a stop would cut an edge. Its narrowest pulse, every ring, extracted:
 
