@@ -72,7 +72,7 @@ def main():
     # A wire of a micron or two can come out a little below zero, because a leaf's edge sees other
     # shapes beside it in the array than alone. Within 1% of its net it is taken as no wire.
     for net, farads in wire.items():
-        if farads < -0.01 * array[net] or farads == 0 and array[net] <= 0:
+        if array[net] <= 0 or farads < -0.01 * array[net]:
             print(f"error: {net} has {farads * 1e15:.3f} fF of wire, not a load", file=sys.stderr)
             return 1
         if farads <= 0:
