@@ -40,13 +40,14 @@ cwire count_clk VSS 5f
 * ring_single_p on the single input of its own selector and slicer, the other inputs where
 * ring_alln's and ring_allp's taps rest
 xsingle_p en3 tap_p trap_p trap_p VDD VSS ring_single_p
-* stop flip-flops and rings at rest, as the logic leaves them between windows
-.ic v(xalln.sync_master)=0 v(xalln.en_sync)=0 v(xallp.sync_master)=0 v(xallp.en_sync)=0 v(xsingle.sync_master)=0 v(xsingle.en_sync)=0 v(xsingle_p.sync_master)=0 v(xsingle_p.en_sync)=0
 xselector_p VSS VDD tap_p VSS VSS sel3 slicer_in_p VDD VSS selector
 xslicer_p slicer_in_p clear count_clk_p sliced_p VDD VSS slicer
 xwires_p VSS VDD tap_p slicer_in_p sliced_p VSS wire_load
 xcounter_p bit0_p bit0_b_p count_clk_p bit0_b_p VDD VDD VSS sg13g2_dfrbp_1
 cwire_p count_clk_p VSS 5f
+
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xalln.sync_master)=0 v(xalln.en_sync)=0 v(xallp.sync_master)=0 v(xallp.en_sync)=0 v(xsingle.sync_master)=0 v(xsingle.en_sync)=0 v(xsingle_p.sync_master)=0 v(xsingle_p.en_sync)=0
 
 * supply
 vdd VDD 0 {vdd}
