@@ -337,6 +337,12 @@ Review of the repairs and ring_single_p
      - An analysis of what sets the spread and three recorded schematic attempts, none within 2
        at a usable frequency; both spreads stand in signoff/pending with their figures.
      - signoff/pending, printed by CI; doc/failures.md
+   * - RV-9
+     - ring_single's fastest case and longest window came from ff_hot; fast devices at -40 C,
+       in range but not a crossing, run it faster.
+     - degrades the datasheet
+     - The rows say so, with that case's figure.
+     - one recorded rings run
 
 Review of the ring array plan
 -----------------------------

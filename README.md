@@ -78,7 +78,10 @@ ring_single runs down to 156.8 MHz and ring_single_p to 98.3 MHz at slow_hot (ss
 same length between VSS shields, and that wire slowed them by 18% (ring_alln) and 19% (ring_allp) against the first drawing
 (doc/failures.md). The stop flip-flop's clock input and wires slowed ring_single by 3% more. A 50 us window
 holds f times 25 us counts after the toggle, so about 2,180 counts (0.046% a count) on ring_alln and 5,820
-on ring_single at tt.
+on ring_single at tt. Fast devices at -40 C are not among the crossings, and they run ring_single faster
+than ff_hot: 338.1 MHz at 1.32 V with best-case passives, from one run of the rings bench on commit 2a8a66f,
+where the ALL rings stay inside their ranges. A 50 us window there holds 8,453 counts, and the counter
+overflows in windows longer than about 380 us (the datasheet's operating conditions).
 
 The core's own configuration runs the extracted core with no wire load added. Its frequencies agree with
 the chain's above within 0.2% on the ALL rings and 1.5% on ring_single:

@@ -7,8 +7,9 @@ enable_p benches for ring_single_p, the edges bench for the selector and slicer,
 the disabled core. The rings bench gives the frequency ranges. `make crossings` runs them with the corners of
 signoff/crossings/crossings.toml and no mismatch samples. The first tables below predate slow_hot, and every
 table here predates the rings' stop flip-flops, which slowed ring_single by about 3% and the ALL rings by
-0.3% at the corners. The stop search runs at fast devices, 1.32 V and -40 C instead (`make stop-corners`,
-README).
+0.3% at the corners. Fast devices at -40 C are not among these crossings, though they run ring_single faster
+than ff_hot. The stop search runs there (`make stop-corners`, README), as did one run of the rings bench (the
+datasheet's operating conditions).
 
 | crossing | process | resistors and capacitors | supply | temperature |
 |---|---|---|---|---|

@@ -27,7 +27,11 @@ it, since removed. The benches' kit cells are extracted from the kit's layout as
 best-case). Minimum and maximum are taken over the three corners, and typical is tt, except where a row
 names the crossings of doc/crossings.md (supply, temperature, process and passives crossed, with slow_hot at
 ss, 1.08 V and 105 C), which come from the steps of `make crossings` on commit 28e0cae, before the rings'
-stop flip-flops, whose clock load slowed ring_single by about 3% and the ALL rings by 0.3%.
+stop flip-flops, whose clock load slowed ring_single by about 3% and the ALL rings by 0.3%. Fast devices
+at -40 C are not among the crossings. The rows that name them at 1.32 V with best-case passives come from
+one run of the rings bench, `signoff sim signoff/homtrap.toml rings --corner ff_hot --at temp=-40` on commit
+2a8a66f, with the stop flip-flops; ring_alln (119.7 MHz) and ring_allp (102.0 MHz) stay inside their
+ranges there.
 
 ## Pins
 
@@ -90,7 +94,13 @@ and the array's benches wait 50 ns.
 | supply VDD | 1.08 | 1.2 | 1.32 | V |
 | temperature | -40 | 27 | 105 | C |
 | clk | | 50 | | MHz |
-| window, ring_single at ff_hot, before the counter overflows | | | 450 | us |
+| window before the 16-bit counter overflows, ring_single at ff_hot | | | 450 | us |
+| the same, fast devices, best-case passives, 1.32 V and -40 C | | | 380 | us |
+
+The window is 131,070 tap periods of ring_single, in which its halved edges reach 65,535 counts, rounded
+down. ring_single runs faster on fast devices at -40 C (338.1 MHz, Characteristics) than at ff_hot, so the
+longest window over the operating range is at most 380 us. No run here shows that another case in the range
+runs it faster still.
 
 ## Characteristics
 
@@ -99,9 +109,11 @@ and the array's benches wait 50 ns.
 | ring_alln frequency at the tap | 58.0 | 87.3 | 130.7 | MHz | | extracted, the same over corners and crossings |
 | ring_allp frequency at the tap | 51.2 | 73.4 | 103.5 | MHz | | extracted, the same over corners and crossings |
 | ring_single frequency at the tap | 171.4 | 232.8 | 286.9 | MHz | | extracted |
-| the same, over corners and crossings | 156.8 | | 294.8 | MHz | | extracted, slowest at slow_hot, before the stop flip-flop |
+| the same, over corners and crossings | 156.8 | | 286.9 | MHz | | extracted, slowest at slow_hot before the stop flip-flop, fastest at ff_hot; fast devices at -40 C are not among the crossings and run it faster |
+| the same, fast devices, best-case passives, 1.32 V and -40 C | | | 338.1 | MHz | | extracted, one run of the rings bench on commit 2a8a66f |
 | counts in a 50 us window, ring_alln | 1,450 | 2,182 | 3,267 | count | | extracted, f times 25 us |
-| counts in a 50 us window, ring_single, corners and crossings | 3,920 | 5,820 | 7,369 | count | | extracted, f times 25 us, the crossings before the stop flip-flop |
+| counts in a 50 us window, ring_single, corners and crossings | 3,920 | 5,820 | 7,172 | count | | extracted, f times 25 us, the crossings before the stop flip-flop; fast devices at -40 C are not among them |
+| the same, fast devices, best-case passives, 1.32 V and -40 C | | | 8,453 | count | | extracted, f times 25 us, the same run |
 | ring_single slow-down for 10 mV on the DUT gate | 0.347 | 0.380 | 0.499 | % | at least 0.1 | extracted |
 | the same, over corners and crossings | 0.311 | | 0.571 | % | at least 0.1 | extracted, before the stop flip-flop |
 | the same, 10 mismatch samples at tt | 0.373 | | 0.421 | % | at least 0.1 | extracted |
