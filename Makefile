@@ -38,18 +38,23 @@ layout:
 rules: layout
 	python3 scripts/metal_rules.py $(GDS)
 
-# every configuration in signoff/, whole, side by side, each into its own log printed in turn
+# every configuration in signoff/, whole, side by side, each into its own log printed in turn,
+# then each configuration's wall and CPU time, against CI's budget
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: cosim layout
 	mkdir -p build/logs
 	pids=""; \
 	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+		name=$$(basename $$config .toml); \
+		/usr/bin/time -o build/logs/$$name.time -f "$$name: %e s wall, %U s user, %S s sys" \
+			$(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & \
 		pids="$$pids $$!"; \
 	done; \
 	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "time of each configuration, side by side:"; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).time; done; \
 	exit $$status
 
 # the logic around the model, 10,000 windows of 50 us, built and run in EXTREMES_DIR

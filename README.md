@@ -253,7 +253,7 @@ count error (about 3 CPU minutes, against 6.4 before the counting bench's trunca
     make typical
 
 The tests, as CI runs them (script tests, the logic tests, the drawn core and our own rule script, then
-every configuration in signoff/):
+every configuration in signoff/ side by side, whose wall and CPU times are printed after their logs):
 
     make test
 
