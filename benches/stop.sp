@@ -1,9 +1,12 @@
-stop: a ring stopped at every phase of its tap, the narrowest pulse of sliced
+stop: a ring stopped across the phases of its tap, the narrowest pulse of sliced
 
 * The logic gates the ring off at the end of each window, at a phase of the ring that is
-* random against its clock. The enable is dropped at steps across one tap period, then the
-* drop is bisected between two neighbouring runs whose numbers of sliced crossings differ,
-* down to 0.01 ps, where a stop that cuts an edge in flight gives its narrowest pulse.
+* random against its clock. The ring's stop flip-flop samples the enable once a tap period,
+* so the number of sliced crossings changes at one phase of the period, and only a drop near
+* that phase can meet the flip-flop's sampling edge; a drop at any other phase stops the ring
+* at the same point of its cycle. The enable is dropped at steps of an eighth of a period until
+* the count changes, then the drop is bisected between the last two steps down to 0.01 ps,
+* where a stop that cuts an edge in flight would give its narrowest pulse.
 
 * ring under test, 0 alln, 1 allp, 2 single, 3 single_p, and the time the enable falls at its source
 .param ring=0
@@ -20,6 +23,12 @@ stop: a ring stopped at every phase of its tap, the narrowest pulse of sliced
 .include $ROOT/analog/selector.spice
 .include $ROOT/analog/slicer.spice
 
+* wires between the blocks, as in the core
+.include $ROOT/benches/wire_load.inc
+
+* Only the chain under test is built, so that a run spends no time on the other one.
+.if (ring < 3)
+
 * the core's rings, each trap pair joined as in the core
 xalln en0 tap_alln trap_alln trap_alln VDD VSS ring_alln
 xallp en1 tap_allp trap_allp trap_allp VDD VSS ring_allp
@@ -29,13 +38,17 @@ xsingle en2 tap_single trap_single trap_single VDD VSS ring_single
 xselector tap_alln tap_allp tap_single sel0 sel1 sel2 slicer_in VDD VSS selector
 xslicer slicer_in clear count_clk sliced VDD VSS slicer
 
-* wires between the blocks, as in the core
-.include $ROOT/benches/wire_load.inc
+* wires between the blocks
 xwires tap_alln tap_allp tap_single slicer_in sliced VSS wire_load
 
 * first counter stage and its clock wire
 xcounter bit0 bit0_b count_clk bit0_b VDD VDD VSS sg13g2_dfrbp_1
 cwire count_clk VSS 5f
+
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xalln.sync_master)=0 v(xalln.en_sync)=0 v(xallp.sync_master)=0 v(xallp.en_sync)=0 v(xsingle.sync_master)=0 v(xsingle.en_sync)=0
+
+.else
 
 * ring_single_p on the single input of its own selector and slicer, the other inputs where
 * ring_alln's and ring_allp's taps rest
@@ -46,8 +59,10 @@ xwires_p VSS VDD tap_p slicer_in_p sliced_p VSS wire_load
 xcounter_p bit0_p bit0_b_p count_clk_p bit0_b_p VDD VDD VSS sg13g2_dfrbp_1
 cwire_p count_clk_p VSS 5f
 
-* stop flip-flops and rings at rest, as the logic leaves them between windows
-.ic v(xalln.sync_master)=0 v(xalln.en_sync)=0 v(xallp.sync_master)=0 v(xallp.en_sync)=0 v(xsingle.sync_master)=0 v(xsingle.en_sync)=0 v(xsingle_p.sync_master)=0 v(xsingle_p.en_sync)=0
+* its stop flip-flop and ring at rest
+.ic v(xsingle_p.sync_master)=0 v(xsingle_p.en_sync)=0
+
+.endif
 
 * supply
 vdd VDD 0 {vdd}
@@ -78,38 +93,45 @@ xbclear clear clear_src VDD VSS sg13g2_buf_1
 
 .options klu
 
-* The runs are started from the control block, each as long as its stop needs. A 20 ps step
-* takes a third of the CPU time of a 5 ps step; a pulse of ring_single moved by 1 ps between them.
-.tran 20p 1n
+* The runs are started from the control block, each as long as its stop needs. A 50 ps step
+* takes 54% of the CPU time of a 20 ps step on ring_alln and 83% on ring_single, and the narrowest
+* pulses moved by 7.4 ps at most between them (tt, extracted); the edges still take the steps that
+* the truncation error asks for.
+.tran 50p 1n
 
 .control
-save v(vdd) v(sliced) v(sliced_p)
 set steps = 8
 if ring = 3
   set output = sliced_p
 else
   set output = sliced
 end
+save v(vdd) v($output)
 
 * Vectors that outlive a run are made in the const plot, and each run's figures come back
 * through shell variables, after which its plot is destroyed.
 
-* a run with the ring left on gives the tap period and the time of the fifth crossing
-tran 20p 120n
+* A run with the ring left on gives the tap period and the time of the third crossing. The
+* fifth crossing comes latest for ring_allp at ss_cold, at 53 ns, so 80 ns leaves a period.
+tran 50p 80n
 let half = v(vdd)[0] / 2
 let out = v($output)
+let cross3 = -1
 let cross5 = -1
-let cross7 = -1
+meas tran cross3 when out=$&half td=3.5n cross=3
 meas tran cross5 when out=$&half td=3.5n cross=5
-meas tran cross7 when out=$&half td=3.5n cross=7
-let period_ps = (cross7 - cross5) * 1e12
-let first_ps = cross5 * 1e12
+if cross3 < 0 | cross5 < 0
+  echo "error: sliced crossed fewer than 5 times in the run with the ring left on"
+  quit 1
+end
+let period_ps = (cross5 - cross3) * 1e12
+let first_ps = cross3 * 1e12
 set period_ps = $&period_ps
 set first_ps = $&first_ps
 destroy all
 setplot const
 
-* First the stop steps across one tap period from the fifth crossing, then it is bisected
+* First the stop steps across the tap period from the third crossing, then it is bisected
 * between the first two neighbouring steps whose crossing counts differ. Each run counts the
 * crossings of sliced after clear and measures every pulse between two of them.
 let period = $period_ps
@@ -139,7 +161,7 @@ while searching
   alterparam t_stop_fs = $&t_fs
   reset
   let t_end = (t + period) * 1e-12 + 12e-9
-  tran 20p $&t_end
+  tran 50p $&t_end
 
   let half = v(vdd)[0] / 2
   let out = v($output)
