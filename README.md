@@ -40,7 +40,7 @@ from `make stop-corners`, a recorded run outside CI. The corners are tt (1.2 V, 
 | the same, worst of 10 mismatch samples | at least 0.1% | extracted leaves | 0.373% | | |
 | narrowest slicer pulse, worst of 1.08 and 1.32 V at -40 and 105 C | at least 200 ps | extracted leaves | 1577 ps | 1880 ps | 1344 ps |
 | the same, worst of 10 mismatch samples | at least 200 ps | extracted leaves | 1664 ps | | |
-| narrowest slicer pulse, each ring stopped at every phase of its tap (own row) | at least 200 ps | extracted leaves | 1709 ps | 1474 ps | 1582 ps |
+| narrowest slicer pulse, each ring stopped across the phases of its tap (own row; tt from CI with the search of commit 5714fc8, the corners from the earlier search) | at least 200 ps | extracted leaves | 1702 ps | 1474 ps | 1582 ps |
 | active current, worst ring running | at most 250 uA | extracted leaves | 60.9 uA | | |
 | disabled leakage, worst of sel 000 and each ring | at most 500 nA | extracted leaves | | | 231 nA |
 | model frequency against the transistors at 20 mV, worst ring | at most 3% | model against extracted leaves | 0.007% | 0.017% | 0.008% |
@@ -105,7 +105,7 @@ three corners (same run, extracted). ring_single_p is a block of the ring array,
 | | | disable to last tap edge (at most 10.2 ns, one period at slow_hot) | 5.54 ns |
 | | | supply current at rest (at most 500 nA) | 68.8 nA |
 | | | DUT gate and tap at rest, fraction of VDD (at least 0.95) | 0.9999 |
-| | | narrowest slicer pulse, stopped at every phase of its tap, tt (at least 200 ps) | 2741 ps |
+| | | narrowest slicer pulse, stopped across the phases of its tap, tt, the search of commit 5714fc8 (at least 200 ps) | 2734 ps |
 | selector | 116 um2 | narrowest output pulse at 350 MHz, slicer as the load (at least 200 ps) | 1409 ps |
 | slicer | 216 um2 | narrowest pulse at sliced at 350 MHz (at least 200 ps) | 1399 ps |
 | homtrap_core | 11,129 um2 | enable to first slicer edge, every ring (at most 50 ns) | 9.73 ns |
@@ -125,21 +125,26 @@ for a pMOS DUT) or farther than 5 um from a ptap1.
 Each ring takes its enable through stop_sync, a flip-flop that is set at once when en rises and cleared
 only at the ring's next edge after which its enable gate is held at rest, so a disabled ring ends the cycle
 under way and stops with no edge in flight (doc/datasheet.md, Stopping a ring). The stop bench (signoff/stop.toml,
-a configuration of its own so that this longest bench starts as CI starts) drops en at
-eight steps across one tap period and bisects, down to 0.01 ps, to where the count of sliced crossings
-changes, which is where a stop would cut an edge. Its narrowest pulse, every ring, extracted:
+a configuration of its own so that this longest bench starts as CI starts) drops en at steps of an
+eighth of a tap period from the third crossing of sliced until the count of sliced crossings changes, and
+bisects there down to 0.01 ps. The flip-flop samples en once a period, so that phase is the only one where
+a stop could cut an edge, and a drop at any other phase stops the ring at the same point of its cycle. Each
+run builds only the chain under test, with a 50 ps cap on the time step. Its narrowest pulse, every ring,
+extracted:
 
 | ring | tt (CI) | ss_cold | ff_hot | fast devices, 1.32 V, -40 C | latest last edge after en falls |
 |---|---|---|---|---|---|
-| ring_alln | 5709 ps | 1641 ps | 3785 ps | 3893 ps | 17.97 ns (ss_cold) |
-| ring_allp | 6749 ps | 1890 ps | 4570 ps | 4363 ps | 20.52 ns (ss_cold) |
-| ring_single | 1709 ps | 1474 ps | 1582 ps | 1348 ps | 9.23 ns (ss_cold) |
-| ring_single_p, a block of the array (its own configuration) | 2741 ps | 4021 ps | 2309 ps | 1501 ps | 13.24 ns (ss_cold) |
+| ring_alln | 5713 ps | 1641 ps | 3785 ps | 3893 ps | 17.97 ns (ss_cold) |
+| ring_allp | 6747 ps | 1890 ps | 4570 ps | 4363 ps | 20.52 ns (ss_cold) |
+| ring_single | 1702 ps | 1474 ps | 1582 ps | 1348 ps | 9.23 ns (ss_cold) |
+| ring_single_p, a block of the array (its own configuration) | 2734 ps | 4021 ps | 2309 ps | 1501 ps | 13.24 ns (ss_cold) |
 
-Before the flip-flop the same search gave 25.6 ps on ring_alln, 3.9 ps on ring_allp and 24.7 ps on
-ring_single at tt. The corners come from `make stop-corners` on commit 8ec97f0 (106 CPU minutes, outside CI),
-the ALL rings at ff_hot and fast devices from the same search on commit 801fd1b, after a fix to its crossing
-count that left the figures the same. At ss_cold the flip-flop resolves slowly near its sampling point, so there the search finds a
+Before the flip-flop the search gave 25.6 ps on ring_alln, 3.9 ps on ring_allp and 24.7 ps on ring_single
+at tt. It then built both chains in every run, took a 20 ps step and began at the fifth crossing; on commit
+5714fc8 the three changes cut its CPU time at tt to about a third (ring_alln 512 s to 152 s) and moved the
+tt figures by 7.4 ps at most. The corners come from `make stop-corners` with that earlier search on commit
+8ec97f0 (106 CPU minutes, outside CI), the ALL rings at ff_hot and fast devices from the same search on
+commit 801fd1b, after a fix to its crossing count that left the figures the same, and were not run again. At ss_cold the flip-flop resolves slowly near its sampling point, so there the search finds a
 last pulse shortened to 1.6 ns on ring_alln and 1.5 ns on ring_single, though not to a runt (Limitations in the datasheet).
 
 The crossings of process, passives, supply and temperature are recorded in doc/crossings.md, on the

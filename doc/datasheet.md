@@ -131,7 +131,7 @@ runs it faster still.
 | enable to first slicer edge, worst ring | 5.37 | 7.04 | 9.72 | ns | at most 50 | extracted |
 | narrowest slicer pulse, 1.08 and 1.32 V at -40 and 105 C | 1,344 | 1,577 | 1,880 | ps | at least 200 | extracted |
 | the same, 10 mismatch samples at tt | 1,664 | | | ps | at least 200 | extracted |
-| narrowest slicer pulse, each ring stopped at every phase of its tap, bisected to 0.01 ps | 1,474 | 1,709 | 1,709 | ps | at least 200 | extracted, ss_cold and ff_hot from make stop-corners |
+| narrowest slicer pulse, each ring stopped across the phases of its tap, bisected to 0.01 ps | 1,474 | 1,702 | 1,702 | ps | at least 200 | extracted, tt from the search of commit 5714fc8, ss_cold and ff_hot from make stop-corners with the earlier search (README) |
 | the same, fast devices at 1.32 V and -40 C, worst ring | 1,348 | | | ps | at least 200 | extracted, make stop-corners |
 | last edge at sliced after en falls, worst ring | | 14.2 | 20.5 | ns | | extracted, the stop search |
 | count against the tap's edges, 0.5 us window, every ring | 0 | | 0.5 | count | at most 1 | extracted, counter in d_cosim |

@@ -439,3 +439,10 @@ ring_alln and 1.5 ns on ring_single at ss_cold. The search found no pulse under 
 still closer to the sampling point than the search reaches would leave a narrower one. A second flip-flop
 stage would give the master a whole period more.
 
+
+**The stop search pushed CI over its budget.** CI on commit c7cd5be took 32 minutes and 217 CPU minutes
+against 30 and 200. Each of the search's some 25 runs built both the core's chain and ring_single_p's, so
+the idle chain was simulated too, and each ran from the fifth crossing with a 20 ps step cap. Each run now
+builds only the chain under test, starts at the third crossing and caps the step at 50 ps: at tt,
+ring_alln's search went from 512 to 152 CPU seconds and ring_single's from 400 to 152, and the narrowest
+pulses moved by 7.4 ps at most (commit 5714fc8).
