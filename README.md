@@ -125,7 +125,7 @@ for a pMOS DUT) or farther than 5 um from a ptap1.
 Each ring takes its enable through stop_sync, a flip-flop that is set at once when en rises and cleared
 only at the ring's next edge after which its enable gate is held at rest, so a disabled ring ends the cycle
 under way and stops with no edge in flight (doc/datasheet.md, Stopping a ring). The stop bench (signoff/stop.toml,
-a configuration of its own so that this longest bench starts as CI starts) drops en at steps of an
+a configuration of its own so that the search starts as CI starts) drops en at steps of an
 eighth of a tap period from the third crossing of sliced until the count of sliced crossings changes, and
 bisects there down to 0.01 ps. The flip-flop samples en once a period, so that phase is the only one where
 a stop could cut an edge, and a drop at any other phase stops the ring at the same point of its cycle. Each
@@ -258,7 +258,9 @@ count error (about 3 CPU minutes, against 6.4 before the counting bench's trunca
     make typical
 
 The tests, as CI runs them (script tests, the logic tests, the drawn core and our own rule script, then
-every configuration in signoff/ side by side, whose wall and CPU times are printed after their logs):
+every configuration in signoff/ side by side, whose wall and CPU times are printed after their logs). CI
+on commit ff0f961, from a fresh clone with an empty HOME, took 29.5 minutes and 197 CPU minutes on 8 cores,
+against a budget of 30 and 200; signoff/homtrap.toml took 122 of those CPU minutes and ended last:
 
     make test
 

@@ -445,4 +445,6 @@ against 30 and 200. Each of the search's some 25 runs built both the core's chai
 the idle chain was simulated too, and each ran from the fifth crossing with a 20 ps step cap. Each run now
 builds only the chain under test, starts at the third crossing and caps the step at 50 ps: at tt,
 ring_alln's search went from 512 to 152 CPU seconds and ring_single's from 400 to 152, and the narrowest
-pulses moved by 7.4 ps at most (commit 5714fc8).
+pulses moved by 7.4 ps at most (commit 5714fc8). CI on commit ff0f961 then took 29.5 minutes and 197 CPU
+minutes, 11 of them in signoff/stop.toml and 122 in signoff/homtrap.toml, whose trap and counting benches
+are the next to shorten.
