@@ -127,8 +127,8 @@ only at the ring's next edge after which its enable gate is held at rest, so a d
 under way and stops with no edge in flight (doc/datasheet.md, Stopping a ring). The stop bench (signoff/stop.toml,
 a configuration of its own so that the search starts as CI starts) drops en at steps of an
 eighth of a tap period from the third crossing of sliced until the count of sliced crossings changes, and
-bisects there down to 0.01 ps. The flip-flop samples en once a period, so that phase is the only one where
-a stop could cut an edge, and a drop at any other phase stops the ring at the same point of its cycle. Each
+bisects there down to 0.01 ps. The flip-flop samples en once a period, so only a drop near that phase can
+meet its sampling edge, and a drop at any other phase stops the ring at the same point of its cycle. Each
 run builds only the chain under test, with a 50 ps cap on the time step. Its narrowest pulse, every ring,
 extracted:
 
