@@ -111,7 +111,8 @@ crossings: layout
 	done
 
 # the stop search on every ring at ss_cold, ff_hot and fast devices at 1.32 V and -40 C, a recorded
-# run outside CI (some 25 runs of 10 to 40 CPU seconds for each ring and corner, 106 CPU minutes in all)
+# run outside CI (some 25 runs for each ring and corner; 106 CPU minutes on commit 8ec97f0, before the search
+# built one chain a run with a 50 ps step, which took it to about a third at tt)
 STOP_CORNERS := signoff/recorded/stop.toml
 STOP_DIR ?= build/stop_corners
 stop-corners: layout

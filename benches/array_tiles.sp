@@ -18,12 +18,13 @@ cw_gated16 gated16 VSS {w_gated16}
 
 * ring 34 and its tile, column 18
 xring34 en34 tap34 gate34 gate34 VDDA VSS ring_single
-* stop flip-flops and rings at rest, as the logic leaves them between windows
-.ic v(xring16.sync_master)=0 v(xring16.en_sync)=0 v(xring34.sync_master)=0 v(xring34.en_sync)=0
 xtile34 row column18 run tap34 en34 gated34 VDDA VSS tile_gate
 cw_tap34 tap34 VSS {w_tap34}
 cw_en34 en34 VSS {w_en34}
 cw_gated34 gated34 VSS {w_gated34}
+
+* stop flip-flops and rings at rest, as the logic leaves them between windows
+.ic v(xring16.sync_master)=0 v(xring16.en_sync)=0 v(xring34.sync_master)=0 v(xring34.en_sync)=0
 
 * row tree, the other inputs high as idle tiles hold them
 xtree gated16 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA gated34

@@ -9,9 +9,10 @@ vtrap_alln drive_alln gate_alln {ring==0 ? dv : 0}
 xallp en1 tap_allp drive_allp gate_allp VDD VSS ring_allp
 vtrap_allp gate_allp drive_allp {ring==1 ? dv : 0}
 xsingle en2 tap_single drive_single gate_single VDD VSS ring_single
+vtrap_single drive_single gate_single {ring==2 ? dv : 0}
+
 * stop flip-flops and rings at rest, as the logic leaves them between windows
 .ic v(xalln.sync_master)=0 v(xalln.en_sync)=0 v(xallp.sync_master)=0 v(xallp.en_sync)=0 v(xsingle.sync_master)=0 v(xsingle.en_sync)=0
-vtrap_single drive_single gate_single {ring==2 ? dv : 0}
 
 * selector and slicer
 xselector tap_alln tap_allp tap_single sel0 sel1 sel2 slicer_in VDD VSS selector
