@@ -73,7 +73,8 @@ def main():
     # shapes beside it in the array than alone. Within 1% of its net it is taken as no wire.
     for net, farads in wire.items():
         if array[net] <= 0 or farads < -0.01 * array[net]:
-            print(f"error: {net} has {farads * 1e15:.3f} fF of wire, not a load", file=sys.stderr)
+            print(f"error: {net} has {farads * 1e15:.3f} fF of wire against {array[net] * 1e15:.3f} fF on the net, "
+                  "not a load", file=sys.stderr)
             return 1
         if farads <= 0:
             print(f"note: {net} has {farads * 1e15:.3f} fF of wire against {array[net] * 1e15:.2f} fF on the net, "
